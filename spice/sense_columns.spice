@@ -1,0 +1,3 @@
+* stub
+.subckt sense_columns a
+.ends sense_columns

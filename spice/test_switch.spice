@@ -1,0 +1,3 @@
+* stub
+.subckt test_switch a
+.ends test_switch

@@ -1,0 +1,3 @@
+* stub
+.subckt trim_string a
+.ends trim_string

@@ -1,0 +1,3 @@
+* stub
+.subckt well_bias a
+.ends well_bias
