@@ -3,10 +3,13 @@
 BUILD := build
 YOSYS ?= yosys
 PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: sequencer
+.PHONY: all sequencer generated sim test pytest signoff pending clean
+
+all: sequencer generated
 
 sequencer: $(BUILD)/sequencer.spice
 
@@ -16,3 +19,31 @@ $(BUILD)/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl rtl/sequencer_spice.py
 	@echo "yosys: synthesizing rtl/sequencer.sv (log in $(BUILD)/sequencer_yosys.log)"
 	BUILD_DIR=$(BUILD) $(YOSYS) -q -l $(BUILD)/sequencer_yosys.log -c rtl/synth.tcl
 	$(PYTHON) rtl/sequencer_spice.py $(BUILD)/sequencer.json $@
+
+# Regenerate the array and the stimulus beside the committed copies, for the rebuilt check
+generated:
+	$(PYTHON) spice/bitcell_array.py $(BUILD)/spice
+	$(PYTHON) benches/stimulus.py $(BUILD)/benches
+
+# Run the march at the typical corner
+sim: all
+	signoff sim signoff/sram64x4.toml march --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Judge every configuration, then list what is still open
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	    echo "signoff: $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*#' signoff/pending | grep . || echo "none"
+
+test: pytest signoff pending
+
+clean:
+	rm -rf $(BUILD)

@@ -37,10 +37,10 @@ let read = 0
 while read < 6
   let index = 20 + 20 * cycles[read] + 18
   let threshold = v(vdd)[index] / 2
-  let errors = errors + ((v(q0)[index] > threshold) ne expected[4 * read])
-  let errors = errors + ((v(q1)[index] > threshold) ne expected[4 * read + 1])
-  let errors = errors + ((v(q2)[index] > threshold) ne expected[4 * read + 2])
-  let errors = errors + ((v(q3)[index] > threshold) ne expected[4 * read + 3])
+  let errors = errors + ((v(q0)[index] gt threshold) ne expected[4 * read])
+  let errors = errors + ((v(q1)[index] gt threshold) ne expected[4 * read + 1])
+  let errors = errors + ((v(q2)[index] gt threshold) ne expected[4 * read + 2])
+  let errors = errors + ((v(q3)[index] gt threshold) ne expected[4 * read + 3])
   let read = read + 1
 end
 print errors

@@ -41,10 +41,10 @@ while pass < 2
     let sum = word - 16 * floor(word / 16) + floor(word / 16) + pass
     let expected = sum - 2 * floor(sum / 2)
     let threshold = v(vdd)[index] / 2
-    let errors = errors + ((v(q0)[index] > threshold) ne expected)
-    let errors = errors + ((v(q1)[index] > threshold) ne expected)
-    let errors = errors + ((v(q2)[index] > threshold) ne expected)
-    let errors = errors + ((v(q3)[index] > threshold) ne expected)
+    let errors = errors + ((v(q0)[index] gt threshold) ne expected)
+    let errors = errors + ((v(q1)[index] gt threshold) ne expected)
+    let errors = errors + ((v(q2)[index] gt threshold) ne expected)
+    let errors = errors + ((v(q3)[index] gt threshold) ne expected)
     let reads = reads + 1
     let word = word + 1
   end

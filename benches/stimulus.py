@@ -70,6 +70,8 @@ def pins(operations, trim, clocked=True):
     for name in names:
         waves[name] = []
     for cycle, (kind, word, data) in enumerate(operations):
+        if kind not in ("write", "read", "test", "idle"):
+            raise ValueError(f"unknown operation {kind!r} in cycle {cycle}")
         time = 0 if cycle == 0 else edge(cycle - 1) + INPUT_DELAY_NS
         values = {
             "ce": kind in ("write", "read", "test"),
@@ -156,12 +158,13 @@ def march():
 BENCHES = {"march": march, "read": read, "disturb": disturb, "power": power, "standby": standby}
 
 
-def main(targets):
-    for name in targets or BENCHES:
-        path = HERE / f"{name}_stimulus.spice"
-        path.write_text(BENCHES[name]())
-        print(f"wrote {path.relative_to(HERE.parent)}")
+def main(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, writer in BENCHES.items():
+        path = folder / f"{name}_stimulus.spice"
+        path.write_text(writer())
+        print(f"wrote {path}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    main(pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else HERE)

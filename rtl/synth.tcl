@@ -11,8 +11,7 @@ yosys read_slang $rtl_dir/sequencer.sv --top sequencer
 # Elaborate and optimize
 yosys synth -top sequencer -flatten
 
-# Map latches and logic
-yosys dfflibmap -liberty $liberty
+# Map logic
 yosys abc -liberty $liberty
 yosys opt_clean -purge
 

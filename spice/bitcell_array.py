@@ -2,6 +2,7 @@
 """Bitcell array netlist writer"""
 
 import pathlib
+import sys
 
 ROWS = 16
 COLUMNS = 16
@@ -37,6 +38,8 @@ def netlist():
 
 
 if __name__ == "__main__":
-    target = pathlib.Path(__file__).with_name("bitcell_array.spice")
+    folder = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).parent
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "bitcell_array.spice"
     target.write_text(netlist())
     print(f"wrote {target}")

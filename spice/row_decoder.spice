@@ -1,7 +1,7 @@
 * Row decoder
 
 .subckt row_decoder a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
-* address buffers
+* buffer address
 xa0_bar_n a0_bar a0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xa0_bar_p a0_bar a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xa0_true_n a0_true a0_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -19,7 +19,7 @@ xa3_bar_p a3_bar a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xa3_true_n a3_true a3_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xa3_true_p a3_true a3_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* wordline enable buffer, 16 NAND3 inputs
+* buffer wl_en for 16 row gates
 xen_bar_n wl_en_bar wl_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xen_bar_p wl_en_bar wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xen_n enable wl_en_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -77,8 +77,9 @@ xhigh3_nand_p2 high3_bar a3_true vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 a
 xhigh3_inv_n high3 high3_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhigh3_inv_p high3 high3_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* row gates
-* wl_en sits next to the output because it arrives last
+* gate rows
+* Place the wl_en device next to the output because wl_en arrives last.
+* Size the wordline inverter for 25 fF (16 access gates and 6.4 fF of wire).
 xrow0_n1 select0_bar enable row0_mid1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrow0_n2 row0_mid1 high0 row0_mid2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrow0_n3 row0_mid2 low0 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

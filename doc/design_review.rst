@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan of sram64x4 was reviewed before any design work by reviewers who had
+no part in it. They read the specification, the plan and the kit's model
+files, and worked each case by arithmetic. Nothing was simulated in the
+review. Every finding below was fixed in the plan before the circuits were
+drawn up. A second reading of the plan added cases S1 and S2, which were then
+run on the circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Latch pairs at 1/0.15 give 21 to 29 mV of pair sigma, so the untrimmed
+       offset sigma reaches 12 to 19 mV and fixed seeds of 120 amplifiers
+       fall outside the trim range.
+     - serious
+     - Input pair 4/0.5, latch NMOS and PMOS 2/0.5, weak 1/0.5 tail for a
+       first-phase gain near 3. Budget 5 mV sigma, limit 7 mV.
+     - trim bench at tt, 30 samples (offset_untrimmed printed)
+   * - R2
+     - A body-effect slope of 0.25 to 0.30 mV/mV, not 0.167, makes 30 mV taps
+       give steps over 6 mV at tt and 8.5 mV at 1.98 V, and the cold range
+       falls to 30 mV.
+     - serious
+     - Step of 5.3 mV at tt from taps re-spaced on runs at tt and ss.
+     - trimrange at all five corners, trim at tt
+   * - R3
+     - The data lines were never precharged, so a read right after a write
+       starts from the written data line and returns the last write.
+     - serious
+     - Precharge and equalizer on every dl/dlb pair, on pre_n, off in test
+       mode.
+     - read at every corner and bitline at ss, each read right after a write
+       of the opposite value at another word; the march
+   * - R4
+     - Clock gates enabled from registered pins ran one cycle behind, so the
+       first write after reset was lost.
+     - serious
+     - Gate enables come straight from the pins; the other inputs are
+       captured in latches transparent while clk is low.
+     - the march at every corner (the sequencer's own bench is not built yet)
+   * - R5
+     - Write drivers that follow a held level fight the precharge for 10 ns,
+       adding 0.1 to 0.2 mA.
+     - serious
+     - Write drivers and write mux act only while wclk is high.
+     - power at tt
+   * - R6
+     - Registered addresses settle after wl_en at ss, so the previous row
+       could pulse.
+     - serious
+     - Address latches transparent while clk is low.
+     - the march at every corner; read prints the peak of an unaddressed
+       wordline
+   * - R7
+     - Current benches started from metastable cells read about 1 mA.
+     - serious
+     - Every cell starts from a known state (.ic on its low node).
+     - power and standby
+   * - R8
+     - The 256-cycle march would outrun the default run limit of signoff.
+     - serious
+     - KLU, only q saved, a 1 ns output step, and a run limit set from the
+       measured time.
+     - the march's measured CPU time in the README
+   * - R9
+     - The kit's sf and fs sections are the reverse of their labels.
+     - minor
+     - Corners sf at 1.98 V and 85 C (read stability) and fs at 1.62 V and
+       -40 C (write margin).
+     - the march at every corner
+   * - R10
+     - The tapped and the grounded well recovered from an evaluation at
+       different rates, so the offset moved with the read rate.
+     - minor
+     - Each well is fed through a matched 100 kOhm res_high_po.
+     - trim prints offset_rate_mv
+   * - R11
+     - Test mode joined the tester pins to the precharging data lines.
+     - minor
+     - test_switch follows tm, the read mux and data-line precharge are off in
+       test mode.
+     - not built yet: a test-mode entry run is listed as pending
+   * - S1
+     - After a write, the address latches reopen when clk falls while the
+       wordline is still on, so an address that changed while clk was high
+       writes the old data into the next row.
+     - serious
+     - The sense timer ends the wordline of a write after a fixed pulse,
+       well before clk falls.
+     - disturb at every corner (row write_disturb)
+   * - S2
+     - Trimming at mid-supply common mode raises the body-effect slope, so a
+       code chosen there falls short in a read with dl and dlb near vdd.
+     - serious
+     - Trimming and every offset measurement hold ta_p and ta_n at vdd less
+       50 mV, the read's common mode.
+     - trim and trimrange
