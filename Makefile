@@ -32,7 +32,7 @@ sim: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Judge every configuration, then list what is still open
+# Judge every configuration
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	    echo "signoff: $$config"; \
@@ -43,7 +43,10 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep . || echo "none"
 
-test: pytest signoff pending
+# Print the open items even when a check fails
+test: pytest
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,144 @@
+"""Trim search tests"""
+
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "trim"))
+import search  # noqa: E402
+
+
+def comparators(offsets, balance_mv=0.0):
+    """Ideal latches with known offsets; None within balance_mv of the offset."""
+    def evaluate(probes):
+        rows = []
+        for offset in offsets:
+            row = []
+            for probe in probes:
+                if abs(probe - offset) < balance_mv:
+                    row.append(None)
+                else:
+                    row.append(probe > offset)
+            rows.append(row)
+        return rows
+    return evaluate
+
+
+def test_offsets_found_to_resolution():
+    print("checking offsets of four ideal latches")
+    known = [3.7, -12.3, 0.06, 40.2]
+    found = search.find_offsets(comparators(known), 4)
+    for value, target in zip(found, known):
+        assert abs(value - target) <= 0.13
+
+
+def test_offsets_with_undecided_latch():
+    print("checking a latch that cannot decide near its offset")
+    known = [-7.31, 21.0]
+    found = search.find_offsets(comparators(known, balance_mv=0.05), 2)
+    for value, target in zip(found, known):
+        assert abs(value - target) <= 0.13
+
+
+def test_offsets_from_start_windows():
+    print("checking a search that starts from windows, one offset outside its window")
+    known = [2.4, -3.1]
+    windows = [(1.0, 5.0), (0.0, 4.0)]
+    found = search.find_offsets(comparators(known), 2, start=windows)
+    for value, target in zip(found, known):
+        assert abs(value - target) <= 0.13
+
+
+def test_offset_out_of_span_fails():
+    print("checking an offset beyond the search span")
+    with pytest.raises(search.SearchError):
+        search.find_offsets(comparators([90.0]), 1)
+
+
+def test_wrong_decision_count_fails():
+    print("checking an evaluation with a missing amplifier")
+    with pytest.raises(search.SearchError):
+        search.find_offsets(lambda probes: [[True] * len(probes)], 2)
+
+
+def test_non_monotonic_decisions_fail():
+    print("checking decisions that contradict each other")
+    with pytest.raises(search.SearchError):
+        search.bracket([-5.0, 5.0], [True, False], -10.0, 10.0)
+
+
+def model_scan(bases, step_mv):
+    """Amplifiers whose offset moves step_mv a setting, with code 0 at index 7."""
+    def decide(indices):
+        return [0.0 > base + (index - 7) * step_mv for base, index in zip(bases, indices)]
+    return decide
+
+
+def test_scan_keeps_first_flipped_setting():
+    print("checking the trim scan on known offsets")
+    chosen = search.trim_scan(model_scan([-10.1, 20.0, 0.5, -1.0], 5.3), 4)
+    assert [search.SETTINGS[k] for k in chosen] == [(0, 2), (1, 3), (0, 0), (0, 1)]
+
+
+def test_scan_residual_is_within_one_step():
+    print("checking residuals after the trim scan")
+    bases = [-30.0, -17.2, 6.6, 33.0]
+    chosen = search.trim_scan(model_scan(bases, 5.0), 4)
+    for base, index in zip(bases, chosen):
+        residual = base + (index - 7) * 5.0
+        assert 0.0 <= residual < 5.0
+
+
+def test_scan_out_of_range_fails():
+    print("checking an amplifier beyond the trim range")
+    with pytest.raises(search.SearchError):
+        search.trim_scan(model_scan([-50.0], 5.0), 1)
+
+
+def test_settings_order():
+    print("checking the signed order of the settings")
+    assert len(search.SETTINGS) == 15
+    assert search.SETTINGS[0] == (1, 7)
+    assert search.SETTINGS[7] == (0, 0)
+    assert search.SETTINGS[-1] == (0, 7)
+
+
+def linear_offsets(steps):
+    offsets = {}
+    value = 0.0
+    offsets[search.SETTINGS[0]] = value
+    for setting, step in zip(search.SETTINGS[1:], steps):
+        value += step
+        offsets[setting] = value
+    return offsets
+
+
+def test_range_figures_known_answer():
+    print("checking shifts and largest step")
+    figures = search.range_figures(linear_offsets([5.0] * 14))
+    assert figures["shift_positive_mv"] == pytest.approx(35.0)
+    assert figures["shift_negative_mv"] == pytest.approx(-35.0)
+    assert figures["step_max_mv"] == pytest.approx(5.0)
+
+
+def test_largest_step_in_both_orders():
+    print("checking the largest step at either end")
+    first = search.range_figures(linear_offsets([7.5] + [5.0] * 13))
+    last = search.range_figures(linear_offsets([5.0] * 13 + [7.5]))
+    assert first["step_max_mv"] == pytest.approx(7.5)
+    assert last["step_max_mv"] == pytest.approx(7.5)
+
+
+def test_largest_step_counts_a_reversal():
+    print("checking a step that goes the wrong way")
+    figures = search.range_figures(linear_offsets([5.0] * 6 + [-9.0] + [5.0] * 7))
+    assert figures["step_max_mv"] == pytest.approx(9.0)
+
+
+def test_range_figures_missing_setting_fails():
+    print("checking a missing setting")
+    offsets = linear_offsets([5.0] * 14)
+    del offsets[(1, 4)]
+    with pytest.raises(search.SearchError):
+        search.range_figures(offsets)

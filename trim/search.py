@@ -1,0 +1,124 @@
+"""Offset and trim searches on latch decisions"""
+
+# Signed order of the 15 distinct settings, from the most negative offset upward.
+# Code 0 appears once, because both wells are grounded whatever the sign.
+SETTINGS = [(1, code) for code in range(7, 0, -1)] + [(0, 0)] + [(0, code) for code in range(1, 8)]
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+def bracket(probes, decisions, low, high, resolution=0.25):
+    """Narrow (low, high] with decisions at the probes.
+
+    True means the probe is above the offset and False below it. None, a latch that
+    could not decide, puts the offset at the probe.
+    """
+    for probe, above in zip(probes, decisions):
+        if above is None:
+            low = max(low, probe - resolution / 2)
+            high = min(high, probe + resolution / 2)
+        elif above and probe < high:
+            high = probe
+        elif not above and probe > low:
+            low = probe
+    # A latch close to balance can resolve either way, so accept a crossing of up to
+    # two resolution steps and centre the bracket on it.
+    if low >= high:
+        if low - high > 2 * resolution + 1e-9:
+            raise SearchError(f"decisions are not monotonic between {high:.3f} and {low:.3f} mV")
+        middle = (low + high) / 2
+        low, high = middle - resolution / 2, middle + resolution / 2
+    return low, high
+
+
+def probes_between(low, high, parts):
+    step = (high - low) / parts
+    return [low + step * k for k in range(1, parts)]
+
+
+def find_offsets(evaluate, count, span_mv=64.0, coarse_mv=8.0, resolution_mv=0.25, parts=4,
+                 start=None, max_rounds=12):
+    """Offsets (mV) of count amplifiers that share one differential input.
+
+    evaluate(probes) returns, for each amplifier, one decision a probe. The first round
+    is a grid over +-span_mv, or the edges and inner points of the windows in start.
+    Each later round splits every open bracket into parts, until every bracket is at
+    most resolution_mv wide. An offset outside its start window is still found,
+    in more rounds.
+    """
+    limit = span_mv + coarse_mv
+    grid_points = int(round(2 * span_mv / coarse_mv))
+    grid = [-span_mv + coarse_mv * k for k in range(grid_points + 1)]
+    brackets = [(-limit, limit)] * count
+    gridded = [start is None] * count
+    if start is None:
+        probes = grid
+    else:
+        if len(start) != count:
+            raise SearchError("one start window an amplifier is needed")
+        probes = sorted({p for low, high in start for p in [low, high] + probes_between(low, high, parts)})
+    for _ in range(max_rounds):
+        decisions = evaluate(probes)
+        if len(decisions) != count or any(len(row) != len(probes) for row in decisions):
+            raise SearchError("evaluation returned the wrong number of decisions")
+        brackets = [bracket(probes, row, *window, resolution_mv) for row, window in zip(decisions, brackets)]
+        probes = set()
+        for i, (low, high) in enumerate(brackets):
+            # an offset beyond its start window gets the coarse grid next
+            if high >= limit or low <= -limit:
+                if gridded[i]:
+                    raise SearchError(f"offset outside +-{span_mv:g} mV")
+                gridded[i] = True
+                probes.update(grid)
+            elif high - low > resolution_mv + 1e-9:
+                probes.update(probes_between(low, high, parts))
+        if not probes:
+            return [(low + high) / 2 for low, high in brackets]
+        probes = sorted(probes)
+    raise SearchError("offset search did not converge")
+
+
+def trim_scan(decide, count):
+    """Chosen setting index of each amplifier.
+
+    decide(indices) returns the decision of every amplifier at zero differential with
+    amplifier i at SETTINGS[indices[i]]. Every amplifier starts at the most negative
+    setting, where its output reads 1 (True), and steps upward until its output reads 0.
+    It keeps that setting. One that reads 0 at the start keeps the start, and one that
+    never flips is an error.
+    """
+    indices = [0] * count
+    done = [False] * count
+    while not all(done):
+        decisions = decide(list(indices))
+        if len(decisions) != count:
+            raise SearchError("scan returned the wrong number of decisions")
+        for i, above in enumerate(decisions):
+            # an undecided latch sits on its offset, which counts as the flip
+            if done[i] or not above:
+                done[i] = True
+            elif indices[i] == len(SETTINGS) - 1:
+                raise SearchError(f"amplifier {i} does not flip within the trim range")
+            else:
+                indices[i] += 1
+    return indices
+
+
+def signed_steps(offsets):
+    """Offset differences between adjacent settings in signed order."""
+    return [b - a for a, b in zip(offsets, offsets[1:])]
+
+
+def range_figures(offsets_by_setting):
+    """Shift at each end and the largest step, from offsets keyed by (sign, code)."""
+    missing = [s for s in SETTINGS if s not in offsets_by_setting]
+    if missing:
+        raise SearchError(f"no offset at settings {missing}")
+    zero = offsets_by_setting[(0, 0)]
+    ordered = [offsets_by_setting[s] for s in SETTINGS]
+    steps = signed_steps(ordered)
+    return {"shift_positive_mv": offsets_by_setting[(0, 7)] - zero,
+            "shift_negative_mv": offsets_by_setting[(1, 7)] - zero,
+            "step_max_mv": max(abs(s) for s in steps)}

@@ -1,0 +1,180 @@
+"""Sense slice runs through one ngspice session"""
+
+import os
+
+from simulator import Session, SimulationError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+AMPLIFIERS = 4
+PERIOD_NS = 20.0
+SAE_RISE_NS = 1.5
+SAE_FALL_NS = 10.0
+SAMPLE_NS = 9.5
+INPUT_MOVE_NS = 13.0
+EDGE_NS = 0.2
+MAX_LEVELS = 24
+COMMAND_LIMIT = 1000
+
+
+def kit_cells():
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+
+
+def setting_bits(sign, code):
+    """Static trim bits of one amplifier: code0, code1, code2, sign."""
+    if sign not in (0, 1) or not 0 <= code <= 7:
+        raise ValueError(f"no trim setting sign {sign} code {code}")
+    return [(code >> 0) & 1, (code >> 1) & 1, (code >> 2) & 1, sign]
+
+
+def write_deck(path, header, netlist, vdd):
+    trims = " ".join(f"trim{k}" for k in range(4 * AMPLIFIERS))
+    outs = " ".join(f"out{i}" for i in range(AMPLIFIERS)) + " " + " ".join(f"outb{i}" for i in range(AMPLIFIERS))
+    lines = ["* Sense slice trim run",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {kit_cells()}",
+             f".include {os.path.join(ROOT, 'benches', 'sense_slice.spice')}",
+             "",
+             f"vdd vdd 0 {vdd}",
+             "vss vss 0 0",
+             f"vtrim_en trim_en 0 {vdd}",
+             f"vtm tm 0 {vdd}",
+             "",
+             "* tester drive, 50 Ohm source and an estimated 1 pF of pin and pad",
+             f"vtest_p source_p 0 {vdd - 0.05}",
+             f"vtest_n source_n 0 {vdd - 0.05}",
+             "rtest_p source_p ta_p 50",
+             "rtest_n source_n ta_n 50",
+             "cpin_p ta_p 0 1p",
+             "cpin_n ta_n 0 1p",
+             "",
+             "vsae sae_in 0 0"]
+    lines += [f"vtrim{k} trim{k} 0 0" for k in range(4 * AMPLIFIERS)]
+    lines += ["",
+              f"xslice ta_p ta_n tm sae_in trim_en {trims} {outs} vdd vss sense_slice",
+              "",
+              "* Decisions near balance move by up to 0.6 mV at reltol 1e-4, so tighten it.",
+              ".options reltol=1e-5",
+              ".save " + " ".join(f"v(out{i}) v(outb{i})" for i in range(AMPLIFIERS)),
+              ".end"]
+    with open(path, "w") as deck:
+        deck.write("\n".join(lines) + "\n")
+
+
+def sae_pulse(every, vdd):
+    """PULSE of sae_in that fires in the last cycle of every group of every cycles."""
+    delay = (every - 1) * PERIOD_NS + SAE_RISE_NS
+    width = SAE_FALL_NS - SAE_RISE_NS - EDGE_NS
+    return [0.0, vdd, delay * 1e-9, EDGE_NS * 1e-9, EDGE_NS * 1e-9, width * 1e-9, every * PERIOD_NS * 1e-9]
+
+
+def input_wave(levels, common, every=1):
+    """PWL points of one tester pin, with levels[k] held through group k of every cycles."""
+    points = [(0.0, common + levels[0])]
+    for k in range(1, len(levels)):
+        if levels[k] == levels[k - 1]:
+            continue
+        move = ((k - 1) * every + every - 1) * PERIOD_NS + INPUT_MOVE_NS
+        points += [(move, common + levels[k - 1]), (move + 4 * EDGE_NS, common + levels[k])]
+    points.append((len(levels) * every * PERIOD_NS, common + levels[-1]))
+    return points
+
+
+def vector_text(values):
+    return "[ " + " ".join(f"{v:.9g}" for v in values) + " ]"
+
+
+def pwl_text(points):
+    return "[ " + " ".join(f"{t:.6g}n {v:.9g}" for t, v in points) + " ]"
+
+
+def decisions_at(times, out, outb, sample_times, split=0.05):
+    """Decision at each sample time.
+
+    True when outb is below out (inp above inn by more than the offset), False for
+    the reverse, and None when the two differ by less than split volts. A latch that
+    is still that close after most of the evaluation was balanced on its offset.
+    """
+    if not (len(times) == len(out) == len(outb)) or len(times) < 2:
+        raise SimulationError("waveforms of unequal or no length")
+    result = []
+    k = 0
+    for when in sample_times:
+        while k + 1 < len(times) and times[k + 1] <= when:
+            k += 1
+        if k + 1 >= len(times) or times[k] > when:
+            raise SimulationError(f"no waveform at {when * 1e9:.2f} ns")
+        span = times[k + 1] - times[k]
+        weight = (when - times[k]) / span if span > 0 else 0.0
+        high = out[k] + weight * (out[k + 1] - out[k])
+        low = outb[k] + weight * (outb[k + 1] - outb[k])
+        result.append(None if abs(high - low) < split else low < high)
+    return result
+
+
+class SliceRun:
+    """The sense slice at one corner and mismatch draw."""
+
+    def __init__(self, folder, header, netlist, vdd, log_name="ngspice.log"):
+        self.vdd = vdd
+
+        # Hold the tester pins at the read's common mode, vdd less half the 100 mV
+        # design differential, and never at mid-supply. The body-effect slope and the
+        # latch share of the offset both change with common mode.
+        self.common = vdd - 0.05
+
+        self.deck = os.path.join(folder, "sense_slice_run.sp")
+        write_deck(self.deck, header, netlist, vdd)
+        self.session = Session(os.path.join(folder, log_name))
+        self.session.load(self.deck)
+        self.settings = [(0, 0)] * AMPLIFIERS
+        self.cycles_run = 0
+
+    def set_trim(self, settings):
+        for i, (sign, code) in enumerate(settings):
+            for bit, level in enumerate(setting_bits(sign, code)):
+                self.session.command(f"alter vtrim{4 * i + bit} dc = {level * self.vdd}")
+        self.settings = list(settings)
+
+    def evaluate(self, differentials_mv, warmup=2, every=1):
+        """Decisions of all amplifiers for each differential (mV), one evaluation each.
+
+        Each run starts with warmup evaluations at its first level, so the wells reach
+        their periodic state, and sae fires on every cycle or on every fourth one.
+        """
+        result = [[] for _ in range(AMPLIFIERS)]
+        for first in range(0, len(differentials_mv), MAX_LEVELS):
+            chunk = differentials_mv[first:first + MAX_LEVELS]
+            for row, part in zip(result, self._evaluate_run(chunk, warmup, every)):
+                row.extend(part)
+        return result
+
+    def _evaluate_run(self, differentials_mv, warmup, every):
+        levels = [differentials_mv[0]] * warmup + list(differentials_mv)
+        cycles = len(levels) * every
+        half = [d * 1e-3 / 2 for d in levels]
+        self._alter("vtest_p", "pwl", pwl_text(input_wave(half, self.common, every)))
+        self._alter("vtest_n", "pwl", pwl_text(input_wave([-h for h in half], self.common, every)))
+        self._alter("vsae", "pulse", vector_text(sae_pulse(every, self.vdd)))
+        # a 1 ns step limit agrees with a 20 ps one to within the search resolution
+        self.session.command(f"tran 1n {cycles * PERIOD_NS:.6g}n")
+        self.cycles_run += cycles
+        times = self.session.vector("time")
+        samples = [((k + 1) * every - 1) * PERIOD_NS + SAMPLE_NS for k in range(len(levels))][warmup:]
+        samples = [when * 1e-9 for when in samples]
+        result = []
+        for i in range(AMPLIFIERS):
+            out = self.session.vector(f"out{i}")
+            outb = self.session.vector(f"outb{i}")
+            result.append(decisions_at(times, out, outb, samples))
+        return result
+
+    def _alter(self, source, kind, text):
+        # ngspice cuts a command line near 1024 characters, which would silently
+        # shorten the waveform, so refuse anything longer.
+        line = f"alter @{source}[{kind}] = {text}"
+        if len(line) > COMMAND_LIMIT:
+            raise SimulationError(f"waveform of {source} too long for one command ({len(line)} characters)")
+        self.session.command(line)
