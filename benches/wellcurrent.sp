@@ -1,7 +1,6 @@
 * P-well current at full trim code
 
 .include benches/sense_slice.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -9,7 +8,7 @@ vtrim_en trim_en 0 {vdd}
 vtm tm 0 {vdd}
 
 * tester pins at the read common mode with the 100 mV design differential
-vtest_p source_p 0 {vdd - 0.0}
+vtest_p source_p 0 {vdd}
 vtest_n source_n 0 {vdd - 0.1}
 rtest_p source_p ta_p 50
 rtest_n source_n ta_n 50

@@ -42,3 +42,67 @@ Error counts read as redirections
 The first march and disturb decks compared q with ``>`` inside ``.control``.
 ngspice takes ``>`` on a command line as output redirection, so every
 comparison was dropped and the run failed. The decks now use ``gt``.
+
+Body-effect slope lower than planned
+------------------------------------
+
+The trim was planned for a threshold shift of 0.25 to 0.30 mV per mV of
+forward bias. The input pair measured 0.15 mV per mV at the read common mode,
+so taps 20 mV apart gave only about 23 mV of range each way. The taps are now
+34.1 mV apart (t7 at 0.239 V, still below 0.35 V), and the string was cut to
+430 kOhm to keep the impedance at t7 under 50 kOhm.
+
+Untrimmed offset above its budget
+---------------------------------
+
+The untrimmed offset sigma is 7.82 mV over 30 samples at tt, against a budget
+of 5 mV and a ceiling of 7 mV. Shifting one device's threshold by 10 mV moves
+the offset by 10.5 mV for a latch NMOS, 0.94 mV per mV for an input device and
+about one eighteenth of the shift for a latch PMOS, so the first phase gives
+the latch NMOS almost no gain at this common mode. Weaker tails (0.5/1,
+0.42/1) and longer latch NMOS (2/1, 4/1) made it worse. The trimmed offset
+still meets its limit, with a worst case of 5.44 mV. This is not fixed.
+
+Shared tester pins coupled the amplifiers
+-----------------------------------------
+
+With a 1 kOhm tester source, the kickback of one amplifier through the test
+switch moved its neighbours' measured offsets by up to 1.9 mV. The trim
+benches model the tester as 50 Ohm with an estimated 1 pF of pin, which
+brings the shift below 0.1 mV.
+
+Shared taps couple the amplifiers' settings
+-------------------------------------------
+
+A neighbour's setting moves a tapped well by 0.5 to 0.7 mV through the shared
+taps, which shows as tt steps between 4.3 and 5.7 mV. Decoupling on the taps
+would remove it. This is not fixed.
+
+Long control commands were cut short
+------------------------------------
+
+ngspice cuts a command near 1024 characters, so a long ``alter`` of the
+test-input waveform was truncated, sae stayed high and the offsets looked
+larger than 64 mV. sae is now a pulse source, a run carries at most 24 input
+levels, and a longer command is refused.
+
+Slow regeneration near balance at 1.62 V and -40 C
+--------------------------------------------------
+
+Within about 0.1 mV of the offset, both outputs sat near 0.6 V for several
+nanoseconds at ss and fs. The offset search takes a latch that is undecided
+by less than 50 mV as balanced at that probe, and centres decisions that
+conflict within two resolution steps.
+
+Simulator tolerance moved the decisions
+---------------------------------------
+
+At reltol 1e-4 the decisions moved by up to 0.6 mV. The trim benches run at
+reltol 1e-5 with a 1 ns step, which agrees with a 20 ps step.
+
+Regular parts typed out by a script
+-----------------------------------
+
+The regular parts of ``row_decoder``, ``column_mux`` and ``sense_timer`` were
+first typed out by a short script that was not kept. Their sizes and
+structure were chosen by hand, and the files are edited by hand from now on.

@@ -104,3 +104,24 @@ run on the circuits.
      - Trimming and every offset measurement hold ta_p and ta_n at vdd less
        50 mV, the read's common mode.
      - trim and trimrange
+
+Outcome on the first cut
+------------------------
+
+The first transistor-level cut was run against each case. Figures come from
+the schematic.
+
+* R1: the untrimmed sigma is 7.82 mV over 30 samples at tt, above the 5 mV
+  budget and the 7 mV ceiling, because the latch NMOS pair gets almost no
+  first-phase gain. The trimmed offset still meets its limit (worst 5.44 mV).
+* R2: the body-effect slope measured 0.15 mV per mV, lower than the review's
+  figure, so the taps were spread to 34.1 mV. The range is at least 32.3 mV
+  each way and the largest step 6.31 mV over the five corners.
+* R7: a power run that first wrote every word and then measured over the
+  same alternating cycles was compared with the .ic start (see below).
+* S1: the disturb bench finds no error at any corner. A copy of the sense
+  timer whose write wordline lasted until wclk fell also passed at tt and ss,
+  because wl_en still falls before the address latches move, about 0.3 ns
+  after clk falls. The bench has therefore not yet been shown to catch an
+  overlap.
+* S2: trim and trimrange hold ta_p and ta_n at vdd less 50 mV.

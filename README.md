@@ -68,7 +68,7 @@ prints the open items. `make sim` runs the march at the typical corner alone.
 | trim_en | input | connects the trim string to vdd |
 | trim[15:0] | input | static trim, trim[4i+3] sign and trim[4i+2:4i] code of amplifier i |
 | test_en | input | test mode |
-| ta_p, ta_n | analog | tester inputs onto every amplifier |
+| ta_p, ta_n | analog | tester inputs onto every amplifier in test mode, held at vdd - 50 mV (the read common mode) while trimming |
 | vdd, vss | supply | 1.8 V and ground |
 
 Inputs are captured in latches that are transparent while clk is low, so they
@@ -79,7 +79,40 @@ physical checkerboard.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet), simulated
+by `signoff sim` on the benches named, at the corners of the specification
+(tt 1.8 V 27 C, ss 1.62 V -40 C with high res and cap, ff 1.98 V 85 C with
+low res and cap, sf 1.98 V 85 C, fs 1.62 V -40 C). Limits are the
+specification's.
+
+| Row | Limit | Result | Bench and corners |
+|---|---|---|---|
+| function_typical, function | 0 errors | 0 errors at every corner | march, tt ss ff sf fs |
+| access_time | at most 6 ns | 1.78 ns tt, 2.64 ns ss, 1.34 ns ff, 1.54 ns sf, 2.20 ns fs | read, all five |
+| bitline_differential | at least 50 mV | 510 mV | bitline, ss |
+| offset_trimmed | within 6 mV | -0.19 to +5.44 mV over 30 samples of four amplifiers | trim, tt |
+| offset_untrimmed | reported | sigma 7.82 mV, -17.2 to +25.9 mV | trim, tt |
+| trim_range_positive | at least 30 mV | 35.9 tt, 32.6 ss, 39.4 ff, 38.9 sf, 33.5 fs (mV) | trimrange, all five |
+| trim_range_negative | at most -30 mV | -35.4 tt, -32.3 ss, -38.8 ff, -38.0 sf, -32.9 fs (mV) | trimrange, all five |
+| trim_step | at most 8 mV | 5.69 tt, 5.13 ss, 6.31 ff, 6.00 sf, 5.38 fs (mV) | trimrange, all five |
+| well_current | at most 1 uA | 0.80 nA | wellcurrent, ff |
+| supply_current | at most 120 uA | 97.5 uA | power, tt |
+| standby_current (stretch) | at most 10 uA | 10.65 uA, unmet | standby, ff |
+| write_disturb (project row) | 0 errors | 0 errors at every corner | disturb, all five |
+| model_agreement | within 10 % | not built | |
+| sequencer and flow rows | 0 failures, no negative slack | not built | |
+
+The open rows and parts are listed in `signoff/pending`, which `make test`
+prints.
+
+The march is the longest run. Its 256 cycles took 20.1 minutes of CPU at tt
+when it ran alone on this 8-core machine, and the slowest corner (ss) took
+29 minutes of wall time when the five corners ran side by side. Its bench
+allows 45 minutes a run.
+
+The trim procedure holds ta_p and ta_n at vdd - 50 mV, the common mode of a
+read, while it steps each amplifier's setting from sign 1, code 7 upward
+until the output flips. A trim run takes about one CPU minute a sample.
 
 ## Project layout
 
