@@ -117,8 +117,9 @@ the schematic.
 * R2: the body-effect slope measured 0.15 mV per mV, lower than the review's
   figure, so the taps were spread to 34.1 mV. The range is at least 32.3 mV
   each way and the largest step 6.31 mV over the five corners.
-* R7: a power run that first wrote every word and then measured over the
-  same alternating cycles was compared with the .ic start (see below).
+* R7: a development copy of the power bench that first wrote every word
+  and then measured the same 24 alternating cycles read 97.33 uA at tt,
+  against 97.46 uA from the .ic start.
 * S1: the disturb bench finds no error at any corner. A copy of the sense
   timer whose write wordline lasted until wclk fell also passed at tt and ss,
   because wl_en still falls before the address latches move, about 0.3 ns
