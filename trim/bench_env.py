@@ -28,3 +28,15 @@ def report(name, value):
 
 def progress(text):
     print(text, file=sys.stderr, flush=True)
+
+
+def run_bench(main):
+    """Run a command bench, and exit non-zero when a simulation or a search fails."""
+    from search import SearchError
+    from simulator import SimulationError
+
+    try:
+        main()
+    except (SimulationError, SearchError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

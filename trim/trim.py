@@ -1,11 +1,9 @@
 """Offset trim of the four sense amplifiers on one mismatch sample"""
 
-import sys
 import time
 
-from bench_env import bench_paths, progress, report, setting
-from search import SETTINGS, SearchError, find_offsets, trim_scan
-from simulator import SimulationError
+from bench_env import bench_paths, progress, report, run_bench, setting
+from search import SETTINGS, find_offsets, trim_scan
 from slice_bench import AMPLIFIERS, SliceRun
 
 RATE_WINDOW_MV = 2.0
@@ -50,8 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, SearchError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main)

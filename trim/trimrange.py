@@ -1,11 +1,9 @@
 """Trim range and step of the sense slice at one corner"""
 
-import sys
 import time
 
-from bench_env import bench_paths, progress, report, setting
-from search import SETTINGS, SearchError, find_offsets, range_figures
-from simulator import SimulationError
+from bench_env import bench_paths, progress, report, run_bench, setting
+from search import SETTINGS, find_offsets, range_figures
 from slice_bench import AMPLIFIERS, SliceRun
 
 
@@ -34,8 +32,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, SearchError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main)

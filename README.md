@@ -79,10 +79,13 @@ physical checkerboard.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated
-by `signoff sim` on the benches named, at the corners of the specification
-(tt 1.8 V 27 C, ss 1.62 V -40 C with high res and cap, ff 1.98 V 85 C with
-low res and cap, sf 1.98 V 85 C, fs 1.62 V -40 C). Limits are the
+Every figure below comes from the schematic (no block is drawn yet). The
+worst case of each row is from `make test` on a clean clone of this
+repository, whose `signoff run` ended in SIGNOFF OPEN with every failure on the
+pending list. The figures at each corner are from `signoff sim` runs of the
+same benches during development, and agree with it. The corners are tt
+(1.8 V, 27 C), ss (1.62 V, -40 C, high res and cap), ff (1.98 V, 85 C, low res
+and cap), sf (1.98 V, 85 C) and fs (1.62 V, -40 C). Limits are the
 specification's.
 
 | Row | Limit | Result | Bench and corners |
@@ -96,7 +99,7 @@ specification's.
 | trim_range_negative | at most -30 mV | -35.4 tt, -32.3 ss, -38.8 ff, -38.0 sf, -32.9 fs (mV) | trimrange, all five |
 | trim_step | at most 8 mV | 5.69 tt, 5.13 ss, 6.31 ff, 6.00 sf, 5.38 fs (mV) | trimrange, all five |
 | well_current | at most 1 uA | 0.80 nA | wellcurrent, ff |
-| supply_current | at most 120 uA | 97.5 uA | power, tt |
+| supply_current | at most 120 uA | 97.7 uA | power, tt |
 | standby_current (stretch) | at most 10 uA | 10.65 uA, unmet | standby, ff |
 | write_disturb (project row) | 0 errors | 0 errors at every corner | disturb, all five |
 | model_agreement | within 10 % | not built | |
@@ -106,9 +109,10 @@ The open rows and parts are listed in `signoff/pending`, which `make test`
 prints.
 
 The march is the longest run. Its 256 cycles took 20.1 minutes of CPU at tt
-when it ran alone on this 8-core machine, and the slowest corner (ss) took
-29 minutes of wall time when the five corners ran side by side. Its bench
-allows 45 minutes a run.
+when it ran alone on an 8-core machine. In `make test` on that machine the
+five corners ran side by side with the other benches and took 28 to 29.5
+minutes each, and the whole `make test` took about 30 minutes. The march's
+bench allows 45 minutes a run.
 
 The trim procedure holds ta_p and ta_n at vdd - 50 mV, the common mode of a
 read, while it steps each amplifier's setting from sign 1, code 7 upward
