@@ -2,7 +2,12 @@ Design notes
 ============
 
 Each note gives a failure met while the macro was brought up, its cause and
-its fix. Figures come from schematic simulations at the corner named.
+its fix. Every figure comes from the schematic, at the corner named. The timer
+and write-pulse figures come from a development deck of the read and write
+path (array, precharge, decoder, column mux and timer, with 17 fF standing in
+for each amplifier input), which is not committed. The offset and trim
+figures come from the trim and trimrange benches, and the supply figures from
+the power bench.
 
 Sequencer latches lost their reset
 ----------------------------------
