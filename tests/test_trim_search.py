@@ -1,6 +1,7 @@
 """Trim search tests"""
 
 import pathlib
+import random
 import sys
 
 import pytest
@@ -142,3 +143,95 @@ def test_range_figures_missing_setting_fails():
     del offsets[(1, 4)]
     with pytest.raises(search.SearchError):
         search.range_figures(offsets)
+
+
+def test_vote_takes_the_majority():
+    print("checking majority votes")
+    assert search.vote([True, False, True]) is True
+    assert search.vote([False, True, False]) is False
+    assert search.vote([True, None, False]) is None
+    assert search.vote([None, False, False]) is False
+    assert search.vote([True]) is True
+
+
+def test_vote_refuses_even_or_garbled_decisions():
+    print("checking an even count and a garbled decision")
+    with pytest.raises(search.SearchError):
+        search.vote([True, False])
+    with pytest.raises(search.SearchError):
+        search.vote([True, "1", False])
+    with pytest.raises(search.SearchError):
+        search.voted(lambda probes: [], 2)
+
+
+def test_voted_groups_repeated_probes():
+    print("checking that each probe is decided votes times in a row")
+    seen = []
+
+    def evaluate(probes):
+        seen.append(list(probes))
+        # first amplifier: the second of three decisions at each probe disagrees
+        return [[k % 3 != 1 for k in range(len(probes))], [p > 1.0 for p in probes]]
+
+    rows = search.voted(evaluate, 3)([0.5, 2.0])
+    assert seen == [[0.5, 0.5, 0.5, 2.0, 2.0, 2.0]]
+    assert rows == [[True, True], [False, True]]
+
+
+def test_nearer_setting_in_both_orders():
+    print("checking the nearer of the two settings around the flip")
+    assert search.nearer_settings([5, 9], [2.0, 4.0], [-3.5, -1.5]) == [5, 8]
+    assert search.nearer_settings([9, 5], [4.0, 2.0], [-1.5, -3.5]) == [8, 5]
+
+
+def test_nearer_setting_edges():
+    print("checking a tie, a scan that stopped at its start, and missing offsets")
+    assert search.nearer_settings([6], [2.5], [-2.5]) == [6]
+    assert search.nearer_settings([0], [1.0], [None]) == [0]
+    with pytest.raises(search.SearchError):
+        search.nearer_settings([4], [1.0], [None])
+    with pytest.raises(search.SearchError):
+        search.nearer_settings([4, 5], [1.0], [-1.0, -2.0])
+
+
+class NoisyLatches:
+    """Latches whose offset moves step_mv a setting, deciding with seeded Gaussian noise."""
+
+    def __init__(self, bases, step_mv, noise_mv, seed):
+        self.bases = bases
+        self.step_mv = step_mv
+        self.noise_mv = noise_mv
+        self.random = random.Random(seed)
+        self.indices = [0] * len(bases)
+
+    def offset(self, i):
+        return self.bases[i] + (self.indices[i] - 7) * self.step_mv
+
+    def evaluate(self, probes):
+        return [[p + self.random.gauss(0.0, self.noise_mv) > self.offset(i) for p in probes]
+                for i in range(len(self.bases))]
+
+    def true_flips(self):
+        flips = []
+        for i, base in enumerate(self.bases):
+            flips.append(next(k for k in range(15) if base + (k - 7) * self.step_mv > 0.0))
+        return flips
+
+
+def noisy_scan(latches, votes):
+    evaluate = search.voted(latches.evaluate, votes)
+
+    def decide(indices):
+        latches.indices = list(indices)
+        return [row[0] for row in evaluate([0.0])]
+    return search.trim_scan(decide, len(latches.bases))
+
+
+def test_votes_find_the_true_flip_of_noisy_latches():
+    print("checking the scan on noisy latches with one and with fifteen votes")
+    # offsets sit 2.5 to 2.8 mV from zero at the settings on either side of each flip
+    bases = [-13.25, 8.0, 2.5, -24.0] * 4
+    single = NoisyLatches(bases, 5.3, 2.0, seed=11)
+    voting = NoisyLatches(bases, 5.3, 2.0, seed=11)
+    assert noisy_scan(single, 1) != single.true_flips()
+    assert noisy_scan(voting, 15) == voting.true_flips()

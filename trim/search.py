@@ -106,6 +106,67 @@ def trim_scan(decide, count):
     return indices
 
 
+def vote(decisions):
+    """Majority of an odd number of decisions of one latch at one point.
+
+    An undecided latch (None) votes for neither side, so a point without a strict
+    majority for one side is taken as balanced and returns None.
+    """
+    if len(decisions) % 2 == 0:
+        raise SearchError(f"an odd number of decisions is needed, not {len(decisions)}")
+    above = sum(1 for d in decisions if d is True)
+    below = sum(1 for d in decisions if d is False)
+    if above + below + sum(1 for d in decisions if d is None) != len(decisions):
+        raise SearchError(f"decisions must be True, False or None: {decisions}")
+    if 2 * above > len(decisions):
+        return True
+    if 2 * below > len(decisions):
+        return False
+    return None
+
+
+def voted(evaluate, votes):
+    """evaluate(probes) with each probe decided votes times in a row, reduced by majority.
+
+    A latch near balance decides by its own noise, so a single decision can stop the
+    scan one setting early or late on silicon.
+    """
+    if votes < 1 or votes % 2 == 0:
+        raise SearchError(f"votes must be odd and positive, not {votes}")
+    if votes == 1:
+        return evaluate
+
+    def run(probes):
+        repeated = [p for p in probes for _ in range(votes)]
+        rows = evaluate(repeated)
+        if any(len(row) != len(repeated) for row in rows):
+            raise SearchError("evaluation returned the wrong number of decisions")
+        return [[vote(row[k * votes:(k + 1) * votes]) for k in range(len(probes))] for row in rows]
+    return run
+
+
+def nearer_settings(flipped, offsets_flipped, offsets_before):
+    """Setting index of each amplifier whose offset lies nearer zero.
+
+    flipped holds the scan's index, at which the output first read 0. offsets_before
+    holds the offset one setting lower, or None where the scan stopped at its start.
+    A tie keeps the flipping setting.
+    """
+    if not len(flipped) == len(offsets_flipped) == len(offsets_before):
+        raise SearchError("one offset a setting and amplifier is needed")
+    chosen = []
+    for index, at_flip, before in zip(flipped, offsets_flipped, offsets_before):
+        if before is None:
+            if index != 0:
+                raise SearchError(f"no offset below setting {index}")
+            chosen.append(index)
+        elif index == 0:
+            raise SearchError("an offset below the first setting")
+        else:
+            chosen.append(index - 1 if abs(before) < abs(at_flip) else index)
+    return chosen
+
+
 def signed_steps(offsets):
     """Offset differences between adjacent settings in signed order."""
     return [b - a for a, b in zip(offsets, offsets[1:])]

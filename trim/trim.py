@@ -1,42 +1,69 @@
 """Offset trim of the four sense amplifiers on one mismatch sample"""
 
+import argparse
 import time
 
 from bench_env import bench_paths, progress, report, run_bench, setting
-from search import SETTINGS, find_offsets, trim_scan
+from search import SETTINGS, find_offsets, nearer_settings, trim_scan, voted
 from slice_bench import AMPLIFIERS, SliceRun
 
 RATE_WINDOW_MV = 2.0
+STEP_WINDOW_MV = 8.0
+
+
+def listed(values):
+    return " ".join(f"{v:.3f}" for v in values)
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    # ngspice's transient is noiseless, so the bench takes one decision a point.
+    # A tester takes an odd number, because a latch near balance decides by its noise.
+    parser.add_argument("--votes", type=int, default=1, help="decisions a point, odd")
+    options = parser.parse_args()
+
     folder, header, netlist = bench_paths()
     vdd = float(setting("SIGNOFF_VDD"))
     sample = setting("SIGNOFF_SEED")
     start = time.process_time()
     run = SliceRun(folder, header, netlist, vdd)
+    evaluate = voted(run.evaluate, options.votes)
+
+    def offsets_at(indices, windows=None):
+        run.set_trim([SETTINGS[k] for k in indices])
+        return find_offsets(evaluate, AMPLIFIERS, start=windows)
 
     # Measure the untrimmed offsets
-    run.set_trim([(0, 0)] * AMPLIFIERS)
-    before = find_offsets(run.evaluate, AMPLIFIERS)
-    progress(f"sample {sample}: untrimmed " + " ".join(f"{v:.3f}" for v in before) + " mV")
+    before = offsets_at([SETTINGS.index((0, 0))] * AMPLIFIERS)
+    progress(f"sample {sample}: untrimmed {listed(before)} mV")
 
     # Step every amplifier up from the most negative setting at zero differential
     def decide(indices):
         run.set_trim([SETTINGS[k] for k in indices])
-        return [row[0] for row in run.evaluate([0.0])]
+        return [row[0] for row in evaluate([0.0])]
 
-    chosen = trim_scan(decide, AMPLIFIERS)
+    flipped = trim_scan(decide, AMPLIFIERS)
+    progress(f"sample {sample}: outputs flip at {[SETTINGS[k] for k in flipped]}")
+
+    # Measure the flipping setting and the one below it, and keep the nearer
+    at_flip = offsets_at(flipped, [(-1.0, STEP_WINDOW_MV)] * AMPLIFIERS)
+    lower = [max(k - 1, 0) for k in flipped]
+    at_lower = offsets_at(lower, [(-STEP_WINDOW_MV, 1.0)] * AMPLIFIERS)
+    below = [value if k > 0 else None for k, value in zip(flipped, at_lower)]
+    progress(f"sample {sample}: at the flip {listed(at_flip)} mV, one setting lower {listed(at_lower)} mV")
+    chosen = nearer_settings(flipped, at_flip, below)
     settings = [SETTINGS[k] for k in chosen]
     progress(f"sample {sample}: settings (sign, code) {settings}")
 
     # Measure the trimmed offsets, then again with sae on every fourth cycle
-    run.set_trim(settings)
-    after = find_offsets(run.evaluate, AMPLIFIERS)
-    progress(f"sample {sample}: trimmed " + " ".join(f"{v:.3f}" for v in after) + " mV")
+    expected = [f if k == c else b for k, c, f, b in zip(flipped, chosen, at_flip, at_lower)]
+    windows = [(v - RATE_WINDOW_MV, v + RATE_WINDOW_MV) for v in expected]
+    after = offsets_at(chosen, windows)
+    progress(f"sample {sample}: trimmed {listed(after)} mV")
     windows = [(v - RATE_WINDOW_MV, v + RATE_WINDOW_MV) for v in after]
-    slow = find_offsets(lambda probes: run.evaluate(probes, every=4), AMPLIFIERS, start=windows)
-    progress(f"sample {sample}: trimmed, sae every fourth cycle " + " ".join(f"{v:.3f}" for v in slow) + " mV")
+    slow = find_offsets(voted(lambda probes: run.evaluate(probes, every=4), options.votes), AMPLIFIERS,
+                        start=windows)
+    progress(f"sample {sample}: trimmed, sae every fourth cycle {listed(slow)} mV")
 
     for value in before:
         report("offset_before_mv", value)
