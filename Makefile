@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all sequencer generated sim test pytest signoff pending clean
+.PHONY: all sequencer generated sim crossings test pytest signoff pending clean
 
 all: sequencer generated
 
@@ -28,6 +28,14 @@ generated:
 # Run the march at the typical corner
 sim: all
 	signoff sim signoff/sram64x4.toml march --corner tt
+
+# Run each block's shortest bench at the crossings, outside CI
+CROSSINGS := ss_hot,ff_cold,sf_cold,fs_hot,ss_low_rc,ff_high_rc
+CROSSING_BENCHES := read bitline disturb testmode cell trimrange wellcurrent standby
+
+crossings: all
+	signoff sim crossings/sram64x4.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out $(BUILD)/crossings
+	@echo "crossings: figures in $(BUILD)/crossings/spec/table.md"
 
 pytest:
 	$(PYTHON) -m pytest -q tests
