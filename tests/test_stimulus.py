@@ -64,6 +64,82 @@ def test_unknown_operation_is_refused():
         stimulus.pins([("erase", 0, None)], ((0, 0),) * 4)
 
 
+def test_pause_holds_the_clock_low():
+    print("checking a stopped clock")
+    operations = [("read", 0, None), ("pause", 0, None), ("test", 0, 1), ("read", 0, None)]
+    rising = [time for time, value in stimulus.pins(operations, ((0, 0),) * 4)["clk"] if value == "{vdd}"]
+    assert rising == [stimulus.edge(0), stimulus.edge(2), stimulus.edge(3)]
+
+
+def test_test_enable_rises_while_the_clock_is_stopped():
+    print("checking test_en against the stopped clock")
+    operations = [("read", 0, None), ("pause", 0, None), ("test", 0, 1), ("read", 0, None)]
+    waves = stimulus.pins(operations, ((0, 0),) * 4)
+    assert waves["test_en"] == [(0, "0"), (stimulus.edge(0) + 1, "0"), (stimulus.edge(1) + 1, "{vdd}"),
+                                (stimulus.edge(2) + 1, "0")]
+    falling = [time for time, value in waves["clk"][1:] if value == "0"]
+    assert falling[0] < stimulus.edge(1) + 1 < stimulus.edge(2)
+    assert waves["ce"][1] == (stimulus.edge(0) + 1, "0")
+
+
+def test_tester_pins_split_by_sign_while_clock_is_low():
+    print("checking the tester differential")
+    operations = [("read", 0, None), ("test", 0, 1), ("test", 0, -1), ("read", 0, None)]
+    waves = stimulus.tester(operations)
+    half_period = stimulus.PERIOD_NS / 2
+    assert waves["ta_p"] == [(0, "{vdd - 0.05}"), (stimulus.edge(0) + half_period, "{vdd}"),
+                             (stimulus.edge(1) + half_period, "{vdd - 0.1}"),
+                             (stimulus.edge(2) + half_period, "{vdd - 0.05}")]
+    assert waves["ta_n"] == [(0, "{vdd - 0.05}"), (stimulus.edge(0) + half_period, "{vdd - 0.1}"),
+                             (stimulus.edge(1) + half_period, "{vdd}"),
+                             (stimulus.edge(2) + half_period, "{vdd - 0.05}")]
+
+
+def test_tester_pins_have_their_own_sources():
+    print("checking the tester drive")
+    text = stimulus.stimulus("title", [("idle", 0, None)], stimulus.checkerboard)
+    assert "r_ta_p source_ta_p pad_ta_p 50" in text
+    assert "r_ta_n source_ta_n pad_ta_n 50" in text
+    assert "v_ta_p_meter pad_ta_p ta_p 0" in text
+    assert "v_ta_n_meter pad_ta_n ta_n 0" in text
+
+
+def test_test_cycle_without_a_sign_is_refused():
+    print("checking a test cycle with a garbled sign")
+    for sign in (None, 0, 2, [1, 0, 1, 0]):
+        with pytest.raises(ValueError):
+            stimulus.pins([("test", 0, sign)], ((0, 0),) * 4)
+
+
+def test_read_keeps_q_through_a_read_for_both_values():
+    print("checking the held reads of the read stimulus")
+    operations = stimulus.read_operations()
+    contents = {word: stimulus.checkerboard(word) for word in range(stimulus.WORDS)}
+    q, held, kinds = None, {0: set(), 1: set()}, []
+    for kind, word, data in operations:
+        if kind == "write":
+            contents[word] = data
+        elif kind == "read":
+            value = contents[word]
+            if value == q:
+                for bit in range(stimulus.BITS):
+                    held[value[bit]].add(bit)
+            q = value
+        kinds.append(kind)
+    assert held == {0: set(range(4)), 1: set(range(4))}
+    assert [cycle for cycle, kind in enumerate(kinds) if kind == "read"] == [2, 4, 7, 9, 10, 12]
+
+
+def test_read_uses_full_trim_code():
+    print("checking the read stimulus trim")
+    text = stimulus.read()
+    for amplifier, sign in enumerate((0, 1, 0, 1)):
+        for bit in range(3):
+            assert f"v_trim{4 * amplifier + bit} source_trim{4 * amplifier + bit} 0 pwl(0 {{vdd}})" in text
+        level = "{vdd}" if sign else "0"
+        assert f"v_trim{4 * amplifier + 3} source_trim{4 * amplifier + 3} 0 pwl(0 {level})" in text
+
+
 def test_committed_stimulus_is_current(tmp_path):
     print("checking the committed stimulus files")
     stimulus.main(tmp_path)
