@@ -21,6 +21,10 @@ cload1 q1 0 20f
 cload2 q2 0 20f
 cload3 q3 0 20f
 
+* Integrate with gear. At the 0.1 ns step the trapezoidal rule rings on the clock nets and
+* puts access 4 % above a 0.02 ns step, while gear stays within 1 % at the same cost.
+.option method=gear
+
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.wl7) v(xdut.sae)
 + v(xdut.pwa0) v(xdut.pwa1) v(xdut.pwa2) v(xdut.pwa3) v(xdut.pwb0) v(xdut.pwb1) v(xdut.pwb2) v(xdut.pwb3)
 .tran 0.1n 280n

@@ -21,6 +21,9 @@ cload1 q1 0 20f
 cload2 q2 0 20f
 cload3 q3 0 20f
 
+* Integrate with gear, because the trapezoidal rule rings on the clock nets at the 0.1 ns step
+.option method=gear
+
 .save v(q0) v(q1) v(q2) v(q3) v(vdd) i(v_ta_p_meter)
 .tran 0.1n 220n
 
