@@ -55,7 +55,7 @@ xprecharge15 bl15 blb15 pre_n vdd precharge
 * columns and write drivers
 xmux bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ a4 a5 rd_en wclk pre_n tm din_l0 din_l1 din_l2 din_l3 dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3
++ a4 a5 rd_en rclk wclk pre_n tm din_l0 din_l1 din_l2 din_l3 dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3
 + vdd vss column_mux
 
 * test access
