@@ -22,6 +22,9 @@ cload2 q2 0 20f
 cload3 q3 0 20f
 
 
+* Integrate with gear, because the trapezoidal rule rings on the clock nets
+.option method=gear
+
 .save v(xdut.sae) v(xdut.dl0) v(xdut.dl1) v(xdut.dl2) v(xdut.dl3) v(xdut.dlb0) v(xdut.dlb1) v(xdut.dlb2) v(xdut.dlb3)
 .tran 0.1n 200n
 

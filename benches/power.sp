@@ -22,6 +22,9 @@ cload2 q2 0 20f
 cload3 q3 0 20f
 
 
+* Integrate with gear, because the trapezoidal rule rings on the clock nets
+.option method=gear
+
 .save i(vvdd)
 .tran 1n 680n
 
