@@ -21,12 +21,55 @@ cload1 q1 0 20f
 cload2 q2 0 20f
 cload3 q3 0 20f
 
+* array share
+* A second bitcell_array on its own supply gives the array's part, because the macro's
+* supply cannot be split without an ammeter inside it. At the operating point its
+* wordline is high and bl is held at 0, which writes a 0 into every cell. A cell leaks
+* the same with either value, so this stands in for the checkerboard in the macro.
+varray vdd_array 0 {vdd}
+v_array_bl source_array_bl 0 pwl(0 0 4n 0 4.2n {vdd})
+.ic v(array_bl)=0
+v_array_wl source_array_wl 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
+xbuffer_array_wl source_array_wl 0 0 vio vio array_wl sky130_fd_sc_hd__buf_2
+xhold_bl source_array_bl array_bl 0 sky130_fd_pr__res_high_po w=0.35 l=2
+xhold_blb vdd_array array_blb 0 sky130_fd_pr__res_high_po w=0.35 l=2
+xarray array_wl array_wl array_wl array_wl array_wl array_wl array_wl array_wl
++ array_wl array_wl array_wl array_wl array_wl array_wl array_wl array_wl
++ array_bl array_bl array_bl array_bl array_bl array_bl array_bl array_bl
++ array_bl array_bl array_bl array_bl array_bl array_bl array_bl array_bl
++ array_blb array_blb array_blb array_blb array_blb array_blb array_blb array_blb
++ array_blb array_blb array_blb array_blb array_blb array_blb array_blb array_blb
++ vdd_array 0 bitcell_array
 
-.save i(vvdd)
-.tran 1n 400n
+* output latch state
+* Start every output latch at q = 0, which leaks about 0.08 uA a bit more than q = 1 at ff,
+* so the figure does not rest on the state that the operating point happens to pick.
+.ic v(xdut.xlatch0.held)=0 v(xdut.xlatch1.held)=0 v(xdut.xlatch2.held)=0 v(xdut.xlatch3.held)=0
 
-* average once the wells and the trim string have settled
-.meas tran idd avg i(vvdd) from=300n to=400n
-.meas tran idd_ua param='-1e6 * idd'
+.save i(vvdd) i(varray) i(v_array_bl)
+
+.control
+* run with the trim string enabled, averaged once the wells have settled
+tran 1n 400n
+meas tran idd avg i(vvdd) from=300n to=400n
+meas tran array_cells avg i(varray) from=300n to=400n
+meas tran array_bitlines avg i(v_array_bl) from=300n to=400n
+let idd_ua = -1e6 * idd
+let array_ua = -1e6 * (array_cells + array_bitlines)
+echo "idd_ua = $&idd_ua"
+echo "array_ua = $&array_ua"
+set idd_on = $&idd_ua
+set array_share = $&array_ua
+
+* rerun with trim_en low
+* Both runs start from the same .ic state, so the difference is the string's share.
+alter @v_trim_en[pwl] = [ 0 0 ]
+tran 1n 400n
+meas tran idd_off avg i(vvdd) from=300n to=400n
+let string_ua = $idd_on + 1e6 * idd_off
+let periphery_ua = $idd_on - string_ua - $array_share
+echo "string_ua = $&string_ua"
+echo "periphery_ua = $&periphery_ua"
+.endc
 
 .end

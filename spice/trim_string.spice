@@ -6,21 +6,34 @@
 xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* enable switch, a few kOhm against 430 kOhm
+* enable switch, a few kOhm against 800 kOhm
 xenable top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* upper string, 4.2 uA at 1.8 V
-xupper top t7 vss sky130_fd_pr__res_high_po w=0.35 l=373.4
+* The string is 800 kOhm, which holds it near 2.5 uA at 1.98 V and 85 C for the standby
+* budget. Every resistor is two equal units in series, so the tap ratios stay those of
+* the 400 kOhm first cut at every corner. The top tap is now near 95 kOhm, and four wells
+* sharing it settle with a time constant near 110 ns at tt, which the trim warm-up covers.
 
-* tap segments, about 8.2 kOhm (34 mV) each
+* upper string, 2.2 uA at 1.8 V
+xupper_a top upper_m vss sky130_fd_pr__res_high_po w=0.35 l=373.4
+xupper_b upper_m t7 vss sky130_fd_pr__res_high_po w=0.35 l=373.4
+
+* tap segments, about 16 kOhm (34 mV) each
 * The body-effect slope is near 0.15 mV of offset a mV of well bias, so 34 mV a tap
-* gives about 5 mV a step. Tap impedance stays below 50 kOhm at t7.
-xseg7 t7 t6 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-xseg6 t6 t5 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-xseg5 t5 t4 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-xseg4 t4 t3 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-xseg3 t3 t2 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-xseg2 t2 t1 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-xseg1 t1 vss vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+* gives about 5 mV a step.
+xseg7_a t7 seg7_m vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg7_b seg7_m t6 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg6_a t6 seg6_m vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg6_b seg6_m t5 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg5_a t5 seg5_m vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg5_b seg5_m t4 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg4_a t4 seg4_m vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg4_b seg4_m t3 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg3_a t3 seg3_m vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg3_b seg3_m t2 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg2_a t2 seg2_m vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg2_b seg2_m t1 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg1_a t1 seg1_m vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg1_b seg1_m vss vss sky130_fd_pr__res_high_po w=0.35 l=7.3
 
 .ends trim_string

@@ -138,7 +138,7 @@ class SliceRun:
                 self.session.command(f"alter vtrim{4 * i + bit} dc = {level * self.vdd}")
         self.settings = list(settings)
 
-    def evaluate(self, differentials_mv, warmup=2, every=1):
+    def evaluate(self, differentials_mv, warmup=35, every=1):
         """Decisions of all amplifiers for each differential (mV), one evaluation each.
 
         Each run starts with warmup evaluations at its first level, so the wells reach
