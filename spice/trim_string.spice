@@ -11,8 +11,7 @@ xenable top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 
 * The string is 800 kOhm, which holds it near 2.5 uA at 1.98 V and 85 C for the standby
 * budget. Every resistor is two equal units in series, so the tap ratios stay those of
-* the 400 kOhm first cut at every corner. The top tap is now near 95 kOhm, and four wells
-* sharing it settle with a time constant near 110 ns at tt, which the trim warm-up covers.
+* the 400 kOhm first cut at every corner.
 
 * upper string, 2.2 uA at 1.8 V
 xupper_a top upper_m vss sky130_fd_pr__res_high_po w=0.35 l=373.4
@@ -35,5 +34,16 @@ xseg2_a t2 seg2_m vss sky130_fd_pr__res_high_po w=0.35 l=7.3
 xseg2_b seg2_m t1 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
 xseg1_a t1 seg1_m vss sky130_fd_pr__res_high_po w=0.35 l=7.3
 xseg1_b seg1_m vss vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+
+* tap reservoirs, 1 pF each
+* The top tap is near 95 kOhm. Hold every tap against the evaluation kicks of up to four
+* wells, so a tapped well recovers through its own feed like a grounded one.
+xhold7 t7 vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+xhold6 t6 vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+xhold5 t5 vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+xhold4 t4 vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+xhold3 t3 vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+xhold2 t2 vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+xhold1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 
 .ends trim_string

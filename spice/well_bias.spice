@@ -43,12 +43,15 @@ xsign_b well_b sign_b tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xground_a well_a sign_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xground_b well_b sign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* matched well feeds, 100 kOhm each, so both wells recover alike after an evaluation
-xfeed_a well_a pwa vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xfeed_b well_b pwb vss sky130_fd_pr__res_high_po w=0.35 l=99.5
+* matched well feeds, 33 kOhm each, so both wells recover alike after an evaluation
+* They set a 20 ns recovery with the reservoirs, which outweighs the switch tree.
+xfeed_a well_a pwa vss sky130_fd_pr__res_high_po w=0.35 l=32.8
+xfeed_b well_b pwb vss sky130_fd_pr__res_high_po w=0.35 l=32.8
 
-* well reservoirs, 200 fF each
-xcap_a pwa vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcap_b pwb vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* well reservoirs, 600 fF each
+* Hold each well against the data line's pull through the input device's gate. At 200 fF
+* a read moved pwa - pwb by 13 to 18 mV before sae.
+xcap_a pwa vss sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+xcap_b pwb vss sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 
 .ends well_bias

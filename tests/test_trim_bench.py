@@ -89,3 +89,11 @@ def test_garbled_deck_fails(tmp_path):
     with pytest.raises(simulator.SimulationError):
         session.load(str(deck))
         session.command("op")
+
+
+def test_warmup_covers_the_well_settling():
+    print("checking the warm-up length at each sense rate")
+    assert slice_bench.warmup_evaluations(1) == 8
+    assert slice_bench.warmup_evaluations(4) == 2
+    for every in (1, 2, 4, 7):
+        assert slice_bench.warmup_evaluations(every) * every * slice_bench.PERIOD_NS >= slice_bench.WARMUP_NS

@@ -13,6 +13,7 @@ SAMPLE_NS = 9.5
 INPUT_MOVE_NS = 13.0
 EDGE_NS = 0.2
 MAX_LEVELS = 24
+WARMUP_NS = 160.0
 COMMAND_LIMIT = 1000
 
 
@@ -114,6 +115,16 @@ def decisions_at(times, out, outb, sample_times, split=0.05):
     return result
 
 
+def warmup_evaluations(every):
+    """Evaluations that cover WARMUP_NS with sae on every cycle or every fourth one.
+
+    WARMUP_NS is five time constants of a tapped well (about 29 ns: 33 kOhm of feed
+    and 15 kOhm of switches into 600 fF, the tap held by its reservoir).
+    """
+    group = every * PERIOD_NS
+    return max(1, int(-(-WARMUP_NS // group)))
+
+
 class SliceRun:
     """The sense slice at one corner and mismatch draw."""
 
@@ -138,12 +149,14 @@ class SliceRun:
                 self.session.command(f"alter vtrim{4 * i + bit} dc = {level * self.vdd}")
         self.settings = list(settings)
 
-    def evaluate(self, differentials_mv, warmup=35, every=1):
+    def evaluate(self, differentials_mv, every=1):
         """Decisions of all amplifiers for each differential (mV), one evaluation each.
 
-        Each run starts with warmup evaluations at its first level, so the wells reach
-        their periodic state, and sae fires on every cycle or on every fourth one.
+        sae fires on every cycle or on every fourth one. Each run starts from the
+        operating point and evaluates its first level for at least WARMUP_NS, so the
+        wells reach their periodic state before the first decision.
         """
+        warmup = warmup_evaluations(every)
         result = [[] for _ in range(AMPLIFIERS)]
         for first in range(0, len(differentials_mv), MAX_LEVELS):
             chunk = differentials_mv[first:first + MAX_LEVELS]
