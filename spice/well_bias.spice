@@ -44,7 +44,7 @@ xground_a well_a sign_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xground_b well_b sign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * matched well feeds, 33 kOhm each, so both wells recover alike after an evaluation
-* They set a 20 ns recovery with the reservoirs, which outweighs the switch tree.
+* They set a recovery near 25 ns with the reservoirs, which outweighs the switch tree.
 xfeed_a well_a pwa vss sky130_fd_pr__res_high_po w=0.35 l=32.8
 xfeed_b well_b pwb vss sky130_fd_pr__res_high_po w=0.35 l=32.8
 
