@@ -32,9 +32,10 @@ sim: all
 # Run each block's shortest bench at the crossings, outside CI
 CROSSINGS := ss_hot,ff_cold,sf_cold,fs_hot,ss_low_rc,ff_high_rc
 CROSSING_BENCHES := read bitline disturb testmode cell trimrange wellcurrent standby
+JOBS ?= 8
 
 crossings: all
-	signoff sim crossings/sram64x4.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out $(BUILD)/crossings
+	signoff sim crossings/sram64x4.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/crossings
 	@echo "crossings: figures in $(BUILD)/crossings/spec/table.md"
 
 pytest:

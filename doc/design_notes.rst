@@ -111,3 +111,84 @@ Regular parts typed out by a script
 The regular parts of ``row_decoder``, ``column_mux`` and ``sense_timer`` were
 first typed out by a short script that was not kept. Their sizes and
 structure were chosen by hand, and the files are edited by hand from now on.
+
+Trim residual reached a whole step
+----------------------------------
+
+The scan kept the first setting that flipped the output, so every residual
+lay between zero and one step, and the worst of 30 samples was 5.44 mV. The
+procedure now measures the offset at the flipping setting and at the one below
+it and keeps the smaller. On the same 30 samples (``signoff sim`` of the trim
+bench at tt, before the well changes below) the trimmed offsets spread from
+-2.38 to +2.82 mV. Shared taps still couple the amplifiers, so the kept
+setting is measured again with every amplifier at its final setting.
+
+Writes kicked the amplifier wells
+---------------------------------
+
+The write drivers pulled dl or dlb to ground, and these are the amplifier
+inputs, so every write moved pwa and pwb apart through the input devices. The
+read mux also stayed on through writes, so a bitline being written pulled its
+data line down as well. With the trim at full code, pwa - pwb changed by 14.9 mV
+at tt and 20.8 mV at ff at the rising sae (read bench, gear), against 7 mV.
+Writes now drive write lines of their own through the NMOS write mux, and the
+read mux opens only while rclk is high. That brought the figure to 12.7 mV at
+tt and 18.1 mV at ff (``signoff sim``, read at tt and ff), because most of it
+came from the read itself. The selected data line falls before sae and pulls
+its input device's well with it, which reinforces the decision but still
+moves the well. Each well now holds 600 fF of cap_mim_m3_1 instead of 200 fF,
+which gave 3.6 mV at tt and 4.6 mV at ff. The separate write lines also
+lowered the supply current at tt from 97.7 uA to 89.1 uA.
+
+Shared taps slowed the wells
+----------------------------
+
+Four wells on one tap recover through the tap's own impedance four times over,
+so with the 100 kOhm feeds and 200 fF wells the common time constant was near
+57 ns with the first string and 110 ns with a string of twice the resistance.
+Five time constants at the 110 ns figure meant 35 warm-up evaluations a run and
+about 330 s of CPU a trim sample. Each tap now carries 1 pF of cap_mim_m3_1
+and each well is fed through 33 kOhm, so a tapped well and a grounded well
+both recover with about 25 ns (read from a sense slice run at tt with one
+evaluation at code 7), and the trim warms up for 160 ns. The doubled string
+then costs nothing in settling, and it brings the standby current at ff to
+8.42 uA (``signoff sim``, standby at ff), with the string at 2.48 uA, the
+array at 0.96 uA and the periphery at 4.98 uA.
+
+Clock nets rang with the trapezoidal rule
+-----------------------------------------
+
+At a 0.1 ns output step the trapezoidal rule rang on rclk and wclk (wclk to
+1.934 V). The read bench at tt gave 1.784 ns of access with the trapezoidal
+rule and 1.726 ns with gear, against 1.709 ns and 1.716 ns with a 0.02 ns
+step, so gear at the normal step is within 1 % and costs no more. Every
+whole-macro bench now integrates with gear except the march, whose figure is
+an error count and which took 26.0 CPU minutes at tt with gear against
+20.1 minutes with the trapezoidal rule. The sense slice benches stay on the
+trapezoidal rule at reltol 1e-5, as checked against a 20 ps step.
+
+Bitcell bench started metastable
+--------------------------------
+
+With only a nodeset on q and qb, the operating point of the cell's cycle deck
+went through gmin stepping and settled at 0.81 V and 0.80 V in 3 of 30 fs
+samples, and the bench stopped those runs. The deck now sets q and qb with
+``.ic``.
+
+DC sweeps have no hysteresis here
+---------------------------------
+
+ngspice runs in HSPICE mode under signoff's start-up file, and then every DC
+point is a fresh operating point from the nodesets, at about 56 Newton
+iterations a point with the periphery attached. The cell's margins are
+therefore swept on the cell alone, with a nodeset that sets the stored value,
+and the read and write cycles run in a second deck. The bench checks that
+both decks drew the same cell by comparing the devices' threshold shifts.
+
+Held value sagged before a write flip
+-------------------------------------
+
+The write sweep first required every point to be settled, which failed sf
+sample 11. One step before the flip, at blb 0.880 V, the cell held a valid
+q 0.62 V and qb 1.00 V. Only the first point and the points after the flip
+must now be settled, and the held side needs only the right sign.

@@ -126,3 +126,104 @@ the schematic.
   after clk falls. The bench has therefore not yet been shown to catch an
   overlap.
 * S2: trim and trimrange hold ta_p and ta_n at vdd less 50 mV.
+
+Review of the revision
+----------------------
+
+The first cut's margins were read from its own runs and from runs with other
+seeds, at four crossings and with more nodes saved, and the plan was revised.
+A reviewer with no part in the revision then read the specification, the plan
+and the first cut's netlists and worked each case by arithmetic, without
+simulating. Cases C1 to C4, C8, C9 and C12 come from the runs, and C5 to C7,
+C10 and C11 from the reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The scan keeps the first setting that flips the output, so the
+       residual lies on one side of zero and reached 5.44 mV against 6 mV.
+     - serious
+     - After the flip, the offset is measured at the flipping setting and at
+       the one below it, and the smaller magnitude is kept.
+     - trim at tt, 30 samples (offset_trimmed); pytest of the choice with
+       unequal offsets in both orders
+   * - C2
+     - Wider taps cannot buy range at ss without bringing the hot step close
+       to 8 mV.
+     - serious
+     - The tap spacing stays as in the first cut.
+     - trimrange at every corner and at the crossings
+   * - C3
+     - A latch at balance decides by its own noise, so one decision a point
+       can stop the scan a setting early or late on silicon.
+     - serious
+     - The procedure takes an odd number of decisions a point and keeps the
+       majority (``--votes``). The benches take one, because the transient
+       is noiseless.
+     - pytest with seeded noisy latches whose true flips are known
+   * - C4
+     - No bench read the same value twice, although the losing amplifier
+       output dips onto the output latch in every read.
+     - minor
+     - The read bench reads words twice with a write of the opposite value
+       between, so every q is held at 0 and at 1.
+     - read at every corner (q_glitch)
+   * - C5
+     - The suggested NAND SR latch behind inverters would clear q whenever
+       sae is low.
+     - minor
+     - No change to the output latch was needed. A NOR latch is the form to
+       use if it must change.
+     - read at every corner (q_glitch) and the march
+   * - C6
+     - A longer trim string slows the tapped well, which would raise the
+       offset's dependence on the read rate.
+     - serious
+     - Each tap carries 1 pF, so a tapped well recovers through its own
+       feed like a grounded one, and the warm-up covers five well time
+       constants. The standby bench prints its breakdown.
+     - trim at tt (offset_rate), standby at ff
+   * - C7
+     - Thirty samples of flips cannot show the yield of 256 cells.
+     - serious
+     - The cell bench gates on the read static noise margin and the write
+       margin (mean at least four sigma), on a floor for every sample, and
+       on no flip and no failed write.
+     - cell at every corner, 30 samples
+   * - C8
+     - Writes pulled the amplifier inputs to ground and left the wells apart
+       at the next read.
+     - minor
+     - Writes drive their own data lines, the read mux opens only while rclk
+       is high, and each well holds 600 fF.
+     - read at every corner (well_skew)
+   * - C9
+     - At 1.62 V the read is slower at 85 C than at -40 C.
+     - minor
+     - The read at ss and 85 C is a row (access_time_ss_hot).
+     - read at ss and 85 C
+   * - C10
+     - A replica load at ten times its length may leave the slow access
+       under 6 ns.
+     - minor
+     - The fault puts the slip on all three replica loads.
+     - the fault on access_time
+   * - C11
+     - The CPU budget had no margin, and the march slowed by half beside
+       other runs.
+     - minor
+     - The march keeps its 45-minute limit and stays on the trapezoidal
+       rule. The CI time is taken from a fully loaded run.
+     - the wall time of ``make test`` in the README
+   * - C12
+     - Clock nets ring in the transient with the trapezoidal rule.
+     - minor
+     - Every whole-macro bench but the march integrates with gear.
+     - read at tt with both methods and a 0.02 ns step (design notes)
