@@ -163,8 +163,8 @@ At a 0.1 ns output step the trapezoidal rule rang on rclk and wclk (wclk to
 rule and 1.726 ns with gear, against 1.709 ns and 1.716 ns with a 0.02 ns
 step, so gear at the normal step is within 1 % and costs no more. Every
 whole-macro bench now integrates with gear except the march, whose figure is
-an error count and which took 26.0 CPU minutes at tt with gear against
-20.1 minutes with the trapezoidal rule. The sense slice benches stay on the
+an error count. The march took 26.0 CPU minutes at tt with gear beside other
+runs, against 20.1 minutes alone with the trapezoidal rule. The sense slice benches stay on the
 trapezoidal rule at reltol 1e-5, as checked against a 20 ps step.
 
 Bitcell bench started metastable
@@ -192,3 +192,53 @@ The write sweep first required every point to be settled, which failed sf
 sample 11. One step before the flip, at blb 0.880 V, the cell held a valid
 q 0.62 V and qb 1.00 V. Only the first point and the points after the flip
 must now be settled, and the held side needs only the right sign.
+
+Shared taps drifted after the clock started
+-------------------------------------------
+
+The 160 ns warm-up covers five time constants of a tapped well, but not the
+slower mode of the taps themselves. Every sae pulse pumps charge from the
+wells into the taps, and a tap's 1 pF reservoir settles against the string
+with a time constant near 600 ns, so the tap walks by a few millivolts after
+the clock starts. A development copy of the trim bench (not committed) ran
+``find_offsets`` on the nominal sense slice at tt, schematic, with the
+settings held fixed, once after 160 ns of warm-up and once after 3000 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings (sign, code)
+     - sae
+     - Offsets after 160 ns (mV)
+     - Offsets after 3000 ns (mV)
+   * - (1, 7) on all four
+     - every cycle
+     - -35.56 on each
+     - -35.94 on each
+   * - (1, 7) on all four
+     - every fourth cycle
+     - -35.56 on each
+     - -35.69 on each
+   * - (0, 7) on all four
+     - every cycle
+     - +35.56 on each
+     - +35.94 on each
+   * - (1, 7), (0, 7), (1, 3), (0, 0)
+     - every cycle
+     - -35.81, +35.94, -15.06, +0.06
+     - -36.06, +36.06, -15.19, +0.06
+   * - (1, 7), (0, 7), (1, 3), (0, 0)
+     - every fourth cycle
+     - -35.69, +35.81, -15.06, +0.06
+     - -35.81, +35.81, -15.06, +0.06
+
+The settled offset is at most 0.375 mV larger, with all four amplifiers on the
+top tap, and the settled rate dependence at full code is 0.25 mV where the
+bench reads zero. Most trimmed amplifiers sit at a low or middle code
+(untrimmed sigma 7.8 mV against a 5.7 mV step), and at code 3 the drift was
+one 0.125 mV resolution step. Warming up for 3 us in every run would
+multiply the trim bench's CPU by about ten, so the bench keeps 160 ns and the
+error is carried as a margin on offset_trimmed (6 mV) and offset_rate (1 mV).
+On a tester, sae must run for at least 3 us (150 cycles at 50 MHz) after the
+trim is enabled and after every change of setting, before the first decision
+is taken.
