@@ -46,4 +46,16 @@ reset
 dc vblb $&vdd_value 0 -2m
 wrdata cell_write_blb.txt v(xcell.q) v(xcell.qb)
 print @m.xcell.xpd_q.msky130_fd_pr__nfet_01v8[delvto] @m.xcell.xpd_qb.msky130_fd_pr__nfet_01v8[delvto] @m.xcell.xpa_q.msky130_fd_pr__nfet_01v8[delvto] @m.xcell.xpa_qb.msky130_fd_pr__nfet_01v8[delvto] @m.xcell.xpu_q.msky130_fd_pr__pfet_01v8[delvto] @m.xcell.xpu_qb.msky130_fd_pr__pfet_01v8[delvto] > cell_draw_reset.txt
+
+* Past the flip, a point solved from the old value's nodeset can land on the
+* unstable balance point, so each written value is also swept from its own nodeset.
+* written 0 held, bl falling with q low
+dc vbl $&vdd_value 0 -2m
+wrdata cell_write_bl_held.txt v(xcell.q) v(xcell.qb)
+
+* written 1 held, blb falling with q high
+alterparam start_high=1
+reset
+dc vblb $&vdd_value 0 -2m
+wrdata cell_write_blb_held.txt v(xcell.q) v(xcell.qb)
 .endc

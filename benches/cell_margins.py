@@ -24,7 +24,8 @@ OPERATIONS = [("write", 0, 5.0), ("read", None, 25.0), ("write", 1, 45.0), ("rea
 SETTLE_NS = 1.0
 
 DRAW_FILES = ("cell_draw_dc.txt", "cell_draw_reset.txt", "cell_draw_cycles.txt")
-DC_FILES = ("cell_butterfly_q.txt", "cell_butterfly_qb.txt", "cell_write_bl.txt", "cell_write_blb.txt")
+DC_FILES = ("cell_butterfly_q.txt", "cell_butterfly_qb.txt", "cell_write_bl.txt", "cell_write_blb.txt",
+            "cell_write_bl_held.txt", "cell_write_blb_held.txt")
 CYCLE_FILES = ("cell_cycles.txt",)
 
 
@@ -169,15 +170,20 @@ def stored(q, qb, vdd):
     return None
 
 
-def write_margin(rows, vdd, start_high):
+def write_margin(rows, held, vdd, start_high):
     """Highest level of the falling bitline at which the cell takes the new value, in volts.
 
-    rows hold (bitline, q, qb) with the bitline falling from vdd. The cell must start
-    settled in its stored value (q high when start_high), take the new value at one
-    step, and stay settled in it down to the lowest level.
+    rows hold (bitline, q, qb) with the bitline falling from vdd, each point solved from
+    the stored value's nodeset. The cell must start settled in its stored value (q high
+    when start_high) and take the new value at one step. held is the same sweep solved
+    from the new value's nodeset, in which the new value must be settled from that step
+    down to the lowest level.
     """
-    if len(rows) < 2 or any(b[0] >= a[0] for a, b in zip(rows, rows[1:])):
-        raise BenchError("the write sweep does not fall")
+    for sweep in (rows, held):
+        if len(sweep) < 2 or any(b[0] >= a[0] for a, b in zip(sweep, sweep[1:])):
+            raise BenchError("the write sweep does not fall")
+    if [row[0] for row in rows] != [row[0] for row in held]:
+        raise BenchError("the two write sweeps have different levels")
     old = 1 if start_high else 0
     if stored(rows[0][1], rows[0][2], vdd) != old:
         raise BenchError(f"the write sweep did not start settled in the stored value {old}")
@@ -186,9 +192,14 @@ def write_margin(rows, vdd, start_high):
     flip = next((k for k, (_, q, qb) in enumerate(rows) if (q > qb) != start_high), None)
     if flip is None:
         raise BenchError(f"the cell kept {old} down to a bitline of {rows[-1][0]:.4f} V")
+
+    # Past the flip the old value must be gone, and the new one must hold.
     for line, q, qb in rows[flip:]:
+        if stored(q, qb, vdd) == old:
+            raise BenchError(f"the cell reverted to {old} at bitline {line:.4f} V (q {q:.4f} V, qb {qb:.4f} V)")
+    for line, q, qb in held[flip:]:
         if stored(q, qb, vdd) != 1 - old:
-            raise BenchError(f"undecided or reverted cell at bitline {line:.4f} V (q {q:.4f} V, qb {qb:.4f} V)")
+            raise BenchError(f"written {1 - old} not settled at bitline {line:.4f} V (q {q:.4f} V, qb {qb:.4f} V)")
     return rows[flip][0]
 
 
@@ -307,11 +318,14 @@ def dc_figures(folder, vdd):
 
     # bl falls with q high, then blb falls with q low
     sides = []
-    for name, start_high in ((DC_FILES[2], True), (DC_FILES[3], False)):
-        rows = read_table(os.path.join(folder, name), 4)
-        if any(row[0] != row[2] for row in rows):
-            raise BenchError(f"{name}: the two sweep columns differ")
-        sides.append(write_margin([(row[0], row[1], row[3]) for row in rows], vdd, start_high))
+    for name, held_name, start_high in ((DC_FILES[2], DC_FILES[4], True), (DC_FILES[3], DC_FILES[5], False)):
+        sweeps = []
+        for file_name in (name, held_name):
+            rows = read_table(os.path.join(folder, file_name), 4)
+            if any(row[0] != row[2] for row in rows):
+                raise BenchError(f"{file_name}: the two sweep columns differ")
+            sweeps.append([(row[0], row[1], row[3]) for row in rows])
+        sides.append(write_margin(sweeps[0], sweeps[1], vdd, start_high))
     return {"snm": snm, "lobes": lobes, "sides": sides, "write_margin": min(sides)}
 
 

@@ -242,3 +242,18 @@ error is carried as a margin on offset_trimmed (6 mV) and offset_rate (1 mV).
 On a tester, sae must run for at least 3 us (150 cycles at 50 MHz) after the
 trim is enabled and after every change of setting, before the first decision
 is taken.
+
+Write sweep landed on the balance point
+---------------------------------------
+
+At the sf crossing with 1.62 V and -40 C, the cell bench stopped on 7 of
+30 samples (``make crossings``, schematic). Past the write flip, some points
+of the sweep that starts from the stored value's nodeset converged on the
+unstable balance point instead of the written value, for example q 0.764 V
+and qb 0.723 V at a bitline of 0.808 V on sample 4, while the neighbouring
+points held the written value. The cell was not at fault. The DC deck now
+also sweeps each side from the written value's nodeset, and the bench
+requires the written value to be settled there from the flip down, and the
+stored value to be gone in the first sweep. All 30 samples then passed, with
+write margins from 586 to 732 mV (``signoff sim`` of the cell bench at that
+crossing). The crossing is kept as the row cell_write_margin_sf_cold.

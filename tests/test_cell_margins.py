@@ -86,10 +86,16 @@ def falling_sweep(flip, start_high=True, step=0.1):
     return rows
 
 
+def held_sweep(start_high=True, step=0.1):
+    """The same levels solved from the new value's nodeset, settled in it throughout."""
+    return [(level, 0.1 if start_high else 1.7, 1.7 if start_high else 0.1)
+            for level, _, _ in falling_sweep(0.5, start_high, step)]
+
+
 def test_write_margin_both_sides():
     print("checking the write margin with q high and with q low")
-    assert cell_margins.write_margin(falling_sweep(0.5), VDD, True) == pytest.approx(0.5)
-    assert cell_margins.write_margin(falling_sweep(0.8, start_high=False), VDD, False) == pytest.approx(0.8)
+    assert cell_margins.write_margin(falling_sweep(0.5), held_sweep(True), VDD, True) == pytest.approx(0.5)
+    assert cell_margins.write_margin(falling_sweep(0.8, start_high=False), held_sweep(False), VDD, False) == pytest.approx(0.8)
 
 
 def test_lower_write_side_is_kept(tmp_path):
@@ -104,13 +110,13 @@ def test_lower_write_side_is_kept(tmp_path):
 def test_write_sweep_from_wrong_value_fails():
     print("checking a write sweep that starts from the wrong value")
     with pytest.raises(BenchError):
-        cell_margins.write_margin(falling_sweep(0.5, start_high=False), VDD, True)
+        cell_margins.write_margin(falling_sweep(0.5, start_high=False), held_sweep(True), VDD, True)
 
 
 def test_write_sweep_that_never_flips_fails():
     print("checking a cell that keeps its value down to 0 V")
     with pytest.raises(BenchError):
-        cell_margins.write_margin(falling_sweep(-1.0), VDD, True)
+        cell_margins.write_margin(falling_sweep(-1.0), held_sweep(True), VDD, True)
 
 
 def test_write_sweep_that_flips_back_fails():
@@ -118,7 +124,7 @@ def test_write_sweep_that_flips_back_fails():
     rows = falling_sweep(0.5)
     rows[-1] = (rows[-1][0], 1.7, 0.1)
     with pytest.raises(BenchError):
-        cell_margins.write_margin(rows, VDD, True)
+        cell_margins.write_margin(rows, held_sweep(), VDD, True)
 
 
 def test_sagging_held_value_counts():
@@ -126,16 +132,30 @@ def test_sagging_held_value_counts():
     rows = falling_sweep(0.5)
     rows[12] = (rows[12][0], 1.0, 0.8)
     assert rows[12][0] == pytest.approx(0.6)
-    assert cell_margins.write_margin(rows, VDD, True) == pytest.approx(0.5)
+    assert cell_margins.write_margin(rows, held_sweep(), VDD, True) == pytest.approx(0.5)
 
 
-def test_undecided_write_point_fails():
-    print("checking an undecided point after the flip")
+def test_undecided_held_point_fails():
+    print("checking an undecided point after the flip in the sweep of the written value")
     for index in (13, 15):
-        rows = falling_sweep(0.5)
-        rows[index] = (rows[index][0], 0.85, 0.95)
+        held = held_sweep()
+        held[index] = (held[index][0], 0.85, 0.95)
         with pytest.raises(BenchError):
-            cell_margins.write_margin(rows, VDD, True)
+            cell_margins.write_margin(falling_sweep(0.5), held, VDD, True)
+
+
+def test_balance_point_after_flip_counts():
+    print("checking old-value points that land on the balance point after the flip")
+    rows = falling_sweep(0.5)
+    for index in (14, 16):
+        rows[index] = (rows[index][0], 0.76, 0.72)
+    assert cell_margins.write_margin(rows, held_sweep(), VDD, True) == pytest.approx(0.5)
+
+
+def test_mismatched_sweep_levels_fail():
+    print("checking two write sweeps over different levels")
+    with pytest.raises(BenchError):
+        cell_margins.write_margin(falling_sweep(0.5), held_sweep(step=0.05), VDD, True)
 
 
 def test_unsettled_start_fails():
@@ -143,13 +163,13 @@ def test_unsettled_start_fails():
     rows = falling_sweep(0.5)
     rows[0] = (rows[0][0], 1.0, 0.8)
     with pytest.raises(BenchError):
-        cell_margins.write_margin(rows, VDD, True)
+        cell_margins.write_margin(rows, held_sweep(), VDD, True)
 
 
 def test_rising_write_sweep_fails():
     print("checking a write sweep that rises")
     with pytest.raises(BenchError):
-        cell_margins.write_margin(falling_sweep(0.5)[::-1], VDD, True)
+        cell_margins.write_margin(falling_sweep(0.5)[::-1], held_sweep()[::-1], VDD, True)
 
 
 def cycle_waves(write_widths=(1.5, 1.5), read_widths=(0.7, 0.7), fail_write=None, flip_read=None, bump=0.12):
@@ -262,6 +282,8 @@ def write_dc_files(folder, bl_flip=0.5, blb_flip=0.8):
     write_table(folder / "cell_write_bl.txt", [(v, q, v, qb) for v, q, qb in falling_sweep(bl_flip)])
     write_table(folder / "cell_write_blb.txt",
                 [(v, q, v, qb) for v, q, qb in falling_sweep(blb_flip, start_high=False)])
+    write_table(folder / "cell_write_bl_held.txt", [(v, q, v, qb) for v, q, qb in held_sweep(True)])
+    write_table(folder / "cell_write_blb_held.txt", [(v, q, v, qb) for v, q, qb in held_sweep(False)])
 
 
 def test_dc_figures_from_files(tmp_path):
