@@ -61,7 +61,4 @@ xreset_out3 out3 sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xreset_fb3 fb3 sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreset_fa3 fa3 sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire load, sae across four amplifiers (80 um)
-csae sae vss 8f
-
 .ends sense_columns
