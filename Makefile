@@ -3,13 +3,15 @@
 BUILD := build
 YOSYS ?= yosys
 PYTHON ?= python3
+# The layout scripts need the klayout module, which the chip image's $(PYTHON_EXE) has
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all sequencer generated sim crossings test pytest signoff pending clean
+.PHONY: all sequencer generated layout sim crossings test pytest signoff pending clean
 
-all: sequencer generated
+all: sequencer generated layout
 
 sequencer: $(BUILD)/sequencer.spice
 
@@ -24,6 +26,16 @@ $(BUILD)/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl rtl/sequencer_spice.py
 generated:
 	$(PYTHON) spice/bitcell_array.py $(BUILD)/spice
 	$(PYTHON) benches/stimulus.py $(BUILD)/benches
+
+layout: $(BUILD)/gds/sense_columns.gds doc/sense_columns.png
+
+# Draw the sense amplifiers
+$(BUILD)/gds/sense_columns.gds: layout/sense_columns.py
+	$(KLAYOUT_PYTHON) layout/sense_columns.py $@
+
+# Plot the layout for the docs
+doc/sense_columns.png: $(BUILD)/gds/sense_columns.gds layout/plot_layout.py
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@
 
 # Run the march at the typical corner
 sim: all
