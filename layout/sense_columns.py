@@ -16,7 +16,7 @@ LAYERS = {
 }
 
 AMPLIFIERS = 4
-# One amplifier a pitch. Neighbouring deep n-wells stay 6.44 um apart (dnwell.3: 6.3 um).
+# Amplifier pitch. Neighbouring deep n-wells stay 6.44 um apart (dnwell.3: 6.3 um).
 PITCH = 26.0
 HEIGHT = 24.6
 
@@ -28,7 +28,7 @@ IMPLANT = 0.125
 # Input device well. The device sits 3.2 um from every edge of its p-well, past the
 # 1 to 3 um over which scatter from the well implant moves the threshold, and at the
 # same distance on every side in both wells, so the n-well edges shift both devices
-# alike. Its corners are over 3 um from the well's corners ("Layout proximity effects
+# alike. Its corners are 4.5 um from the well's corners ("Layout proximity effects
 # in depth: how WPE and STI stress affect chip performance and matching" 2.1, 2.3, 4.1,
 # 4.3, 6.1).
 INPUT_W, INPUT_L = 4.0, 0.5
@@ -39,7 +39,7 @@ HOLE_H = INPUT_W + 2 * WELL_MARGIN
 STRIPE = 2.0
 HOLE_X = STRIPE / 2 + HOLE_W / 2
 HOLE_Y = 7.5
-# Ring 0.5 um outside and 1.3 um inside the deep n-well (nwell.5a: 0.4 and 1.03 um)
+# Ring 0.5 um outside and 1.3 um inside the deep n-well (nwell.5a, nwell.6: 0.4 and 1.03 um)
 RING_OUT, RING_IN = 0.5, 1.3
 DNW_X = STRIPE / 2 + HOLE_W + RING_IN
 DNW_BOTTOM = HOLE_Y - HOLE_H / 2 - RING_IN
