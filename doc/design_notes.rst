@@ -2,12 +2,13 @@ Design notes
 ============
 
 Each note gives a failure met while the macro was brought up, its cause and
-its fix. Every figure comes from the schematic, at the corner named. The timer
-and write-pulse figures come from a development deck of the read and write
-path (array, precharge, decoder, column mux and timer, with 17 fF standing in
-for each amplifier input), which is not committed. The offset and trim
-figures come from the trim and trimrange benches, and the supply figures from
-the power bench.
+its fix. Every figure comes from the schematic, at the corner named, except in
+the last three notes, whose figures come from the layout of ``sense_columns``
+as Magic extracts it. The timer and write-pulse figures come from a
+development deck of the read and write path (array, precharge, decoder, column
+mux and timer, with 17 fF standing in for each amplifier input), which is not
+committed. The offset and trim figures come from the trim and trimrange
+benches, and the supply figures from the power bench.
 
 Sequencer latches lost their reset
 ----------------------------------
@@ -192,3 +193,33 @@ The write sweep first required every point to be settled, which failed sf
 sample 11. One step before the flip, at blb 0.880 V, the cell held a valid
 q 0.62 V and qb 1.00 V. Only the first point and the points after the flip
 must now be settled, and the held side needs only the right sign.
+
+Wire load left in the drawn schematic
+-------------------------------------
+
+The first LVS of ``sense_columns`` stopped at its schematic, which still held
+the 8 fF estimate of the sae wire. An ideal capacitor has nothing to match in
+a layout. The estimate was removed, and the extracted netlist now carries the
+drawn load, 27.9 fF on sae (Magic, capacitance only).
+
+Tap strap too narrow at its corners
+-----------------------------------
+
+The met1 loop that straps the p-taps of each input well was first 0.6 um wide.
+At the loop's corners the tap contacts then had 0.035 um of met1 on two
+adjacent sides, and both decks flagged them (m1.5 in KLayout, met1.5 in
+Magic). The loop is now 0.7 um wide, which leaves 0.085 um on every side.
+
+Drain routing offset the extracted amplifiers
+---------------------------------------------
+
+Both input wells are placed the same way round, so the drain fb lies on the
+inner side of its well and fa on the outer side. The first routing jogged fb
+across the latch gate and let the tail rail cross fb but not fa, which gave fb
+0.125 fF more than fa. The extracted amplifiers at tt then needed between 1 and
+2 mV of differential input to decide correctly, where the schematic needs
+none (decide bench of ``sense_columns``, ``signoff sim`` with the input
+scaled by ``--at half=...``). The drains now jog by equal lengths over the
+ring to mirrored columns, and the tail rail crosses both. That leaves fb
+0.016 fF above fa, and every extracted amplifier decides a 0.5 mV input the
+right way at tt.
