@@ -38,8 +38,9 @@ the read and write sequencer is SystemVerilog mapped to sky130_fd_sc_hd cells.
 ## Getting started
 
 You need the chip image of this project's machines: ngspice 45, Yosys with
-read_slang, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, and `signoff`,
-the project's sign-off command. `signoff` judges every bench against the
+read_slang, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, a Python with
+the klayout module (`$PYTHON_EXE`), and `signoff`, the project's sign-off
+command. `signoff` judges every bench against the
 specification's limits, and only a run whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list in `signoff/pending`.
@@ -49,8 +50,9 @@ python3 -m pip install -r requirements.txt && make all
 make test
 ```
 
-The first command installs the Python test runner, synthesizes the sequencer
-and regenerates the array and stimulus files under `build/`. The second runs
+The first command installs the Python test runner, synthesizes the sequencer,
+regenerates the array and stimulus files under `build/`, and draws the sense
+amplifiers into `build/gds/sense_columns.gds` (`make layout`). The second runs
 the pytest tests, then `signoff run` on each configuration in `signoff/`, then
 prints the open items. `make sim` runs the march at the typical corner alone.
 
@@ -79,7 +81,8 @@ physical checkerboard.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). The
+Every figure below comes from the schematic, in runs made before
+sense_columns was drawn. The figures on the drawn block are under Layout. The
 worst case of each row is from `make test` on a clean clone of this
 repository, whose `signoff run` ended in SIGNOFF OPEN with every failure on the
 pending list. The figures at each corner are from `signoff sim` runs of the
@@ -118,6 +121,63 @@ The trim procedure holds ta_p and ta_n at vdd - 50 mV, the common mode of a
 read, while it steps each amplifier's setting from sign 1, code 7 upward
 until the output flips. A trim run takes about one CPU minute a sample.
 
+## Layout
+
+![sense_columns layout](doc/sense_columns.png)
+
+sense_columns is drawn by `layout/sense_columns.py`, a short klayout.db
+script, and plotted by `layout/plot_layout.py`. Each amplifier has its own
+deep n-well, ringed by n-well on vdd and split by an n-well stripe into the
+isolated p-wells pwa and pwb. Each input device sits alone at the centre of
+its p-well, 3.2 um from every well edge, with a dummy on each side and p-taps
+on a 2 um grid strapped to the well's port. The dummies have gate, source and
+drain on the well, so LVS drops them. The tail, latch and reset devices sit
+above the deep n-well, mirrored about the amplifier's axis. The four
+amplifiers are copies of one cell at a pitch of 26 um, and the block measures
+104 um by 24.6 um. Every port is labelled on metal in the top cell: the
+inputs and well straps at the bottom edge on met2, the outputs at the top edge
+on met2, sae on met3, vdd and vss on met1.
+
+The models configuration gives sense_columns its layout, so every bench of
+`signoff/sram64x4.toml` simulates it as Magic extracts it (capacitance only),
+with the other blocks as schematics. `signoff/sense_columns.toml` judges the
+block alone. Its decision bench (`benches/sense_decide.sp`) drives each
+amplifier with 10 mV of either sign through 5 kOhm and 70 fF on each input, at
+a common mode of vdd - 50 mV, with each well on 33 kOhm to ground, and
+decides three times. The results below are from `signoff run
+signoff/sense_columns.toml`, which ended in SIGNOFF PASS.
+
+| Check or row | Limit | Result |
+|---|---|---|
+| drc, KLayout deck and Magic's full rules | no violation | none |
+| lvs | match | 44 devices and 27 ports match |
+| decide_time | at most 2 ns | 1.17 ns tt, 1.37 ns ss, 0.98 ns ff |
+| decide_errors | 0 | 0 at every corner |
+| tap_strap_open fault | fails lvs | caught |
+
+On the schematic the same bench decides in 0.99 ns at tt, 1.12 ns at ss and
+0.83 ns at ff. The drawn block loads sae with 27.9 fF and each of fa, fb, out
+and outb with 3.2 to 3.4 fF of wiring.
+
+The extracted block slows the read slightly and leaves the trim as it was.
+These figures are from `signoff sim signoff/sram64x4.toml` at tt, with and
+without `--schematic`.
+
+| Figure | Schematic | Extracted sense_columns |
+|---|---|---|
+| read access_ns | 1.715 ns | 1.857 ns |
+| read well_skew_mv | 3.56 mV | 4.64 mV |
+| trimrange shift_positive_mv | 35.6 mV | 36.5 mV |
+| trimrange shift_negative_mv | -35.8 mV | -36.4 mV |
+| trimrange step_max_mv | 5.38 mV | 5.50 mV |
+
+The well skew rises with the extracted block. The read bench gave 6.03 mV at
+ff and 5.18 mV at sf (`signoff sim` of the read at each corner), against
+4.6 mV at ff on the schematic (Design notes, Writes kicked the amplifier
+wells) and a limit of 7 mV. The wiring over each p-well couples it to the
+amplifier's input, drain and tail by 0.6 to 0.8 fF each in the extraction,
+which is the likely cause, although this has not been checked.
+
 ## Project layout
 
 | Folder | Holds |
@@ -126,6 +186,7 @@ until the output flips. A trim run takes about one CPU minute a sample.
 | benches/ | ngspice decks, the stimulus generator beside its output, the sense slice |
 | rtl/ | the sequencer, its Yosys script and its netlist writer |
 | trim/ | the trim procedure and the sense-slice command benches |
-| signoff/ | the specification's limits, the configuration and the pending list |
-| tests/ | pytest tests of the Python measurement code |
-| doc/ | design review table and design notes |
+| signoff/ | the specification's limits, the configurations and the pending list |
+| layout/ | the sense_columns layout script and its plot script |
+| tests/ | pytest tests of the Python measurement code, and the planted faults |
+| doc/ | design review table, design notes and the layout plot |
