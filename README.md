@@ -117,9 +117,28 @@ five corners ran side by side with the other benches and took 28 to 29.5
 minutes each, and the whole `make test` took about 30 minutes. The march's
 bench allows 45 minutes a run.
 
-The trim procedure holds ta_p and ta_n at vdd - 50 mV, the common mode of a
-read, while it steps each amplifier's setting from sign 1, code 7 upward
-until the output flips. A trim run takes about one CPU minute a sample.
+## Trimming the offset
+
+You trim the four amplifiers together in test mode. Stop the clock after a
+read, raise test_en, and drive ta_p and ta_n from the tester (the benches
+model it as a 50 Ohm source and 1 pF of pin and pad) about a common mode of
+vdd - 50 mV, the common mode of a read. Then:
+
+1. Assert trim_en and run read cycles for at least 3 us (150 cycles at
+   50 MHz) before the first decision, and again after every change of setting,
+   because the shared taps settle more slowly than the wells (Design notes,
+   Shared taps drifted after the clock started).
+2. With ta_p equal to ta_n, step each amplifier from sign 1, code 7 upward
+   until its output flips.
+3. Measure the offset at the flipping setting and at the one below it, and
+   keep the setting with the smaller magnitude.
+4. Take an odd number of decisions at every point and keep the majority,
+   because a latch near balance decides by its own noise on silicon.
+
+`trim/trim.py` runs this procedure on the sense slice. The bench takes one
+decision a point (`--votes 1`) because the transient is noiseless, and it
+measures the trimmed offset again with sae on every cycle and on every fourth
+cycle. A trim run takes about one CPU minute a sample.
 
 ## Layout
 
@@ -188,5 +207,6 @@ which is the likely cause, although this has not been checked.
 | trim/ | the trim procedure and the sense-slice command benches |
 | signoff/ | the specification's limits, the configurations and the pending list |
 | layout/ | the sense_columns layout script and its plot script |
-| tests/ | pytest tests of the Python measurement code, and the planted faults |
-| doc/ | design review table, design notes and the layout plot |
+| crossings/ | the configuration of the crossings, which `make crossings` runs outside CI |
+| tests/ | pytest tests of the Python measurement code, and the planted faults in tests/faults/ |
+| doc/ | design review table, design notes, crossings and the layout plot |
