@@ -88,7 +88,8 @@ run on the circuits.
      - minor
      - test_switch follows tm, the read mux and data-line precharge are off in
        test mode.
-     - not built yet: a test-mode entry run is listed as pending
+     - testmode at every corner (test_mode_decisions, test_mode_readback,
+       test_mode_tester_current)
    * - S1
      - After a write, the address latches reopen when clk falls while the
        wordline is still on, so an address that changed while clk was high
