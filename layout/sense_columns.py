@@ -193,14 +193,18 @@ def input_well(layout):
             paint.rect("li", column - 0.085, contact_y, column + 0.085, bottom + 0.2)
         paint.rect("li", side * (DUMMY_X + 1.22), contact_y - 0.165, side * (DUMMY_X - 0.48), contact_y + 0.165)
 
-    # Draw the p-taps and their met1 strap loop
+    # Draw the p-taps and their met1 strap
     for x, y in TAPS:
         paint.square("tap", x, y, TAP_SIZE)
         paint.square("psdm", x, y, TAP_SIZE + 2 * IMPLANT)
         paint.square("li", x, y, TAP_SIZE)
         paint.cuts("licon", x - 0.3, y - 0.3, x + 0.3, y + 0.3, 0.17, 0.34)
         paint.cuts("mcon", x - 0.3, y - 0.3, x + 0.3, y + 0.3, 0.17, 0.36)
-    for x1, y1, x2, y2 in ((-3.35, -4.35, 3.35, -3.65), (-3.35, 3.65, 3.35, 4.35), (-3.35, -4.35, -2.65, 4.35), (2.65, -4.35, 3.35, 4.35)):
+    # Leave the strap open where the gate lead leaves the well. Where the lead crossed the
+    # strap, it added 0.08 fF from the input to its own well, which the read's data line
+    # swing couples straight into the body.
+    for x1, y1, x2, y2 in ((-3.35, -4.35, -0.5, -3.65), (0.5, -4.35, 3.35, -3.65), (-3.35, 3.65, 3.35, 4.35),
+                           (-3.35, -4.35, -2.65, 4.35), (2.65, -4.35, 3.35, 4.35)):
         paint.rect("met1", x1, y1, x2, y2)
     paint.via1(-2, -4)
     return cell, {"gate": (0, contact_y), "source": (source, top - 0.3), "drain": (drain, top - 0.3), "strap": (-2, -4)}
