@@ -3,7 +3,7 @@ Design notes
 
 Each note gives a failure met while the macro was brought up, its cause and
 its fix. Every figure comes from the schematic, at the corner named, except in
-the last three notes, whose figures come from the layout of ``sense_columns``
+the last four notes, whose figures come from the layout of ``sense_columns``
 as Magic extracts it. The timer and write-pulse figures come from a
 development deck of the read and write path (array, precharge, decoder, column
 mux and timer, with 17 fF standing in for each amplifier input), which is not
@@ -288,3 +288,73 @@ scaled by ``--at half=...``). The drains now jog by equal lengths over the
 ring to mirrored columns, and the tail rail crosses both. That leaves fb
 0.016 fF above fa, and every extracted amplifier decides a 0.5 mV input the
 right way at tt.
+
+Input wiring coupled the wells
+------------------------------
+
+With ``sense_columns`` extracted, the read bench's well_skew rose from 4.6 mV
+to 6.03 mV at ff and from 3.56 mV to 4.64 mV at tt. The extraction couples
+each input to its own well by 0.60 fF, each pair drain to its well by 0.68 fF,
+and the tail to each well by 0.81 to 0.83 fF. To see which of them counts, the
+ff read was run again in ngspice on the extracted netlist of that run, with
+one group of these capacitors taken out of all four amplifiers at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitors taken out
+     - well_skew at ff (mV)
+   * - none
+     - 6.03
+   * - drain to well
+     - 5.89
+   * - input to well
+     - 5.06
+   * - tail to well
+     - 5.87
+   * - all three
+     - 4.77
+
+The input carries most of the rise. Its data line falls before sae, and the
+skew is taken at the rising sae, when the drains are still precharged. With
+every coupling gone the figure is still 4.77 mV, so no routing can bring it
+much below that.
+
+Raising a route to met2 or met3 does not help. Magic gives each edge of a wire
+a fringe to the well of 37.8 aF/um on met2 and 41.0 aF/um on met3, so a wire
+over the bare well picks up about 65 aF per micron on either. An li strip on
+vdd under a met2 wire, 0.2 um wider than the wire on each side, removed only
+12 % of that in a test structure, because the fringe reaches past the strip.
+Of the input's 0.60 fF, about 0.28 fF sits at the gate contact and 0.18 fF on
+the lead across the 3.2 um well margin, and both stay while the device keeps
+its distance from the well edge. Another 0.08 fF came from the lead crossing
+the met1 tap strap. The strap is now open under the gate lead, with every tap
+still on it, and the input couples to its well by 0.52 fF. The read then gave
+these figures (``signoff sim`` of the read, extracted block).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - well_skew before (mV)
+     - well_skew after (mV)
+     - access after (ns)
+   * - tt
+     - 4.64
+     - 4.55
+     - 1.857
+   * - ff
+     - 6.03
+     - 5.90
+     - 1.431
+   * - sf
+     - 5.18
+     - 5.07
+     - 1.634
+   * - fs_hot (crossing)
+     - 6.36
+     - 6.23
+     - 1.753
+
+At tt and ff the access time and q_glitch did not change, and the decisions
+of the block alone are as before.

@@ -185,17 +185,20 @@ without `--schematic`.
 | Figure | Schematic | Extracted sense_columns |
 |---|---|---|
 | read access_ns | 1.715 ns | 1.857 ns |
-| read well_skew_mv | 3.56 mV | 4.64 mV |
+| read well_skew_mv | 3.56 mV | 4.55 mV |
 | trimrange shift_positive_mv | 35.6 mV | 36.5 mV |
 | trimrange shift_negative_mv | -35.8 mV | -36.4 mV |
 | trimrange step_max_mv | 5.38 mV | 5.50 mV |
 
-The well skew rises with the extracted block. The read bench gave 6.03 mV at
-ff and 5.18 mV at sf (`signoff sim` of the read at each corner), against
+The well skew rises with the extracted block. The read bench gives 5.90 mV at
+ff and 5.07 mV at sf (`signoff sim` of the read at each corner), against
 4.6 mV at ff on the schematic (Design notes, Writes kicked the amplifier
-wells) and a limit of 7 mV. The wiring over each p-well couples it to the
-amplifier's input, drain and tail by 0.6 to 0.8 fF each in the extraction,
-which is the likely cause, although this has not been checked.
+wells) and a limit of 7 mV. Most of the rise comes from the wiring of each
+input over its own well, 0.52 fF in the extraction, which the read's falling
+data line drives before sae. The tap strap is left open under the gate lead
+to avoid a further 0.08 fF. The rest sits at the gate contact and on the lead
+across the well margin, and does not shrink on a higher metal (Design notes,
+Input wiring coupled the wells).
 
 ## Project layout
 
