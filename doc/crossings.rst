@@ -236,6 +236,134 @@ The cell bench ran 30 mismatch samples at each crossing.
      - 0
      - 0
 
+With sense_columns extracted
+----------------------------
+
+Once sense_columns was drawn, the benches that run through it were run again
+at the six crossings with its extracted layout (capacitance only) and the
+other blocks as schematics. The figures below are from ``signoff sim
+crossings/sram64x4.toml read trimrange testmode wellcurrent standby`` at the
+commit that merged the layout's repair of the input coupling, with eight
+runs side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - fs_hot
+     - ss_low_rc
+     - ff_high_rc
+   * - access_time (ns)
+     - at most 6
+     - 2.927
+     - 1.242
+     - 2.171
+     - 1.753
+     - 2.751
+     - 1.431
+   * - access at 85 C (ns)
+     - at most 6
+     - 2.927
+     - 1.431
+     - 2.248
+     - 1.753
+     - 2.927
+     - 1.431
+   * - q_glitch (% of vdd)
+     - at most 10
+     - 0.008
+     - 0.012
+     - 0.009
+     - 0.009
+     - 0.009
+     - 0.014
+   * - well_skew (mV)
+     - at most 7
+     - 4.14
+     - 4.74
+     - 2.76
+     - 6.23
+     - 3.15
+     - 5.29
+   * - test_mode_decisions (errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - test_mode_readback (errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - test_mode_tester_current (uA)
+     - at most 2
+     - 0.44
+     - 0.47
+     - 0.44
+     - 0.46
+     - 0.43
+     - 0.46
+   * - trim_range_positive (mV)
+     - at least 30
+     - 34.0
+     - 38.4
+     - 32.2
+     - 39.8
+     - 33.1
+     - 39.5
+   * - trim_range_negative (mV)
+     - at most -30
+     - -34.1
+     - -38.4
+     - -32.2
+     - -40.0
+     - -33.2
+     - -39.6
+   * - trim_step (mV)
+     - at most 8
+     - 5.13
+     - 5.75
+     - 4.88
+     - 6.00
+     - 5.06
+     - 5.88
+   * - well_current, largest amplifier (nA)
+     - at most 1000
+     - 0.54
+     - 0.28
+     - 0.51
+     - 0.74
+     - 0.52
+     - 0.73
+   * - standby_current (uA)
+     - at most 10 (stretch)
+     - 1.72
+     - 2.68
+     - 1.93
+     - 5.99
+     - no figure
+     - 7.79
+
+The extracted block slows the read by 0.09 to 0.19 ns, because sae now carries
+27.9 fF of wiring against the 8 fF estimate of the schematic. The well skew
+rises at every crossing and is largest at
+fs_hot, 6.23 mV against 7 mV. The design notes give its cause (Input wiring
+coupled the wells). The standby run at ss_low_rc was stopped by the kernel
+for lack of memory, with eight whole-macro runs of about 2 to 3.4 GB each side
+by side on a 24 GB machine. The standby figures at the other crossings are the
+schematic's to the last digit, because sense_columns draws no current with
+sae low.
+
 Failures
 --------
 
@@ -250,5 +378,7 @@ configuration as the row cell_write_margin_sf_cold (sf, 1.62 V, -40 C,
 30 samples).
 
 No other bench failed or missed a row at a crossing. The smallest trim
-range, 32.0 mV at sf_cold, is close to the first cut's 32.1 mV there, and the
-largest well_skew, 5.02 mV at fs_hot, leaves 2 mV to its limit.
+range, 32.2 mV at sf_cold on the extracted block, is close to the first cut's
+32.1 mV there. The largest well_skew, 6.23 mV at fs_hot on the extracted
+block, leaves 0.77 mV to its limit, the smallest margin of any row at the
+crossings.
