@@ -351,7 +351,7 @@ runs side by side.
      - 2.68
      - 1.93
      - 5.99
-     - no figure
+     - 2.33
      - 7.79
 
 The extracted block slows the read by 0.09 to 0.19 ns, because sae now carries
@@ -360,7 +360,10 @@ rises at every crossing and is largest at
 fs_hot, 6.23 mV against 7 mV. The design notes give its cause (Input wiring
 coupled the wells). The standby run at ss_low_rc was stopped by the kernel
 for lack of memory, with eight whole-macro runs of about 2 to 3.4 GB each side
-by side on a 24 GB machine. The standby figures at the other crossings are the
+by side on a 24 GB machine. It was run again alone at commit ce3fa0b, whose
+circuits are those above (``signoff sim crossings/sram64x4.toml standby
+--corner ss_low_rc``, 1.8 CPU minutes), and gave 2.33 uA, of which the trim
+string draws 2.33 uA. The standby figures at every crossing are the
 schematic's to the last digit, because sense_columns draws no current with
 sae low.
 

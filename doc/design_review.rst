@@ -228,3 +228,55 @@ C10 and C11 from the reading.
      - minor
      - Every whole-macro bench but the march integrates with gear.
      - read at tt with both methods and a 0.02 ns step (design notes)
+
+Outcome of the revision
+-----------------------
+
+Each case was run on the revised circuits. Unless a bullet says otherwise,
+figures come from ``make test`` on a clean clone at commit ce3fa0b, with
+sense_columns extracted from its layout (capacitance only) and every other
+block as its schematic.
+
+* C1: the trimmed offset spreads from -2.50 to +2.63 mV over 30 samples of
+  four amplifiers at tt, against 6 mV and the target of about 3.5 mV. The
+  pytest cases of the choice pass with unequal neighbour offsets in both
+  orders.
+* C2: the taps were kept. The range is at least 33.06 mV each way at the
+  five corners and 32.2 mV at the sf crossing with 1.62 V and -40 C (Crossings,
+  With sense_columns extracted). The largest step is 6.0 mV at ff, 2 mV under
+  its limit, and 6.00 mV at the crossings.
+* C3: pytest runs seeded noisy latches whose true flips are known, and a
+  missing or garbled decision, which fails. The benches take one decision a
+  point.
+* C4, C5: the read bench holds every q through a read at 0 and at 1. The
+  largest excursion is 0.014 % of vdd (ff), against 10 %, so the output
+  latch was not changed.
+* C6: the standby bench prints its breakdown. At ff the string draws
+  2.48 uA, the array 0.96 uA and the periphery 4.98 uA, 8.42 uA in all,
+  which meets the stretch row (Design notes, Shared taps slowed the wells).
+  offset_rate spreads from -0.28 to +0.57 mV against 1 mV. A slower mode of
+  the taps, near 600 ns, adds up to 0.375 mV at full code after the clock
+  starts; it is carried as margin and the trim procedure asks for 3 us of
+  sae before the first decision (Design notes, Shared taps drifted after the
+  clock started).
+* C7: read static noise margin sigma/mean 0.046 to 0.059 with every sample
+  at least 285.7 mV, write margin sigma/mean 0.050 to 0.110, and no flip or
+  failed write in 30 samples at each corner (cell bench, schematic). The sf
+  crossing at 1.62 V and -40 C first stopped the bench and is now the row
+  cell_write_margin_sf_cold, at 0.060.
+* C8: well_skew is at most 5.90 mV (ff) at the five corners and 6.23 mV at
+  the fs crossing with 1.98 V and 85 C, against 7 mV. The extracted input
+  wiring raised it from 4.6 mV at ff on the schematic (Design notes, Input wiring
+  coupled the wells).
+* C9: access_time_ss_hot is 2.927 ns, against 2.751 ns at ss and -40 C.
+* C10: the planted replica_load_long, with the slip on all three loads,
+  fails access_time at 8.55 ns at ss.
+* C11: the march took 21 to 23 minutes of wall time a corner beside the
+  other benches, and the whole ``.ci/run`` took 39.5 minutes on 8 cores.
+* C12: at tt the read gave 1.784 ns with the trapezoidal rule and 1.726 ns
+  with gear, against 1.709 ns and 1.716 ns at a 0.02 ns step (schematic,
+  before sense_columns was drawn; Design notes, Clock nets rang with the
+  trapezoidal rule). Every whole-macro bench but the march uses gear.
+* R11: test mode gives no wrong decision and no read-back error at any
+  corner, and the tester's current into ta_p is at most 0.47 uA, against
+  2 uA.

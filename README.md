@@ -81,41 +81,60 @@ physical checkerboard.
 
 ## Results
 
-Every figure below comes from the schematic, in runs made before
-sense_columns was drawn. The figures on the drawn block are under Layout. The
-worst case of each row is from `make test` on a clean clone of this
-repository, whose `signoff run` ended in SIGNOFF OPEN with every failure on the
-pending list. The figures at each corner are from `signoff sim` runs of the
-same benches during development, and agree with it. The corners are tt
-(1.8 V, 27 C), ss (1.62 V, -40 C, high res and cap), ff (1.98 V, 85 C, low res
-and cap), sf (1.98 V, 85 C) and fs (1.62 V, -40 C). Limits are the
-specification's.
+Every figure below is from one run: `make test` on a clean clone of this
+repository at commit ce3fa0b, with an empty HOME, through `.ci/run`. Its
+`signoff run` of `signoff/sram64x4.toml` ended in SIGNOFF OPEN, with every
+failure on the pending list, and that of `signoff/sense_columns.toml` in
+SIGNOFF PASS. The column Netlist says what was simulated. "Extracted" means
+sense_columns as Magic extracts it from the drawn layout (capacitance only),
+with every other block as its schematic. "Schematic" means the bench holds no
+drawn block. signoff's own table calls every row "met on the schematic",
+because the macro as a whole is not drawn. The corners are tt (1.8 V, 27 C),
+ss (1.62 V, -40 C, high res and cap), ff (1.98 V, 85 C, low res and cap), sf
+(1.98 V, 85 C) and fs (1.62 V, -40 C). Limits are the specification's; rows
+marked "project" are the project's own.
 
-| Row | Limit | Result | Bench and corners |
-|---|---|---|---|
-| function_typical, function | 0 errors | 0 errors at every corner | march, tt ss ff sf fs |
-| access_time | at most 6 ns | 1.78 ns tt, 2.64 ns ss, 1.34 ns ff, 1.54 ns sf, 2.20 ns fs | read, all five |
-| bitline_differential | at least 50 mV | 510 mV | bitline, ss |
-| offset_trimmed | within 6 mV | -0.19 to +5.44 mV over 30 samples of four amplifiers | trim, tt |
-| offset_untrimmed | reported | sigma 7.82 mV, -17.2 to +25.9 mV | trim, tt |
-| trim_range_positive | at least 30 mV | 35.9 tt, 32.6 ss, 39.4 ff, 38.9 sf, 33.5 fs (mV) | trimrange, all five |
-| trim_range_negative | at most -30 mV | -35.4 tt, -32.3 ss, -38.8 ff, -38.0 sf, -32.9 fs (mV) | trimrange, all five |
-| trim_step | at most 8 mV | 5.69 tt, 5.13 ss, 6.31 ff, 6.00 sf, 5.38 fs (mV) | trimrange, all five |
-| well_current | at most 1 uA | 0.80 nA | wellcurrent, ff |
-| supply_current | at most 120 uA | 97.7 uA | power, tt |
-| standby_current (stretch) | at most 10 uA | 10.65 uA, unmet | standby, ff |
-| write_disturb (project row) | 0 errors | 0 errors at every corner | disturb, all five |
-| model_agreement | within 10 % | not built | |
-| sequencer and flow rows | 0 failures, no negative slack | not built | |
+| Row | Limit | Result | Bench, corners | Netlist |
+|---|---|---|---|---|
+| function_typical, function | 0 errors | 0 errors at every corner | march, all five | extracted |
+| access_time | at most 6 ns | 1.857 tt, 2.751 ss, 1.431 ff, 1.634 sf, 2.325 fs (ns) | read, all five | extracted |
+| access_time_ss_hot (project) | at most 6 ns | 2.927 ns | read, ss at 85 C | extracted |
+| bitline_differential | at least 50 mV | 558.7 mV | bitline, ss | extracted |
+| offset_trimmed | within 6 mV | -2.50 to +2.63 mV over 30 samples of four amplifiers | trim, tt | extracted |
+| offset_untrimmed | reported | -17.56 to +18.69 mV over the same samples | trim, tt | extracted |
+| offset_rate (project) | within 1 mV | -0.28 to +0.57 mV | trim, tt | extracted |
+| trim_range_positive | at least 30 mV | 36.5 tt, 33.06 ss, 39.63 ff, 39.25 sf, 33.81 fs (mV) | trimrange, all five | extracted |
+| trim_range_negative | at most -30 mV | -36.38 tt, -33.06 ss, -39.75 ff, -39.38 sf, -33.88 fs (mV) | trimrange, all five | extracted |
+| trim_step | at most 8 mV | 5.5 tt, 5.0 ss, 6.0 ff, 5.88 sf, 5.13 fs (mV) | trimrange, all five | extracted |
+| well_current | at most 1 uA | 0.75 nA | wellcurrent, ff | extracted |
+| supply_current | at most 120 uA | 90.13 uA | power, tt | extracted |
+| standby_current (stretch) | at most 10 uA | 8.42 uA | standby, ff | extracted |
+| write_disturb (project) | 0 errors | 0 at every corner | disturb, all five | extracted |
+| q_glitch (project) | at most 10 % of vdd | 0.009 to 0.014 % | read, all five | extracted |
+| well_skew (project) | at most 7 mV | 4.55 tt, 3.11 ss, 5.90 ff, 5.07 sf, 4.09 fs (mV) | read, all five | extracted |
+| test_mode_decisions, test_mode_readback (project) | 0 errors | 0 at every corner | testmode, all five | extracted |
+| test_mode_tester_current (project) | at most 2 uA | 0.43 to 0.47 uA | testmode, all five | extracted |
+| cell_read_snm (project) | sigma/mean at most 0.25 | 0.046 to 0.059 | cell, all five, 30 samples | schematic |
+| cell_read_snm_floor (project) | at least 100 mV | 285.7 mV, worst sample at sf | cell, all five, 30 samples | schematic |
+| cell_write_margin (project) | sigma/mean at most 0.25 | 0.050 to 0.110 | cell, all five, 30 samples | schematic |
+| cell_write_margin_sf_cold (project) | sigma/mean at most 0.25 | 0.060 | cell, sf at 1.62 V and -40 C | schematic |
+| cell_read_flips, cell_write_failures (project) | 0 | 0 in every sample | cell, all five, 30 samples | schematic |
+| model_agreement | within 10 % | not built | | |
+| sequencer and flow rows | 0 failures, no negative slack | not built | | |
 
-The open rows and parts are listed in `signoff/pending`, which `make test`
-prints.
+Both planted faults of the macro were caught in the same run:
+`replica_load_long` failed access_time (8.55 ns at ss) and
+`trim_sign_swapped` failed trim_range_positive (-39.5 mV at ff). The figures
+at the six crossings of corner, supply and temperature are in Crossings
+(under `doc/`). The open rows and parts are listed in `signoff/pending`,
+which `make test` prints.
 
 The march is the longest run. Its 256 cycles took 20.1 minutes of CPU at tt
-when it ran alone on an 8-core machine. In `make test` on that machine the
-five corners ran side by side with the other benches and took 28 to 29.5
-minutes each, and the whole `make test` took about 30 minutes. The march's
-bench allows 45 minutes a run.
+when it ran alone on an 8-core machine with the trapezoidal rule. In the run
+above, the five corners ran side by side with the other benches and took 21
+to 23 minutes of wall time each. The whole `.ci/run`, which installs the
+Python test runner, runs `make all` and then `make test`, took 39.5 minutes of
+wall time on 8 cores. The march's bench allows 45 minutes a run.
 
 ## Trimming the offset
 
@@ -163,8 +182,9 @@ with the other blocks as schematics. `signoff/sense_columns.toml` judges the
 block alone. Its decision bench (`benches/sense_decide.sp`) drives each
 amplifier with 10 mV of either sign through 5 kOhm and 70 fF on each input, at
 a common mode of vdd - 50 mV, with each well on 33 kOhm to ground, and
-decides three times. The results below are from `signoff run
-signoff/sense_columns.toml`, which ended in SIGNOFF PASS.
+decides three times. The results below are from the same `make test` run as
+the table under Results, whose `signoff run signoff/sense_columns.toml` ended
+in SIGNOFF PASS. The decision rows simulate the extracted block.
 
 | Check or row | Limit | Result |
 |---|---|---|
