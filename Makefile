@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all sequencer generated layout sim crossings test pytest signoff pending clean
+.PHONY: all sequencer generated layout sim crossings plots tables test pytest signoff pending clean
 
 all: sequencer generated layout
 
@@ -49,6 +49,21 @@ JOBS ?= 8
 crossings: all
 	signoff sim crossings/sram64x4.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/crossings
 	@echo "crossings: figures in $(BUILD)/crossings/spec/table.md"
+
+# Datasheet tables and plots from a recorded signoff run
+PLOT_RUN ?= $(BUILD)/signoff/sram64x4
+BLOCK_RUN ?= $(dir $(PLOT_RUN))sense_columns
+RUN_LABEL ?= the run in $(PLOT_RUN)
+
+tables:
+	$(PYTHON) doc/plots/datasheet_tables.py $(PLOT_RUN) $(BLOCK_RUN) --label "$(RUN_LABEL)" \
+	    --rows doc/datasheet_rows.rst --codes doc/trim_codes.rst --range doc/trim_settings.rst
+
+# The read plot reruns the recorded read deck at ss, about 3 minutes and 2 GB
+plots: tables
+	$(PYTHON) doc/plots/plot_trimrange.py $(PLOT_RUN) doc/trim_range.png
+	$(PYTHON) doc/plots/plot_trim.py $(PLOT_RUN) doc/trim_offsets.png
+	$(PYTHON) doc/plots/plot_read.py $(PLOT_RUN) doc/read_ss.png --corner ss --work $(BUILD)/plots/read
 
 pytest:
 	$(PYTHON) -m pytest -q tests

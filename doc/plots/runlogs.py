@@ -1,0 +1,373 @@
+"""Readers of a recorded signoff run"""
+
+import csv
+import math
+import pathlib
+import re
+
+import numpy
+
+AMPLIFIERS = 4
+SIGNS = (0, 1)
+CODES = range(8)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class LogError(RuntimeError):
+    pass
+
+
+def text_of(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise LogError(f"no file {path}")
+    return path.read_text(errors="replace")
+
+
+def number(text, where):
+    if not re.fullmatch(NUMBER, text):
+        raise LogError(f"{where}: {text!r} is not a number")
+    value = float(text)
+    if not math.isfinite(value):
+        raise LogError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def signed_code(sign, code):
+    """Position of a setting on the offset axis: sign 1 moves the offset negative."""
+    return -code if sign == 1 else code
+
+
+# Trim logs
+
+def _settings(text, where):
+    pairs = re.findall(r"\(\s*(\d+)\s*,\s*(\d+)\s*\)", text)
+    if len(pairs) != AMPLIFIERS or re.sub(r"\(\s*\d+\s*,\s*\d+\s*\)|[\s,\[\]]", "", text):
+        raise LogError(f"{where}: {AMPLIFIERS} settings (sign, code) expected, not {text!r}")
+    settings = []
+    for sign, code in pairs:
+        sign, code = int(sign), int(code)
+        if sign not in SIGNS or code not in CODES:
+            raise LogError(f"{where}: no trim setting ({sign}, {code})")
+        settings.append((sign, code))
+    return settings
+
+
+def _offsets(text, where):
+    words = text.split()
+    if len(words) != AMPLIFIERS:
+        raise LogError(f"{where}: {AMPLIFIERS} offsets expected, not {text!r}")
+    return [number(word, where) for word in words]
+
+
+def read_trim_sample(path):
+    """Offsets and chosen settings of one trim sample, from its command.log."""
+    text = text_of(path)
+    found = {"before": [], "after": [], "rate": []}
+    names = {"offset_before_mv": "before", "offset_after_mv": "after", "offset_rate_mv": "rate"}
+    progress = {}
+    samples = set()
+    for line in text.splitlines():
+        figure = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if figure and figure[1] in names:
+            found[names[figure[1]]].append(number(figure[2], f"{path}: {figure[1]}"))
+            continue
+        step = re.fullmatch(r"sample (\d+): (outputs flip at|settings \(sign, code\)|untrimmed|trimmed) (.*)", line)
+        if step:
+            samples.add(int(step[1]))
+            if step[2] in progress:
+                raise LogError(f"{path}: '{step[2]}' printed twice")
+            progress[step[2]] = step[3]
+
+    # Check every part of the procedure is there
+    for key, values in found.items():
+        if len(values) != AMPLIFIERS:
+            raise LogError(f"{path}: {len(values)} offset_{key} figures, {AMPLIFIERS} expected")
+    for key in ("untrimmed", "settings (sign, code)", "trimmed"):
+        if key not in progress:
+            raise LogError(f"{path}: no '{key}' line")
+    if len(samples) != 1:
+        raise LogError(f"{path}: lines of samples {sorted(samples)}, one expected")
+    if not progress["trimmed"].endswith(" mV") or not progress["untrimmed"].endswith(" mV"):
+        raise LogError(f"{path}: offsets without their unit")
+
+    # Cross-check the printed progress against the figures
+    trimmed = _offsets(progress["trimmed"][:-3], f"{path}: trimmed")
+    untrimmed = _offsets(progress["untrimmed"][:-3], f"{path}: untrimmed")
+    for shown, figures, name in ((trimmed, found["after"], "trimmed"), (untrimmed, found["before"], "untrimmed")):
+        if any(abs(a - b) > 0.0011 for a, b in zip(shown, figures)):
+            raise LogError(f"{path}: {name} offsets {shown} disagree with the figures {figures}")
+    return {"sample": samples.pop(), "settings": _settings(progress["settings (sign, code)"], str(path)),
+            "before": found["before"], "after": found["after"], "rate": found["rate"]}
+
+
+def sample_folders(folder):
+    """Run folders CORNER_sample_N of a bench, in sample order."""
+    folder = pathlib.Path(folder)
+    if not folder.is_dir():
+        raise LogError(f"no folder {folder}")
+    found = {}
+    corners = set()
+    for path in folder.iterdir():
+        match = re.fullmatch(r"(\w+?)_sample_(\d+)", path.name)
+        if not match:
+            raise LogError(f"{path}: not a sample folder")
+        corners.add(match[1])
+        found[int(match[2])] = path
+    if not found:
+        raise LogError(f"{folder}: no sample folder")
+    if len(corners) != 1:
+        raise LogError(f"{folder}: samples at corners {sorted(corners)}, one expected")
+    if sorted(found) != list(range(1, len(found) + 1)):
+        raise LogError(f"{folder}: samples {sorted(found)} are not 1 to {len(found)}")
+    return corners.pop(), [found[n] for n in sorted(found)]
+
+
+def read_trim_run(run):
+    """Every trim sample of a run folder, in sample order, with its corner."""
+    corner, folders = sample_folders(pathlib.Path(run) / "spec" / "trim")
+    samples = []
+    for expected, folder in enumerate(folders, start=1):
+        sample = read_trim_sample(folder / "command.log")
+        if sample["sample"] != expected:
+            raise LogError(f"{folder}: the log is of sample {sample['sample']}")
+        samples.append(sample)
+    return corner, samples
+
+
+def trim_word(settings):
+    """trim[15:0] of four settings: trim[4i+3] is the sign and trim[4i+2:4i] the code of amplifier i."""
+    word = 0
+    for i, (sign, code) in enumerate(settings):
+        word |= (sign << 3 | code) << (4 * i)
+    return word
+
+
+# Trim range logs
+
+def read_trimrange_corner(path):
+    """Offset at each (sign, code) and the printed range figures of one corner."""
+    text = text_of(path)
+    offsets = {}
+    figures = {}
+    corners = set()
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+): sign (\d+) code (\d+) offset (\S+) mV", line)
+        if match:
+            corners.add(match[1])
+            setting = (int(match[2]), int(match[3]))
+            if setting[0] not in SIGNS or setting[1] not in CODES:
+                raise LogError(f"{path}: no trim setting {setting}")
+            if setting in offsets:
+                raise LogError(f"{path}: setting {setting} printed twice")
+            offsets[setting] = number(match[4], f"{path}: offset at {setting}")
+            continue
+        figure = re.fullmatch(r"\s*(shift_positive_mv|shift_negative_mv|step_max_mv)\s*=\s*(\S+)\s*", line)
+        if figure:
+            if figure[1] in figures:
+                raise LogError(f"{path}: {figure[1]} printed twice")
+            figures[figure[1]] = number(figure[2], f"{path}: {figure[1]}")
+
+    # Check all 15 settings and the three figures
+    expected = [(1, code) for code in range(7, 0, -1)] + [(0, code) for code in range(8)]
+    missing = [s for s in expected if s not in offsets]
+    if missing or len(offsets) != len(expected):
+        raise LogError(f"{path}: offsets missing at {missing or 'no setting'}, or at settings beyond the 15")
+    if len(figures) != 3:
+        raise LogError(f"{path}: figures {sorted(figures)}, three expected")
+    if len(corners) != 1:
+        raise LogError(f"{path}: lines of corners {sorted(corners)}, one expected")
+
+    # Check the printed shifts against the offsets
+    checks = {"shift_positive_mv": offsets[(0, 7)] - offsets[(0, 0)],
+              "shift_negative_mv": offsets[(1, 7)] - offsets[(0, 0)]}
+    for name, value in checks.items():
+        if abs(value - figures[name]) > 0.0021:
+            raise LogError(f"{path}: {name} = {figures[name]} but the offsets give {value:.4f}")
+    ordered = [offsets[s] for s in expected]
+    return {"corner": corners.pop(), "settings": expected, "offsets": ordered, "figures": figures}
+
+
+CORNER_ORDER = ["tt", "ss", "ff", "sf", "fs"]
+
+
+def corner_folders(folder):
+    """Run folders of a bench without samples, the locked corners first."""
+    folder = pathlib.Path(folder)
+    if not folder.is_dir():
+        raise LogError(f"no folder {folder}")
+    paths = [p for p in folder.iterdir() if p.is_dir()]
+    if not paths:
+        raise LogError(f"{folder}: no run folder")
+    rank = {name: k for k, name in enumerate(CORNER_ORDER)}
+    return sorted(paths, key=lambda p: (rank.get(p.name, len(rank)), p.name))
+
+
+def read_trimrange_run(run):
+    corners = []
+    for folder in corner_folders(pathlib.Path(run) / "spec" / "trimrange"):
+        corner = read_trimrange_corner(folder / "command.log")
+        if corner["corner"] != folder.name:
+            raise LogError(f"{folder}: the log is of corner {corner['corner']}")
+        corners.append(corner)
+    return corners
+
+
+# ngspice logs
+
+def read_measures(path):
+    """Values printed as 'name = number' by .meas, and the names of failed measures."""
+    values = {}
+    failed = set()
+    for line in text_of(path).splitlines():
+        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
+        if not match:
+            continue
+        name = match[1].lower()
+        if match[2].lower() == "failed":
+            failed.add(name)
+        elif re.fullmatch(NUMBER, match[2]):
+            values[name] = float(match[2])
+    for line in text_of(path).splitlines():
+        match = re.match(r"\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", line, re.I)
+        if match:
+            failed.add((match[1] or match[2]).lower())
+    return values, failed
+
+
+def worst_access(path):
+    """The slowest of the read bench's per-bit access measures: (name, seconds)."""
+    values, failed = read_measures(path)
+    bad = sorted(name for name in failed if re.fullmatch(r"access_[a-z]\d+", name))
+    if bad:
+        raise LogError(f"{path}: measures {bad} failed")
+    access = {name: value for name, value in values.items() if re.fullmatch(r"access_[a-z]\d+", name)}
+    if not access:
+        raise LogError(f"{path}: no access measure")
+    name = max(access, key=lambda k: access[k])
+    if not 0 < access[name] < 20e-9:
+        raise LogError(f"{path}: {name} = {access[name]} s is not a read within a cycle")
+    return name, access[name]
+
+
+def read_raw(path):
+    """Vectors of the one transient plot in a binary ngspice raw file, by name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise LogError(f"no file {path}")
+    data = path.read_bytes()
+    plots = []
+    offset = 0
+    while offset < len(data):
+        end = data.find(b"Binary:\n", offset)
+        if end < 0:
+            raise LogError(f"{path}: no binary section after byte {offset}")
+        header = data[offset:end].decode("ascii", errors="replace")
+        fields = dict(re.findall(r"(?m)^([A-Za-z. ]+):[ \t]*(.*?)\s*$", header.split("Variables:\n")[0]))
+        try:
+            count = int(fields["No. Variables"])
+            points = int(fields["No. Points"])
+        except (KeyError, ValueError):
+            raise LogError(f"{path}: header without its counts") from None
+        if fields.get("Flags", "").split() != ["real"]:
+            raise LogError(f"{path}: only real data is read, not {fields.get('Flags')!r}")
+        names = re.findall(r"(?m)^\s+(\d+)\s+(\S+)\s+\S+", header.split("Variables:\n", 1)[-1])
+        if [int(k) for k, _ in names] != list(range(count)):
+            raise LogError(f"{path}: {len(names)} variables listed, {count} expected")
+        size = 8 * count * points
+        body = data[end + len(b"Binary:\n"):end + len(b"Binary:\n") + size]
+        if len(body) != size:
+            raise LogError(f"{path}: {len(body)} bytes of data, {size} expected")
+        table = numpy.frombuffer(body, dtype="<f8").reshape(points, count)
+        vectors = {name.lower(): table[:, k].copy() for k, (_, name) in enumerate(names)}
+        plots.append((fields.get("Plotname", ""), vectors))
+        offset = end + len(b"Binary:\n") + size
+    transient = [vectors for name, vectors in plots if name.startswith("Transient")]
+    if len(transient) != 1:
+        raise LogError(f"{path}: {len(transient)} transient plots, one expected")
+    vectors = transient[0]
+    time = vectors.get("time")
+    if time is None or len(time) < 2 or numpy.any(numpy.diff(time) < 0):
+        raise LogError(f"{path}: no rising time vector")
+    return vectors
+
+
+def vector(vectors, node):
+    """A node voltage from read_raw, named with or without v()."""
+    for name in (node.lower(), f"v({node.lower()})"):
+        if name in vectors:
+            return vectors[name]
+    raise LogError(f"no vector {node}")
+
+
+def crossing(time, values, level, after):
+    """First time at or after 'after' at which values reach level, interpolated."""
+    previous = None
+    for k in range(len(time)):
+        if time[k] < after:
+            continue
+        here = values[k] - level
+        if here == 0:
+            return float(time[k])
+        if previous is not None and (values[previous] - level < 0) != (here < 0):
+            start = values[previous] - level
+            return float(time[previous] + (time[k] - time[previous]) * start / (start - here))
+        previous = k
+    raise LogError(f"no crossing of {level:g} after {after:g}")
+
+
+# signoff tables
+
+def read_values(run):
+    """Rows of spec/values.csv: {row: [(where, value, unit)]}."""
+    path = pathlib.Path(run) / "spec" / "values.csv"
+    text = text_of(path)
+    rows = {}
+    reader = csv.reader(text.splitlines())
+    header = next(reader, None)
+    if header != ["row", "where", "value", "unit", "netlist"]:
+        raise LogError(f"{path}: header {header}")
+    for line, fields in enumerate(reader, start=2):
+        if len(fields) != 5 or not fields[0] or not fields[1]:
+            raise LogError(f"{path}:{line}: {fields}")
+        rows.setdefault(fields[0], []).append((fields[1], number(fields[2], f"{path}:{line}"), fields[3]))
+    return rows
+
+
+def cells_of_run(folder):
+    """Project cells of one run's cells.spice, each True where its layout was extracted."""
+    path = pathlib.Path(folder) / "cells.spice"
+    text = text_of(path)
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("* The cells of bench"):
+        raise LogError(f"{path}: not a cells file of signoff")
+    cells = {}
+    for line in lines[1:]:
+        match = re.fullmatch(r"\* (\w+)(, extracted by Magic)?", line)
+        if match and not match[1].startswith("sky130_"):
+            cells[match[1]] = bool(match[2])
+    if not cells:
+        raise LogError(f"{path}: no cell")
+    return cells
+
+
+def netlist_of_bench(folder):
+    """What a bench simulated in every one of its runs: extracted cells and schematic ones."""
+    folder = pathlib.Path(folder)
+    runs = corner_folders(folder)
+    seen = [cells_of_run(run) for run in runs]
+    extracted = sorted({name for cells in seen for name, drawn in cells.items() if drawn})
+    schematic = sorted({name for cells in seen for name, drawn in cells.items() if not drawn})
+    both = set(extracted) & set(schematic)
+    if both:
+        raise LogError(f"{folder}: {sorted(both)} extracted in some runs and not in others")
+    return extracted, schematic
+
+
+def netlist_phrase(extracted, schematic):
+    """Words for what a bench simulated, from netlist_of_bench."""
+    if extracted and schematic:
+        return f"extracted {', '.join(extracted)}, the rest schematic"
+    if extracted:
+        return f"extracted {', '.join(extracted)}"
+    return "schematic"

@@ -1,0 +1,385 @@
+"""Datasheet table and plot readers"""
+
+import json
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "datasheet"
+sys.path.insert(0, str(ROOT / "doc" / "plots"))
+import datasheet_tables  # noqa: E402
+import plot_read  # noqa: E402
+import runlogs  # noqa: E402
+
+
+def edited(tmp_path, case, old, new, name=None):
+    """A copy of a case with one piece of text replaced."""
+    text = (CASES / case).read_text()
+    assert old in text
+    path = tmp_path / (name or case)
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+# Trim logs
+
+def test_trim_sample_known_log():
+    print("checking a trim sample log")
+    sample = runlogs.read_trim_sample(CASES / "trim_sample_23.log")
+    assert sample["sample"] == 23
+    assert sample["settings"] == [(1, 2), (0, 1), (0, 1), (0, 1)]
+    assert sample["before"] == pytest.approx([8.5625, -2.5625, -4.1875, -3.8125])
+    assert sample["after"] == pytest.approx([-1.6621, 2.6250, 0.9512, 1.3535])
+    assert sample["rate"][0] == pytest.approx(-0.0767)
+
+
+def test_trim_word_puts_amplifier_zero_low():
+    print("checking trim[15:0] of four settings")
+    assert runlogs.trim_word([(1, 2), (0, 1), (0, 1), (0, 1)]) == 0x111A
+    assert runlogs.trim_word([(0, 1), (0, 1), (0, 1), (1, 2)]) == 0xA111
+    assert runlogs.trim_word([(1, 7), (0, 0), (0, 0), (0, 0)]) == 0x000F
+
+
+@pytest.mark.parametrize("old, new", [
+    ("settings (sign, code) [(1, 2), (0, 1), (0, 1), (0, 1)]", "settings (sign, code) [(1, 2), (0, 1), (0, 1)]"),
+    ("settings (sign, code) [(1, 2),", "settings (sign, code) [(2, 2),"),
+    ("settings (sign, code) [(1, 2),", "settings (sign, code) [(1, 8),"),
+    ("offset_after_mv = 2.6250", "offset_after_mv = 2.6x50"),
+    ("offset_after_mv = 2.6250\n", ""),
+    ("sample 23: trimmed -1.662", "sample 23: trimmed -1.962"),
+    ("sample 23: untrimmed", "sample 24: untrimmed"),
+    ("sample 23: settings", "sample 23: settled"),
+])
+def test_trim_sample_garbled_log_fails(tmp_path, old, new):
+    print(f"checking a trim log with {old!r} made {new!r}")
+    with pytest.raises(runlogs.LogError):
+        runlogs.read_trim_sample(edited(tmp_path, "trim_sample_23.log", old, new))
+
+
+def test_trim_sample_missing_log_fails(tmp_path):
+    print("checking a missing trim log")
+    with pytest.raises(runlogs.LogError):
+        runlogs.read_trim_sample(tmp_path / "command.log")
+
+
+def test_trim_run_needs_every_sample(tmp_path):
+    print("checking the sample folders of a trim run")
+    for n in (1, 3):
+        folder = tmp_path / "spec" / "trim" / f"tt_sample_{n}"
+        folder.mkdir(parents=True)
+        shutil.copyfile(CASES / "trim_sample_23.log", folder / "command.log")
+    with pytest.raises(runlogs.LogError, match="not 1 to 2"):
+        runlogs.read_trim_run(tmp_path)
+
+
+def test_trim_run_checks_sample_numbers(tmp_path):
+    print("checking a log filed under the wrong sample")
+    folder = tmp_path / "spec" / "trim" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    shutil.copyfile(CASES / "trim_sample_23.log", folder / "command.log")
+    with pytest.raises(runlogs.LogError, match="sample 23"):
+        runlogs.read_trim_run(tmp_path)
+
+
+# Trim range logs
+
+def test_trimrange_known_log():
+    print("checking a trim range log")
+    corner = runlogs.read_trimrange_corner(CASES / "trimrange_ss.log")
+    assert corner["corner"] == "ss"
+    assert corner["settings"][0] == (1, 7) and corner["settings"][7] == (0, 0) and corner["settings"][-1] == (0, 7)
+    assert corner["offsets"][0] == pytest.approx(-32.688)
+    assert corner["offsets"][-1] == pytest.approx(33.438)
+    assert corner["figures"]["step_max_mv"] == pytest.approx(5.0)
+    positions = [runlogs.signed_code(*s) for s in corner["settings"]]
+    assert positions == list(range(-7, 8))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("ss: sign 1 code 4 offset -18.188 mV\n", ""),
+    ("ss: sign 1 code 4 offset -18.188 mV", "ss: sign 1 code 4 offset -18.1.88 mV"),
+    ("ss: sign 0 code 7 offset 33.438 mV", "ss: sign 0 code 7 offset 36.438 mV"),
+    ("ss: sign 1 code 7 offset -32.688 mV", "ss: sign 0 code 7 offset -32.688 mV"),
+    ("step_max_mv = 5.0000\n", ""),
+    ("ss: sign 0 code 3", "tt: sign 0 code 3"),
+])
+def test_trimrange_garbled_log_fails(tmp_path, old, new):
+    print(f"checking a trim range log with {old!r} made {new!r}")
+    with pytest.raises(runlogs.LogError):
+        runlogs.read_trimrange_corner(edited(tmp_path, "trimrange_ss.log", old, new))
+
+
+def test_trimrange_run_checks_corner(tmp_path):
+    print("checking a log filed under the wrong corner")
+    folder = tmp_path / "spec" / "trimrange" / "tt"
+    folder.mkdir(parents=True)
+    shutil.copyfile(CASES / "trimrange_ss.log", folder / "command.log")
+    with pytest.raises(runlogs.LogError, match="corner ss"):
+        runlogs.read_trimrange_run(tmp_path)
+
+
+# Read access and waveforms
+
+def test_worst_access_known_log():
+    print("checking the slowest access of a read log")
+    name, value = runlogs.worst_access(CASES / "read_ss_access.log")
+    assert name in ("access_b0", "access_b2")
+    assert value == pytest.approx(2.751069e-9)
+
+
+def test_worst_access_either_order(tmp_path):
+    print("checking the slowest access with unequal values in both orders")
+    for first, second, slowest in (("1.5e-09", "2.5e-09", "access_a1"), ("2.5e-09", "1.5e-09", "access_a0")):
+        path = tmp_path / "read.log"
+        path.write_text(f"access_a0 = {first} targ= 1e-07\naccess_a1 = {second} targ= 1e-07\n")
+        assert runlogs.worst_access(path) == (slowest, pytest.approx(2.5e-9))
+
+
+@pytest.mark.parametrize("text", [
+    "access_a0 = 1.5e-09\naccess_a1 = failed\n",
+    "access_a0 = 1.5e-09\nError: measure  access_a1  :  no target\n",
+    "access_ns = 2.75\n",
+    "access_a0 = 2.5e-06\n",
+    "",
+])
+def test_worst_access_garbled_log_fails(tmp_path, text):
+    print(f"checking a read log that reads {text!r}")
+    path = tmp_path / "read.log"
+    path.write_text(text)
+    with pytest.raises(runlogs.LogError):
+        runlogs.worst_access(path)
+
+
+def test_measure_line_and_word_of_read_deck():
+    print("checking the read deck's slowest measure maps to its word")
+    deck = (ROOT / "benches" / "read.sp").read_text()
+    after, q = plot_read.measure_line(deck, "access_b0")
+    assert after == pytest.approx(159e-9) and q == "q0"
+    assert plot_read.read_word(after) == (7, 63)
+    after, q = plot_read.measure_line(deck, "access_a3")
+    assert after == pytest.approx(99e-9) and q == "q3"
+    assert plot_read.read_word(after) == (4, 63)
+    with pytest.raises(runlogs.LogError):
+        plot_read.measure_line(deck, "access_c0")
+    with pytest.raises(runlogs.LogError):
+        plot_read.read_word(119e-9)
+
+
+def test_crossing_interpolates():
+    print("checking interpolated crossings")
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 0.0, 1.0, 1.0, 0.0]
+    assert runlogs.crossing(time, values, 0.5, 0.0) == pytest.approx(1.5)
+    assert runlogs.crossing(time, values, 0.25, 0.0) == pytest.approx(1.25)
+    assert runlogs.crossing(time, values, 0.5, 2.0) == pytest.approx(3.5)
+    with pytest.raises(runlogs.LogError):
+        runlogs.crossing(time, values, 0.5, 3.6)
+
+
+def test_raw_file_of_rc_step(tmp_path):
+    print("checking the raw reader on an RC step from ngspice")
+    shutil.copyfile(CASES / "rc_step.sp", tmp_path / "rc_step.sp")
+    done = subprocess.run(["ngspice", "-b", "rc_step.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    vectors = runlogs.read_raw(tmp_path / "rc_step.raw")
+    time = vectors["time"]
+    start = runlogs.crossing(time, runlogs.vector(vectors, "in"), 0.5, 0.0)
+    half = runlogs.crossing(time, runlogs.vector(vectors, "out"), 0.5, 0.0)
+
+    # 1 kOhm and 1 pF reach half way after ln 2 of 1 ns
+    assert start == pytest.approx(1.005e-9, abs=2e-12)
+    assert half - start == pytest.approx(0.6931e-9, rel=0.02)
+
+
+def test_raw_file_garbled_fails(tmp_path):
+    print("checking truncated, missing and complex raw files")
+    shutil.copyfile(CASES / "rc_step.sp", tmp_path / "rc_step.sp")
+    subprocess.run(["ngspice", "-b", "rc_step.sp"], cwd=tmp_path, capture_output=True, check=True)
+    data = (tmp_path / "rc_step.raw").read_bytes()
+    (tmp_path / "short.raw").write_bytes(data[:-8])
+    with pytest.raises(runlogs.LogError, match="bytes of data"):
+        runlogs.read_raw(tmp_path / "short.raw")
+    (tmp_path / "complex.raw").write_bytes(data.replace(b"Flags: real", b"Flags: complex", 1))
+    with pytest.raises(runlogs.LogError, match="real"):
+        runlogs.read_raw(tmp_path / "complex.raw")
+    with pytest.raises(runlogs.LogError):
+        runlogs.read_raw(tmp_path / "none.raw")
+    with pytest.raises(runlogs.LogError):
+        runlogs.vector(runlogs.read_raw(tmp_path / "rc_step.raw"), "xdut.sae")
+
+
+# Netlists of a run
+
+def test_cells_extracted_and_schematic(tmp_path):
+    print("checking which cells a run simulated extracted")
+    for name, case in (("tt", "cells_extracted.spice"), ("ss", "cells_extracted.spice")):
+        (tmp_path / "read" / name).mkdir(parents=True)
+        shutil.copyfile(CASES / case, tmp_path / "read" / name / "cells.spice")
+    extracted, schematic = runlogs.netlist_of_bench(tmp_path / "read")
+    assert extracted == ["sense_columns"] and schematic == ["bitcell", "sense_timer"]
+    assert runlogs.netlist_phrase(extracted, schematic) == "extracted sense_columns, the rest schematic"
+
+    (tmp_path / "cell" / "tt_sample_1").mkdir(parents=True)
+    shutil.copyfile(CASES / "cells_schematic.spice", tmp_path / "cell" / "tt_sample_1" / "cells.spice")
+    assert runlogs.netlist_phrase(*runlogs.netlist_of_bench(tmp_path / "cell")) == "schematic"
+
+
+def test_cells_mixed_or_missing_fail(tmp_path):
+    print("checking a bench whose runs disagree, and one without cells")
+    (tmp_path / "read" / "tt").mkdir(parents=True)
+    (tmp_path / "read" / "ss").mkdir(parents=True)
+    shutil.copyfile(CASES / "cells_extracted.spice", tmp_path / "read" / "tt" / "cells.spice")
+    edited(tmp_path / "read" / "ss", "cells_extracted.spice", "* sense_columns, extracted by Magic",
+           "* sense_columns", "cells.spice")
+    with pytest.raises(runlogs.LogError, match="extracted in some runs"):
+        runlogs.netlist_of_bench(tmp_path / "read")
+    (tmp_path / "march" / "tt").mkdir(parents=True)
+    with pytest.raises(runlogs.LogError):
+        runlogs.netlist_of_bench(tmp_path / "march")
+
+
+# Rows table
+
+def test_worst_index_in_both_orders():
+    print("checking the worst value against each kind of limit")
+    assert datasheet_tables.worst_index([2.0, 5.0], None, 6.0) == 1
+    assert datasheet_tables.worst_index([5.0, 2.0], None, 6.0) == 0
+    assert datasheet_tables.worst_index([300.0, 280.0], 100.0, None) == 1
+    assert datasheet_tables.worst_index([280.0, 300.0], 100.0, None) == 0
+    assert datasheet_tables.worst_index([-2.5, 2.6], -6.0, 6.0) == 1
+    assert datasheet_tables.worst_index([2.6, -2.7], -6.0, 6.0) == 1
+    assert datasheet_tables.worst_index([2.6, -2.5], -6.0, 6.0) == 0
+    assert datasheet_tables.worst_index([-17.5, 18.7], None, None) == 1
+    assert datasheet_tables.worst_index([18.7, -17.5], None, None) == 0
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.worst_index([], None, 6.0)
+
+
+def test_places_of_values():
+    print("checking the places that signoff gives each value")
+    place = datasheet_tables.parse_where("sf temp=-40 vdd=1.62, sigma/mean of 30 samples")
+    assert (place["corner"], place["temp"], place["vdd"], place["samples"]) == ("sf", "-40", "1.62", 30)
+    assert datasheet_tables.condition_text(place) == "sf at 1.62 V, -40 C"
+    assert datasheet_tables.parse_where("tt sample 23")["sample"] == 23
+    assert datasheet_tables.condition_text(datasheet_tables.parse_where("ss temp=85")) == "ss at 85 C"
+    for garbled in ("", "tt sample x", "ss res=high", "tt, mean of samples"):
+        with pytest.raises(datasheet_tables.TableError):
+            datasheet_tables.parse_where(garbled)
+
+
+def test_result_and_limit_text():
+    print("checking the figures and limits of rows")
+    access = {"name": "access_time", "max": 6, "unit": "ns"}
+    assert datasheet_tables.limit_text(access) == "at most 6 ns"
+    assert datasheet_tables.result_text(access, [("tt", 1.857, "ns"), ("ss", 2.751, "ns")]) == "1.857 tt, 2.751 ss (ns)"
+    offset = {"name": "offset_trimmed", "min": -6, "max": 6, "unit": "mV"}
+    assert datasheet_tables.limit_text(offset) == "-6 to 6 mV"
+    found = [("tt sample 1", -2.502, "mV"), ("tt sample 23", 2.625, "mV"), ("tt sample 2", 0.5, "mV")]
+    assert datasheet_tables.result_text(offset, found) == "-2.502 to 2.625 mV, worst at tt sample 23"
+    well = {"name": "well_current", "max": 1, "unit": "uA"}
+    assert datasheet_tables.result_text(well, [("ff", 0.000746865, "uA"), ("ff", 0.000379168, "uA")]) == \
+        "0.3792 to 0.7469 nA"
+    errors = {"name": "function", "max": 0}
+    assert datasheet_tables.result_text(errors, [("tt", 0.0, ""), ("ss", 0.0, "")]) == "0 at every corner"
+    snm = {"name": "cell_read_snm", "max": 0.25, "statistic": "sigma/mean"}
+    assert datasheet_tables.limit_text(snm) == "sigma/mean at most 0.25"
+    assert datasheet_tables.limit_text({"name": "offset_untrimmed", "stretch": True}) == "reported"
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.result_text(access, [("tt", 1.8, "ns"), ("ss", 2.7, "ps")])
+
+
+def test_row_status_from_report():
+    print("checking row status from a signoff report")
+    report = {"checks": {"spec": {
+        "items": [{"name": "access_time", "status": "pass"},
+                  {"name": "model_agreement", "status": "fail", "pending": "not built yet"},
+                  {"name": "odd", "status": "unknown"}],
+        "notes": ["stretch row standby_current, met on the schematic: 8.4 uA (at most 10) at ff",
+                  "stretch row offset_untrimmed, measured on the schematic: 4.4 mV (no limit)"]}}}
+    assert datasheet_tables.row_status({"name": "access_time"}, report) == ("met", None)
+    assert datasheet_tables.row_status({"name": "model_agreement"}, report) == ("missed", "not built yet")
+    assert datasheet_tables.row_status({"name": "standby_current", "stretch": True}, report)[0] == "met (stretch)"
+    assert datasheet_tables.row_status({"name": "offset_untrimmed", "stretch": True}, report)[0] == \
+        "reported (stretch)"
+    for spec in ({"name": "odd"}, {"name": "absent"}, {"name": "absent", "stretch": True}):
+        with pytest.raises(datasheet_tables.TableError):
+            datasheet_tables.row_status(spec, report)
+
+
+def test_values_table_garbled_fails(tmp_path):
+    print("checking a garbled and a missing values.csv")
+    (tmp_path / "spec").mkdir()
+    path = tmp_path / "spec" / "values.csv"
+    path.write_text("row,where,value,unit,netlist\naccess_time,tt,1.857,ns,schematic\n")
+    assert runlogs.read_values(tmp_path) == {"access_time": [("tt", 1.857, "ns")]}
+    path.write_text("row,where,value,unit,netlist\naccess_time,tt,fast,ns,schematic\n")
+    with pytest.raises(runlogs.LogError):
+        runlogs.read_values(tmp_path)
+    path.write_text("row,where,value\naccess_time,tt,1.857\n")
+    with pytest.raises(runlogs.LogError):
+        runlogs.read_values(tmp_path)
+    path.unlink()
+    with pytest.raises(runlogs.LogError):
+        runlogs.read_values(tmp_path)
+
+
+def test_escaped_cell_text():
+    print("checking table text escapes")
+    assert datasheet_tables.escaped("a*b |c| `d`") == "a\\*b \\|c\\| \\`d\\`"
+    assert datasheet_tables.escaped("name_ and trim_range") == "name\\_ and trim_range"
+
+
+
+def fake_run(tmp_path, extra_values=""):
+    """A run folder of sram64x4 with the read, standby and trim benches measured."""
+    run = tmp_path / "sram64x4"
+    for bench in ("read/tt", "standby/ff", "trim/tt_sample_1"):
+        (run / "spec" / bench).mkdir(parents=True)
+        shutil.copyfile(CASES / "cells_extracted.spice", run / "spec" / bench / "cells.spice")
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                             "access_time,tt,1.857,ns,schematic\n"
+                                             "access_time,ss,2.751,ns,schematic\n"
+                                             "standby_current,ff,8.419,uA,schematic\n"
+                                             "offset_untrimmed,tt sample 1,4.4,mV,schematic\n"
+                                             "offset_untrimmed,tt sample 2,-17.6,mV,schematic\n" + extra_values)
+    specs = datasheet_tables.load_config("sram64x4")
+    items = [{"name": spec["name"], "status": "pass" if spec["name"] == "access_time" else "fail",
+              "pending": "not built"} for spec in specs if not spec.get("stretch")]
+    notes = ["stretch row standby_current, met on the schematic: 8.419 uA (at most 10) at ff",
+             "stretch row offset_untrimmed, measured on the schematic: 4.4 mV (no limit) at tt sample 1"]
+    (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {"spec": {"items": items,
+                                                                                       "notes": notes}}}))
+    return run
+
+
+def test_rows_of_a_run(tmp_path):
+    print("checking the rows of a run with three benches measured")
+    report, rows = datasheet_tables.rows_of_run(fake_run(tmp_path))
+    assert report["verdict"] == "OPEN"
+    by_name = {row[0].strip("`"): row for row in rows}
+    assert by_name["access_time"][1:] == ["specification", "at most 6 ns", "1.857 tt, 2.751 ss (ns)", "read at tt, ss",
+                                          "extracted sense_columns, the rest schematic", "met"]
+    assert by_name["standby_current"][3] == "8.419 uA" and by_name["standby_current"][6] == "met (stretch)"
+    assert by_name["offset_untrimmed"][3:5] == ["-17.6 to 4.4 mV", "trim at tt, 2 samples"]
+    assert by_name["function"][3:] == ["not built", "march", "", "not measured in this run"]
+    assert by_name["model_access_time"][6] == "not measured in this run"
+    assert list(by_name)[-1] == "model_access_time"
+
+
+def test_rows_of_a_run_that_does_not_match(tmp_path):
+    print("checking a run with a row outside the configuration, and a report without a row")
+    with pytest.raises(datasheet_tables.TableError, match="not in the configuration"):
+        datasheet_tables.rows_of_run(fake_run(tmp_path / "a", "mystery,tt,1.0,,schematic\n"))
+    run = fake_run(tmp_path / "b")
+    report = json.loads((run / "report.json").read_text())
+    report["checks"]["spec"]["items"] = report["checks"]["spec"]["items"][1:]
+    (run / "report.json").write_text(json.dumps(report))
+    with pytest.raises(datasheet_tables.TableError, match="no row"):
+        datasheet_tables.rows_of_run(run)
+    (run / "report.json").write_text("{")
+    with pytest.raises(datasheet_tables.TableError, match="not a signoff report"):
+        datasheet_tables.rows_of_run(run)
