@@ -1,0 +1,284 @@
+sram64x4 datasheet
+==================
+
+sram64x4 is a synchronous SRAM hard macro of 64 words by 4 bits on SKY130,
+made for the register file of an IoT sensor chip. It runs from one supply of
+1.62 V to 1.98 V over -40 C to 85 C with a 50 MHz clock. The array holds
+16 rows by 16 columns of 6T cells, and a 4:1 column mux feeds four StrongARM
+sense amplifiers. The two input devices of each amplifier sit in separate
+p-wells over deep n-well, and a static code per amplifier forward-biases one
+of the two wells from a shared resistor string. You set those codes once, in
+production, to cancel each amplifier's offset.
+
+Every figure below comes from one run: ``make test`` on a clean clone of the
+repository at commit ce3fa0b. In that run every bench of the macro simulated
+``sense_columns`` as Magic extracts it from its drawn layout (capacitance
+only), with every other block as its schematic, except the bitcell bench,
+which holds no drawn block and so is schematic only. No figure comes from a
+model, because the real-number model is not built yet. Each table and plot
+says which run and netlist made it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - Clock. A cycle starts at the rising edge.
+   * - rst_n
+     - input
+     - Asynchronous reset of the sequencer, active low. It clears the cycle
+       enable.
+   * - ce
+     - input
+     - Cycle enable, active high.
+   * - we
+     - input
+     - Write when high, read when low.
+   * - addr[5:0]
+     - input
+     - Word address. addr[3:0] selects the row and addr[5:4] the column
+       group.
+   * - din[3:0]
+     - input
+     - Write data.
+   * - q[3:0]
+     - output
+     - Read data, held until the next read.
+   * - trim_en
+     - input
+     - Connects the trim string to vdd. The trim codes act only while it is
+       high.
+   * - trim[15:0]
+     - input
+     - Static trim. trim[4i+3] is the sign and trim[4i+2:4i] the code of
+       amplifier i, which serves bit i.
+   * - test_en
+     - input
+     - Test mode. The tester pins replace the data lines at every amplifier.
+   * - ta_p, ta_n
+     - analog
+     - Tester inputs onto the positive and negative input of every amplifier
+       in test mode.
+   * - vdd, vss
+     - supply
+     - 1.8 V nominal and ground. The deep n-wells tie to vdd.
+
+Bit b of a word is stored in column 4b + addr[5:4] of row addr[3:0], so a
+word of all zeros next to a word of all ones forms the physical
+checkerboard.
+
+Operation
+---------
+
+The sequencer captures ce, we, addr, din and test_en in latches that are
+transparent while clk is low and close at the rising edge, so the address is
+decoded before the edge. Two clock gates take their enables straight from
+the pins and give a read clock (ce high, we low) or a write clock (ce and we
+high) for the cycle whose address they open. A cycle with ce low does
+nothing, and q keeps its value.
+
+Read cycle
+~~~~~~~~~~
+
+You hold ce high and we low, and present the address while clk is low. After
+the rising edge the sense timer raises the wordline of the addressed row, and
+the selected cells pull one bitline of each column down. The read mux passes
+the selected column of each bit onto its data lines dl and dlb, which are the
+amplifier inputs. The timer fires the sense enable sae after a chain of
+stages that copy the bitcell's read stack, so its delay follows the cell
+current over process and temperature. The wordline turns off when sae fires,
+the output latch takes the decision, and q holds it until the next read.
+Precharge of the bitlines and data lines starts only after the wordline is
+off, so every read starts from dl and dlb at vdd.
+
+.. figure:: read_ss.png
+   :alt: Read waveform at ss
+
+   Read of word 63 at ss (1.62 V, -40 C), the slowest read of that corner.
+   The wordline is wl15, and dl0, dlb0 and q0 belong to bit 0. The recorded
+   read deck of the run above was run again in ngspice with these nodes
+   saved, with sense_columns extracted and every other block schematic. The
+   rerun's access, taken from these waveforms, agrees with the recorded
+   2.751 ns within 5 ps.
+
+Write cycle
+~~~~~~~~~~~
+
+You hold ce and we high and present the address and din while clk is low.
+While the write clock is high, the write driver of each bit pulls one of its
+own write lines low, the NMOS write mux passes it to the bitline of the
+selected column, and the addressed row's wordline opens for a fixed pulse
+from the sense timer. The read mux stays open only while the read clock is
+high, so a write never reaches the amplifier inputs. The pulse ends well before clk falls, so
+the address latches, which reopen when clk falls, never meet an open
+wordline. A write leaves q unchanged.
+
+Timing
+~~~~~~
+
+The access is taken from 50 % of clk to 50 % of q, with a kit inverter and
+20 fF on each q, and inputs from kit buffers with 200 ps edges. Every read of
+the read bench follows a write of the opposite value to another word, and
+every bit toggles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Parameter
+     - Figure
+     - Condition
+   * - Clock frequency
+     - 50 MHz
+     - 10 ns high and 10 ns low, every whole-macro bench
+   * - Access, clk to q
+     - 2.927 ns
+     - worst case, ss at 1.62 V and 85 C
+   * - Access, clk to q
+     - 2.751 ns
+     - ss at 1.62 V and -40 C
+   * - Access, clk to q
+     - 1.857 ns
+     - tt at 1.8 V and 27 C
+
+At 1.62 V the read is slower at 85 C than at -40 C, so the slow corner's
+access is taken at both temperatures and the datasheet gives the slower. The
+specification's limit is 6 ns. The access at every corner is in the
+results table below (rows access_time and access_time_ss_hot).
+
+Supply current
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Current
+     - Figure
+     - Condition
+   * - Supply, active
+     - 90.13 uA
+     - tt, alternating writes and reads at 50 MHz over the whole array
+   * - Supply, standby
+     - 8.42 uA
+     - ff at 1.98 V and 85 C, clock stopped, trim_en high and every
+       amplifier at code 7
+   * - Well, each amplifier
+     - 0.75 nA
+     - ff at 1.98 V and 85 C, code 7, clocked
+   * - Tester pin ta_p
+     - 0.47 uA
+     - largest mean at the five corners, data lines on the tester
+
+Of the standby current, the trim string draws 2.48 uA, the array 0.96 uA and
+the periphery 4.98 uA (standby bench at ff).
+
+Offset trim
+-----------
+
+The offset of an amplifier is the tester differential ta_p - ta_n at which
+its decision changes. Above the offset the amplifier reads 1 on q, below it
+0. A setting is a pair (sign, code). Code 0 grounds both wells, whatever the
+sign. Code 1 to 7 connects tap 1 to 7 of the string to one well, and the sign
+picks which. Sign 0 raises the offset and sign 1 lowers it, so the fifteen
+distinct settings step the offset about zero in this order: (1, 7), (1, 6)
+and so on to (1, 1), then (0, 0), then (0, 1) to (0, 7). The step is near
+5.5 mV at tt, and the range at least 33 mV each way at every corner.
+
+.. figure:: trim_range.png
+   :alt: Offset against trim setting at five corners
+
+   Offset of the sense slice at each setting (trimrange bench, no mismatch,
+   sense_columns extracted and the rest schematic), from the run above.
+
+.. include:: trim_settings.rst
+
+Running the trim
+~~~~~~~~~~~~~~~~
+
+You trim the four amplifiers together, in test mode, on the tester:
+
+1. Stop the clock low after a read, raise test_en, and drive ta_p and ta_n
+   from the tester about a common mode of vdd - 50 mV (1.75 V at 1.8 V),
+   which is the common mode of a read. The benches model the tester as a
+   50 Ohm source with 1 pF of pin and pad. The common mode matters, because
+   the body effect of the input devices and the latch's share of the offset
+   both change with it.
+2. Raise trim_en, set every amplifier to (1, 7), and run read cycles (ce
+   high, we low, test_en high) for at least 3 us, or 150 cycles at 50 MHz,
+   before the first decision. Run the same warm-up after every change of
+   setting, because the shared taps settle more slowly than the wells.
+3. With ta_p equal to ta_n, step each amplifier upward through the settings
+   until its q reads 0. An amplifier that reads 0 at (1, 7) keeps (1, 7).
+   One that never reads 0 is outside the trim range.
+4. At the setting where q flipped and at the one below it, find the offset
+   by moving ta_p - ta_n about the common mode and watching q. Keep the
+   setting whose offset has the smaller magnitude.
+5. Take an odd number of decisions at every point and keep the majority,
+   because a latch near balance decides by its own noise.
+6. Measure the offset again with every amplifier at its kept setting,
+   because a neighbour's setting moves a tapped well by 0.5 to 0.7 mV
+   through the shared taps.
+
+In normal operation you hold trim[15:0] at the kept settings and trim_en
+high. The trim bench runs this procedure on the sense slice with one
+decision a point, because the simulator's transient is noiseless, and finds
+each offset to 0.25 mV.
+
+Codes chosen for the fixed seeds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench runs the procedure on 30 mismatch samples of the sense slice
+at tt (1.8 V, 27 C), with the fixed seeds of CI. The table gives the settings
+that it kept, with the offsets before trim and after, measured again with all
+four amplifiers at their kept settings. The trimmed offsets lie within the
+specification's 6 mV on every sample.
+
+.. figure:: trim_offsets.png
+   :alt: Offsets before and after trim
+
+   Offsets of the four amplifiers of each sample before and after trim (trim
+   bench at tt, sense_columns extracted and the rest schematic), from the
+   run above.
+
+.. include:: trim_codes.rst
+
+Results
+-------
+
+The table gives every row of the specification and of the project. The
+column Set by says whose row it is, and Netlist what the bench simulated.
+"Extracted sense_columns, the rest schematic" means the macro or the sense
+slice with sense_columns as Magic extracts it (capacitance only). "Schematic"
+means the bench holds no drawn block. signoff's own table calls every row of
+the macro "on the schematic", because the macro as a whole is not drawn. The
+corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistance and
+capacitance), ff (1.98 V, 85 C, low resistance and capacitance), sf (1.98 V,
+85 C) and fs (1.62 V, -40 C). A row marked "not measured in this run" has no
+bench yet, and its figure will come from a later run.
+
+.. include:: datasheet_rows.rst
+
+You can regenerate the tables and plots from another signoff run with ``make
+plots PLOT_RUN=<run folder> RUN_LABEL="<what made the run>"``, where the run
+folder is ``build/signoff/sram64x4`` of that run.
+
+Layout
+------
+
+.. figure:: sense_columns.png
+   :alt: sense_columns layout
+
+   The four sense amplifiers as drawn, 104 um by 24.6 um. Each amplifier has
+   its own deep n-well, ringed by n-well on vdd and split by an n-well stripe
+   into the p-wells pwa and pwb, each holding one input device.
+
+sense_columns is the only drawn block. The rest of the macro is not laid out
+yet.

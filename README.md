@@ -50,7 +50,8 @@ python3 -m pip install -r requirements.txt && make all
 make test
 ```
 
-The first command installs the Python test runner, synthesizes the sequencer,
+The first command installs the Python test runner and plotting packages,
+synthesizes the sequencer,
 regenerates the array and stimulus files under `build/`, and draws the sense
 amplifiers into `build/gds/sense_columns.gds` (`make layout`). The second runs
 the pytest tests, then `signoff run` on each configuration in `signoff/`, then
@@ -80,6 +81,10 @@ addr[3:0], so a word of all zeros next to a word of all ones forms the
 physical checkerboard.
 
 ## Results
+
+The Datasheet (under `doc/`) gives the pins, cycles, currents and trim
+procedure for users, with every row below and the trim codes chosen for each
+sample.
 
 Every figure below is from one run: `make test` on a clean clone of this
 repository at commit ce3fa0b, with an empty HOME, through `.ci/run`. Its
@@ -232,4 +237,5 @@ Input wiring coupled the wells).
 | layout/ | the sense_columns layout script and its plot script |
 | crossings/ | the configuration of the crossings, which `make crossings` runs outside CI |
 | tests/ | pytest tests of the Python measurement code, and the planted faults in tests/faults/ |
-| doc/ | design review table, design notes, crossings and the layout plot |
+| doc/ | datasheet with its generated tables and plots, design review table, design notes, crossings |
+| doc/plots/ | the scripts that write the datasheet's tables and plots from a signoff run (`make plots`) |
