@@ -17,6 +17,11 @@ class LogError(RuntimeError):
     pass
 
 
+def run_name(run):
+    """The last three parts of a run folder, build/signoff/NAME."""
+    return "/".join(pathlib.Path(run).resolve().parts[-3:])
+
+
 def text_of(path):
     path = pathlib.Path(path)
     if not path.is_file():
