@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all sequencer generated layout sim crossings test pytest signoff pending clean
+.PHONY: all sequencer generated layout sim flow seqreset seqbench crossings test pytest signoff pending clean
 
 all: sequencer generated layout
 
@@ -40,6 +40,17 @@ doc/sense_columns.png: $(BUILD)/gds/sense_columns.gds layout/plot_layout.py
 # Run the march at the typical corner
 sim: all
 	signoff sim signoff/sram64x4.toml march --corner tt
+
+# Place and route the sequencer and time it at the slow and fast corners
+flow:
+	$(PYTHON) flow/flow.py
+
+# Run the sequencer's reset test and its testbench around the model
+seqreset:
+	$(PYTHON) tb/run.py reset
+
+seqbench:
+	$(PYTHON) tb/run.py bench
 
 # Run each block's shortest bench at the crossings, outside CI
 CROSSINGS := ss_hot,ff_cold,sf_cold,fs_hot,ss_low_rc,ff_high_rc

@@ -1,0 +1,30 @@
+# Sequencer on sky130hd
+
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+PDK_ROOT ?= /opt/pdk
+KIT_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = sequencer
+export DESIGN_NICKNAME = sequencer
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/sequencer.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# Repair at both Liberty corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# Buffer only the inputs, and keep the RTL's own clock buffers on rclk and wclk
+export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_2
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/preserve.tcl
+
+# Floorplan
+export DIE_AREA = 0 0 60 60
+export CORE_AREA = 5 5 55 55
+export PLACE_DENSITY = 0.5
