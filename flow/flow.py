@@ -3,7 +3,6 @@
 
 import argparse
 import json
-import math
 import os
 import re
 import shutil
@@ -134,17 +133,21 @@ def route_violations(work):
 
 
 def parse_sta(text):
-    """Return the figures, probe slacks and problems of one STA log."""
+    """Return the worst slacks, probe slacks and problems of one STA log."""
     figures = {}
     probes = []
     problems = []
     for line in text.splitlines():
         fields = line.split()
-        match = re.match(r"^worst slack (max|min) (\S+)$", line.strip())
-        if match:
+        if line.startswith("worst slack "):
+            match = re.match(r"^worst slack (max|min) (-?\d+(\.\d+)?)$", line.strip())
+            if not match:
+                raise FlowError(f"unreadable worst slack: {line.strip()}")
             name = "worst_setup" if match.group(1) == "max" else "worst_hold"
             figures[name] = float(match.group(2))
-        elif fields and fields[0] in ("late", "hold", "open") and len(fields) == 4:
+        elif fields and fields[0] in ("late", "hold", "open"):
+            if len(fields) != 4 or not re.match(r"^-?\d+(\.\d+)?(e-?\d+)?$", fields[3]):
+                raise FlowError(f"unreadable probe: {line.strip()}")
             probes.append((fields[0], fields[1], fields[2], float(fields[3])))
         elif re.match(r"^\s*(Warning|Error)", line):
             problems.append(line.strip())
@@ -207,8 +210,8 @@ def time_corner(work, corner, liberty):
     if problems:
         raise FlowError(f"OpenSTA at {corner}: " + "; ".join(problems))
     for name in ("worst_setup", "worst_hold"):
-        if name not in figures or not math.isfinite(figures[name]):
-            raise FlowError(f"OpenSTA at {corner} gave no finite {name}, log in {log}")
+        if name not in figures:
+            raise FlowError(f"OpenSTA at {corner} gave no {name}, log in {log}")
     return figures, input_times(probes)
 
 
