@@ -2,13 +2,14 @@ Design notes
 ============
 
 Each note gives a failure met while the macro was brought up, its cause and
-its fix. Every figure comes from the schematic, at the corner named, except in
+its fix. Every circuit figure comes from the schematic, at the corner named, except in
 the last four notes, whose figures come from the layout of ``sense_columns``
 as Magic extracts it. The timer and write-pulse figures come from a
 development deck of the read and write path (array, precharge, decoder, column
 mux and timer, with 17 fF standing in for each amplifier input), which is not
 committed. The offset and trim figures come from the trim and trimrange
-benches, and the supply figures from the power bench.
+benches, and the supply figures from the power bench. The sequencer's figures
+come from the OpenROAD flow and OpenSTA on the kit's slow and fast Liberty.
 
 Sequencer latches lost their reset
 ----------------------------------
@@ -258,6 +259,34 @@ requires the written value to be settled there from the flip down, and the
 stored value to be gone in the first sweep. All 30 samples then passed, with
 write margins from 586 to 732 mV (``signoff sim`` of the cell bench at that
 crossing). The crossing is kept as the row cell_write_margin_sf_cold.
+
+Flow replaced the gated clock buffers
+-------------------------------------
+
+The stock flow removes every buffer before global placement and then buffers
+the ports. In the first flow run this dropped the clkbuf_4 cells that drive
+rclk and wclk and put a clkdlybuf4s15_1 delay cell on each output port, which
+took 0.54 ns at the slow corner. The flow now marks the two clock buffers
+dont_touch before floorplanning and buffers only the inputs, with buf_2.
+
+Hold repair stopped at the latch opening
+----------------------------------------
+
+The first constraints launched the inputs 10 ns after the rising edge, so the
+address reached its input latch 0.14 ns before the latch opened at the fast
+Liberty. OpenSTA times a latch input against the opening edge until it borrows
+time, and the flow left a hold miss of 0.25 ns at the latch inputs at the slow
+Liberty (RSZ-0064, unable to repair all hold checks within margin). The inputs
+are now launched at most 8 ns after the edge, and the flow's hold buffers meet
+both corners.
+
+Worst slack read as zero
+------------------------
+
+The first flow script took the worst slack from OpenSTA's internal command,
+which returns seconds, so every slack printed as 0.000 ns. The script now
+reads the output of report_worst_slack, in the Liberty's unit, and fails on
+a slack line that it can't read.
 
 Wire load left in the drawn schematic
 -------------------------------------

@@ -46,7 +46,11 @@ run on the circuits.
      - serious
      - Gate enables come straight from the pins; the other inputs are
        captured in latches transparent while clk is low.
-     - the march at every corner (the sequencer's own bench is not built yet)
+     - seqbench around the model: a write in the first cycle after reset, a
+       read right after a write and a write right after a read at the same
+       and at different addresses, each checking that rclk or wclk rises
+       once, in the cycle of its own address; the planted
+       write_gate_we_inverted fault; the march at every corner
    * - R5
      - Write drivers that follow a held level fight the precharge for 10 ns,
        adding 0.1 to 0.2 mA.

@@ -120,7 +120,7 @@ marked "project" are the project's own.
 | cell_write_margin_sf_cold (project) | sigma/mean at most 0.25 | 0.060 | cell, sf at 1.62 V and -40 C | schematic |
 | cell_read_flips, cell_write_failures (project) | 0 | 0 in every sample | cell, all five, 30 samples | schematic |
 | model_agreement | within 10 % | not built | | |
-| sequencer and flow rows | 0 failures, no negative slack | not built | | |
+| sequencer and flow rows | 0 failures, no negative slack | not in this run (see Sequencer flow and testbench) | | |
 
 Both planted faults of the macro were caught in the same run:
 `replica_load_long` failed access_time (8.55 ns at ss) and
@@ -220,6 +220,118 @@ to avoid a further 0.08 fF. The rest sits at the gate contact and on the lead
 across the well margin, and does not shrink on a higher metal (Design notes,
 Input wiring coupled the wells).
 
+## Sequencer flow and testbench
+
+The sequencer has three command benches of its own in
+`signoff/sram64x4.toml`. Each runs once, because it carries its own corners or
+none. You can run one alone with its make target, or through signoff with
+`signoff sim signoff/sram64x4.toml BENCH --corner tt`.
+
+| Bench | Make target | Prints | Rows |
+|---|---|---|---|
+| flow | `make flow` | setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, route_violations, and the inputs' setup and hold times | flow_setup_slack_slow, flow_hold_slack_slow, flow_setup_slack_fast, flow_hold_slack_fast, flow_route_violations |
+| seqreset | `make seqreset` | unknown_outputs | sequencer_reset |
+| seqbench | `make seqbench` | every failure with its time and case, then failures | sequencer_bench |
+
+### Place and route
+
+`flow/flow.py` runs the stock OpenROAD flow scripts (`$FLOW_HOME`, platform
+sky130hd) on `rtl/sequencer.sv` with `flow/config.mk` and
+`flow/constraint.sdc`, in `build/flow`, which it empties first. The flow
+synthesizes, places, builds the clock tree, routes and writes the final
+layout with two cores, and repairs at the slow (ss_n40C_1v60) and fast
+(ff_n40C_1v95) Liberty together. The script then reads the detailed router's
+violation count and times the routed netlist with its extracted parasitics in
+OpenSTA, once with each Liberty alone. It exits non-zero when a step fails, a
+report is missing or a figure can't be read. It takes about one minute. The
+flow's own `make lvs` fails as installed and is not used.
+
+The constraints are those that a user of the macro would expect.
+
+| Ports | Constraint |
+|---|---|
+| clk | 20 ns (50 MHz), driven by a buf_2 |
+| rst_n, ce, we, addr, din, test_en | launched by the host's flip-flops on the rising edge, 0 to 8 ns after it, through a buf_2 |
+| a, din_l, tm, rd_en | settled 1 ns before the rising edge and held 4 ns after it, into 20 fF |
+| rclk, wclk | rising within 2 ns of clk, into 20 fF |
+| every path | 5 % early and late derates on cells and nets |
+
+The flow keeps the RTL's clkbuf_4 on rclk and wclk and buffers only the
+inputs (Design notes, Flow replaced the gated clock buffers). A run gave these
+figures, the same from a clean clone with an empty HOME.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| setup slack | 0.857 ns | 1.603 ns |
+| hold slack | 0.477 ns | 0.165 ns |
+| detailed router violations | 0 | |
+
+The worst setup slack at both corners is the 2 ns bound on rclk and wclk. The
+routed sequencer raises them 1.14 ns after clk at the slow corner, because the
+clock tree puts two clkbuf_8 stages ahead of each clock gate, while the read
+access budget allows 0.5 ns for the gate and buffer. The transistor benches
+simulate the Yosys netlist of `make sequencer`, which has no clock tree, so
+their access times do not include those two stages.
+
+The script also prints the setup and hold time of each input against clk,
+for the worst bit of each bus. Setup counts both the closing of the input
+latch or clock gate and, for a latched input, the path through the open
+latch to its output, which must settle 1 ns before the edge. A negative hold
+time means that the input may change before the edge.
+
+| Input | Setup, slow (ns) | Hold, slow (ns) | Setup, fast (ns) | Hold, fast (ns) |
+|---|---|---|---|---|
+| addr | 3.375 | -0.633 | 1.785 | -0.177 |
+| din | 3.382 | -0.637 | 1.787 | -0.178 |
+| we | 2.612 | -0.953 | 0.850 | -0.332 |
+| ce | 2.777 | -0.968 | 0.839 | -0.339 |
+| test_en | 3.810 | -0.676 | 1.906 | -0.193 |
+| rst_n | 2.925 | -0.477 | 0.953 | -0.164 |
+
+### Reset test
+
+`tb/sequencer_reset_tb.sv` simulates `rtl/sequencer.sv` in Icarus with the
+kit's functional cell models (`primitives.v` and `sky130_fd_sc_hd.v`, with
+FUNCTIONAL defined and a zero unit delay). It holds rst_n low for four cycles
+with every other input but clk unknown, drives the inputs one cycle before it
+releases the reset, runs 32 cycles of seeded random inputs, asserts the reset
+again in the middle of a cycle with the inputs unknown, and runs 32 more
+cycles. From the first rising edge under reset it samples rclk, wclk, tm,
+rd_en, a and din_l every nanosecond, prints the time and phase of each output
+bit found unknown or floating, and ends with `unknown_outputs = N`, the number
+of such bits.
+
+### Testbench around the model
+
+`tb/sequencer_tb.sv` drives the macro's real-number model (`model/sram64x4.sv`,
+with the sequencer as `u_sequencer`) with `+params=model/tt.params`. The host
+launches each operation 1 ns after a rising edge. For every cycle, the bench
+takes the operation from the pins at the rising edge and keeps a reference
+memory. It checks q against the reference 6 ns after the edge of each read,
+and checks at the end of every cycle that q still holds the last read. On the
+sequencer's outputs it checks that rclk rises exactly once in a read cycle and
+wclk exactly once in a write cycle, never in an idle or reset cycle, each
+with a equal to the cycle's own address (and din_l equal to its data), tm
+equal to test_en, and both clocks low again by the end of the cycle. The
+cases run in this order:
+
+1. reset held for seven cycles while the host asks for reads and writes
+2. a write in the first cycle after reset, then a read of it
+3. a write of every word
+4. a read right after a write, and a write right after a read, at the same and at different addresses
+5. alternating writes and reads in neighbouring words
+6. idle cycles with ce low and the other inputs moving
+7. reset asserted in the middle of a write cycle, of a read cycle, and of the low phase before a read, which cancels it
+8. test-mode entry with ta_p 100 mV above ta_n, then ta_n above ta_p, then ta_p above again, with q following the sign on every amplifier
+9. test-mode exit and normal reads of the stored words
+10. 600 cycles of seeded random reads, writes and idle cycles
+11. a read of every word
+
+Each failure is printed with its time, at the end of its cycle, and its case,
+and the bench ends with `failures = N`. The planted fault
+`tests/faults/write_gate_we_inverted.patch` enables the write clock gate with
+an inverted we, and the bench must fail with it.
+
 ## Project layout
 
 | Folder | Holds |
@@ -227,6 +339,8 @@ Input wiring coupled the wells).
 | spice/ | one block a file, the array generator beside its output, the top level sram64x4.spice |
 | benches/ | ngspice decks, the stimulus generator beside its output, the sense slice |
 | rtl/ | the sequencer, its Yosys script and its netlist writer |
+| flow/ | the OpenROAD flow configuration, constraints and script |
+| tb/ | the sequencer's reset test, its testbench around the model, and their runner |
 | trim/ | the trim procedure and the sense-slice command benches |
 | signoff/ | the specification's limits, the configurations and the pending list |
 | layout/ | the sense_columns layout script and its plot script |
