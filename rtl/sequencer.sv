@@ -40,7 +40,8 @@ module sequencer (
     assign rd_en = ~tm;
 
     // Take the gate enables from the pins. The gate's own latch holds the
-    // enable through the high phase, so a latched copy would run a cycle late.
+    // enable through the high phase, so an enable registered on the rising
+    // edge would run a cycle late.
     assign read_enable  = rst_n & ce & ~we;
     assign write_enable = rst_n & ce & we;
 
