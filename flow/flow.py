@@ -20,7 +20,8 @@ CORNERS = {
     "slow": LIB_DIR / "sky130_fd_sc_hd__ss_n40C_1v60.lib",
     "fast": LIB_DIR / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
-PERIOD_NS = 20.0
+PERIOD_NS = float(re.search(r"^set period (\S+)", (FLOW_DIR / "constraint.sdc").read_text(),
+                             re.M).group(1))
 
 # Input groups quoted in the datasheet
 INPUT_GROUPS = {
