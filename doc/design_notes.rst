@@ -288,6 +288,14 @@ which returns seconds, so every slack printed as 0.000 ns. The script now
 reads the output of report_worst_slack, in the Liberty's unit, and fails on
 a slack line that it can't read.
 
+Test-mode reads came back unknown
+--------------------------------
+
+The first runs of the sequencer's testbench gave q = x on every test-mode read.
+Icarus 13 evaluates ``!$isunknown({trim_en, trim[4 * i +: 4]})`` to 0 even
+when every bit is known, so the model's trim check marked each test-mode
+decision as unknown. The model now checks the parts of the trim one at a time.
+
 Wire load left in the drawn schematic
 -------------------------------------
 

@@ -257,8 +257,9 @@ The constraints are those that a user of the macro would expect.
 | every path | 5 % early and late derates on cells and nets |
 
 The flow keeps the RTL's clkbuf_4 on rclk and wclk and buffers only the
-inputs (Design notes, Flow replaced the gated clock buffers). A run gave these
-figures, the same from a clean clone with an empty HOME.
+inputs (Design notes, Flow replaced the gated clock buffers). `signoff sim` of
+the flow gave these figures, and `make flow` in a clean clone with an empty
+HOME gave the same.
 
 | Figure | Slow | Fast |
 |---|---|---|
@@ -299,7 +300,7 @@ again in the middle of a cycle with the inputs unknown, and runs 32 more
 cycles. From the first rising edge under reset it samples rclk, wclk, tm,
 rd_en, a and din_l every nanosecond, prints the time and phase of each output
 bit found unknown or floating, and ends with `unknown_outputs = N`, the number
-of such bits.
+of such bits. `signoff sim` of seqreset gave `unknown_outputs = 0`.
 
 ### Testbench around the model
 
@@ -328,9 +329,11 @@ cases run in this order:
 11. a read of every word
 
 Each failure is printed with its time, at the end of its cycle, and its case,
-and the bench ends with `failures = N`. The planted fault
+and the bench ends with `failures = N`. `signoff sim` of seqbench checked 415
+reads with `failures = 0`. The planted fault
 `tests/faults/write_gate_we_inverted.patch` enables the write clock gate with
-an inverted we, and the bench must fail with it.
+an inverted we. Applied to a copy of the project, it gave 1794 failures in
+the same bench, the first of them in the write right after reset.
 
 ## Project layout
 
