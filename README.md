@@ -38,7 +38,8 @@ the read and write sequencer is SystemVerilog mapped to sky130_fd_sc_hd cells.
 ## Getting started
 
 You need the chip image of this project's machines: ngspice 45, Yosys with
-read_slang, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, a Python with
+read_slang, Icarus Verilog, OpenROAD and OpenSTA with the OpenROAD flow
+scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, a Python with
 the klayout module (`$PYTHON_EXE`), and `signoff`, the project's sign-off
 command. `signoff` judges every bench against the
 specification's limits, and only a run whose last line is `SIGNOFF PASS` is
