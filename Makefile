@@ -15,12 +15,17 @@ all: sequencer generated layout
 
 sequencer: $(BUILD)/sequencer.spice
 
-# Synthesize the sequencer and write its netlist
-$(BUILD)/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl rtl/sequencer_spice.py
+# Place and route the sequencer, then write the routed netlist with its wire loads
+ROUTED := $(BUILD)/routed/results/sky130hd/sequencer/base
+
+$(ROUTED)/6_final.v: rtl/sequencer.sv flow/flow.py flow/config.mk flow/constraint.sdc flow/preserve.tcl
 	@mkdir -p $(BUILD)
-	@echo "yosys: synthesizing rtl/sequencer.sv (log in $(BUILD)/sequencer_yosys.log)"
-	BUILD_DIR=$(BUILD) $(YOSYS) -q -l $(BUILD)/sequencer_yosys.log -c rtl/synth.tcl
-	$(PYTHON) rtl/sequencer_spice.py $(BUILD)/sequencer.json $@
+	@echo "flow: placing and routing rtl/sequencer.sv for the transistor netlist (log in $(BUILD)/routed.log)"
+	$(PYTHON) flow/flow.py --work $(BUILD)/routed > $(BUILD)/routed.log
+
+$(BUILD)/sequencer.spice: $(ROUTED)/6_final.v rtl/netlist.tcl rtl/sequencer_spice.py
+	BUILD_DIR=$(BUILD) ROUTED_NETLIST=$< $(YOSYS) -q -l $(BUILD)/sequencer_yosys.log -c rtl/netlist.tcl
+	$(PYTHON) rtl/sequencer_spice.py $(BUILD)/sequencer.json $@ --spef $(ROUTED)/6_final.spef
 
 # Regenerate the array and the stimulus beside the committed copies, for the rebuilt check
 generated:

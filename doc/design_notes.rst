@@ -269,6 +269,35 @@ rclk and wclk and put a clkdlybuf4s15_1 delay cell on each output port, which
 took 0.54 ns at the slow corner. The flow now marks the two clock buffers
 dont_touch before floorplanning and buffers only the inputs, with buf_2.
 
+Clock tree missing from the transistor benches
+----------------------------------------------
+
+The transistor benches first simulated the sequencer as Yosys maps it, with
+one clock gate and one clkbuf_4 between clk and rclk. The routed sequencer
+has a clock tree of two clkbuf_8 stages ahead of each clock gate and hold
+buffers on every input, and raises rclk 1.14 ns after clk with the slow
+Liberty, against the 0.5 ns that the access budget gives the gate and
+buffer. ``make sequencer`` now runs the flow and writes the routed netlist,
+with each net's routed capacitance as one capacitor, and every transistor
+bench simulates that. The read then gave these figures (``signoff sim`` of
+the read at tt and ss, extracted ``sense_columns``, the rest schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - access, mapped netlist (ns)
+     - access, routed netlist (ns)
+   * - tt
+     - 1.857
+     - 2.036
+   * - ss
+     - 2.751
+     - 2.992
+   * - ss at 85 C
+     - 2.927
+     - 3.185
+
 Hold repair stopped at the latch opening
 ----------------------------------------
 

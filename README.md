@@ -52,8 +52,8 @@ make test
 ```
 
 The first command installs the Python test runner and plotting packages,
-synthesizes the sequencer,
-regenerates the array and stimulus files under `build/`, and draws the sense
+places and routes the sequencer and writes its routed netlist with its wire
+loads into `build/sequencer.spice`, regenerates the array and stimulus files under `build/`, and draws the sense
 amplifiers into `build/gds/sense_columns.gds` (`make layout`). The second runs
 the pytest tests, then `signoff run` on each configuration in `signoff/`, then
 prints the open items. `make sim` runs the march at the typical corner alone.
@@ -277,8 +277,9 @@ The worst setup slack at both corners is the 2 ns bound on rclk and wclk. The
 routed sequencer raises them 1.14 ns after clk at the slow corner, because the
 clock tree puts two clkbuf_8 stages ahead of each clock gate, while the read
 access budget allows 0.5 ns for the gate and buffer. The transistor benches
-simulate the Yosys netlist of `make sequencer`, which has no clock tree, so
-their access times do not include those two stages.
+therefore simulate the routed netlist, clock tree and hold buffers included,
+with each net's routed capacitance from the flow's SPEF as one capacitor to
+ground. `make sequencer` runs the flow in `build/routed` for that netlist.
 
 The script also prints the setup and hold time of each input against clk,
 for the worst bit of each bus. Setup counts both the closing of the input
