@@ -279,8 +279,10 @@ buffers on every input, and raises rclk 1.14 ns after clk with the slow
 Liberty, against the 0.5 ns that the access budget gives the gate and
 buffer. ``make sequencer`` now runs the flow and writes the routed netlist,
 with each net's routed capacitance as one capacitor, and every transistor
-bench simulates that. The read then gave these figures (``signoff sim`` of
-the read at tt and ss, extracted ``sense_columns``, the rest schematic).
+bench simulates that. The read gave these figures with extracted
+``sense_columns`` and the rest schematic. The mapped netlist's come from
+``make test`` on a clean clone at commit ce3fa0b, and the routed netlist's
+from ``signoff sim`` of the read at tt and ss.
 
 .. list-table::
    :header-rows: 1
