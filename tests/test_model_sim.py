@@ -1,0 +1,116 @@
+"""Real-number model tests in Icarus"""
+
+import math
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+import model_params as mp  # noqa: E402
+import stimulus  # noqa: E402
+from model_params import ModelError  # noqa: E402
+
+PARAMS = ROOT / "tests" / "cases" / "model_small.params"
+OPERATIONS = [("write", 5, [1, 0, 1, 0]), ("read", 5, None), ("write", 6, [0, 1, 1, 0]), ("read", 6, None),
+              ("read", 7, None), ("idle", 0, None)]
+STOP_NS = 120.0
+
+
+@pytest.fixture(scope="module")
+def image(tmp_path_factory):
+    print("compiling the model with the sequencer and the kit's cells")
+    return model.compile_model(str(tmp_path_factory.mktemp("model")))
+
+
+def run(image, folder, params, operations=OPERATIONS, trim=((0, 0),) * 4):
+    events = folder / "events.txt"
+    events.write_text(model.model_events(operations, trim, 1.8, STOP_NS))
+    return model.run_model(image, str(params), str(events))
+
+
+def value_after(changes, when):
+    """q (as printed, q3 first) at the end of the 20 ns after a time."""
+    return [value for time, value in changes if time <= when + 20.0][-1]
+
+
+def test_write_then_read(image, tmp_path):
+    print("checking a write, a read of it, a second word and an unwritten one")
+    clocks, changes = run(image, tmp_path, PARAMS)
+    edges = [stimulus.edge(cycle) + stimulus.EDGE_NS / 2 for cycle in (1, 3, 4)]
+    assert value_after(changes, edges[0]) == "0101"
+    assert value_after(changes, edges[1]) == "0110"
+    assert value_after(changes, edges[2]) == "xxxx"
+
+
+def test_read_time_follows_the_equations(image, tmp_path):
+    print("checking the time of a read against the model's equations")
+    values = mp.read_params(str(PARAMS))
+    clocks, changes = run(image, tmp_path, PARAMS)
+    edge = stimulus.edge(1) + stimulus.EDGE_NS / 2
+    open_ns = values["rclk_sae_ns"] - values["rclk_wl_en_ns"] - values["wl_en_wordline_ns"]
+    split = min(values["cell_current_ua"] / values["line_capacitance_ff"] * open_ns,
+                values["vdd_v"] - 1e-3 * values["line_floor_mv"])
+    resolve = mp.resolution_time(split, values["resolve_t0_ns"], values["resolve_tau_ns"],
+                                 1e-3 * values["resolve_v1_mv"])
+    base = edge + values["clk_rclk_ns"] + values["rclk_sae_ns"] + resolve
+    rises = [time for time, value in changes if edge < time < edge + 10 and value[3] == "1"]
+    falls = [time for time, value in changes if edge < time < edge + 10 and value[2] == "0"]
+    assert rises[0] == pytest.approx(base + values["latch_rise_ns"], abs=1e-5)
+    assert falls[0] == pytest.approx(base + values["latch_fall_ns"], abs=1e-5)
+    assert model.model_access(clocks, changes, [edge]) == pytest.approx(
+        base - edge + max(values["latch_rise_ns"], values["latch_fall_ns"]), abs=1e-5)
+
+
+def split_tester(text, half):
+    """Events with the tester pins split by +-half (V) about their read common mode after time 0."""
+    rows = []
+    for line in text.splitlines():
+        time, pin, value = line.split()
+        if pin in ("ta_p", "ta_n") and float(time) > 0:
+            value = f"{1.75 + (half if pin == 'ta_p' else -half):g}"
+        rows.append(f"{time} {pin} {value}")
+    return "\n".join(rows) + "\n"
+
+
+def test_test_mode_follows_offset(image, tmp_path):
+    print("checking test-mode decisions against the trimmed offset of sign 0, code 7")
+    values = mp.read_params(str(PARAMS))
+    taps = {code: 1e-3 * values[f"tap{code}_mv"] for code in range(1, 8)}
+    offset = mp.trim_offset(0, 7, 1e-3 * values["offset_own_mv"], values["body_slope_positive"],
+                            values["body_slope_negative"], values["body_curvature_per_v"], taps)
+    assert 0.03 < offset < 0.045
+    operations = [("write", 0, [0, 0, 0, 0]), ("test", 0, 1), ("idle", 0, None)]
+    text = model.model_events(operations, ((0, 7),) * 4, 1.8, STOP_NS)
+    for half, expected in ((0.5 * offset + 0.002, "1111"), (0.5 * offset - 0.002, "0000")):
+        path = tmp_path / "test_events.txt"
+        path.write_text(split_tester(text, half))
+        clocks, changes = model.run_model(image, str(PARAMS), str(path))
+        assert value_after(changes, stimulus.edge(1) + 0.1) == expected
+
+
+def test_missing_parameter_stops_the_model(image, tmp_path):
+    print("checking that a missing, garbled or absent parameter file stops the model")
+    lines = PARAMS.read_text().splitlines()
+    missing = tmp_path / "missing.params"
+    missing.write_text("\n".join(line for line in lines if not line.startswith("rclk_sae_ns")) + "\n")
+    garbled = tmp_path / "garbled.params"
+    garbled.write_text("\n".join("rclk_sae_ns = soon" if line.startswith("rclk_sae_ns") else line
+                                 for line in lines) + "\n")
+    for params in (missing, garbled, tmp_path / "absent.params"):
+        with pytest.raises(ModelError):
+            run(image, tmp_path, params)
+
+
+def test_events_follow_the_stimulus():
+    print("checking that model events sit at the middle of each PWL edge and in order")
+    text = model.model_events(OPERATIONS, ((0, 0),) * 4, 1.8, STOP_NS)
+    rows = [line.split() for line in text.splitlines()]
+    times = [float(row[0]) for row in rows]
+    assert times == sorted(times)
+    assert rows[-1] == [f"{STOP_NS:.6f}", "end", "0"]
+    clock = [float(row[0]) for row in rows if row[1] == "clk" and row[2] == "1"]
+    assert clock[:2] == [pytest.approx(stimulus.edge(0) + 0.1), pytest.approx(stimulus.edge(1) + 0.1)]
+    assert not math.isnan(sum(times))
