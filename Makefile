@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all sequencer generated layout sim crossings test pytest signoff pending clean
+.PHONY: all sequencer generated layout sim crossings model-params model-sweep test pytest signoff pending clean
 
 all: sequencer generated layout
 
@@ -49,6 +49,21 @@ JOBS ?= 8
 crossings: all
 	signoff sim crossings/sram64x4.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/crossings
 	@echo "crossings: figures in $(BUILD)/crossings/spec/table.md"
+
+# Regenerate the model's parameters at the typical corner
+model-params: all
+	signoff sim signoff/sram64x4.toml model --corner tt --out $(BUILD)/model_params
+	cp $(BUILD)/model_params/spec/model/tt/model.params model/tt.params
+
+# Model tables for the datasheet, outside CI: access over supply and temperature, three
+# transistor points and the trim transfer at tt
+SWEEP_VDD := 1.62,1.71,1.8,1.89,1.98
+SWEEP_TEMP := -40,27,85
+
+model-sweep: all
+	signoff sim model/sweep.toml model_sweep --corner tt --at vdd=$(SWEEP_VDD) --at temp=$(SWEEP_TEMP) -j $(JOBS) --out $(BUILD)/model_sweep
+	signoff sim model/sweep.toml model --corner tt_low_cold,tt_low_hot,tt_high_hot -j $(JOBS) --out $(BUILD)/model_points
+	$(PYTHON) model/sweep.py $(BUILD)/model_sweep $(BUILD)/model_points doc/tables
 
 pytest:
 	$(PYTHON) -m pytest -q tests

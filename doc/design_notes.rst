@@ -3,8 +3,10 @@ Design notes
 
 Each note gives a failure met while the macro was brought up, its cause and
 its fix. Every figure comes from the schematic, at the corner named, except in
-the last four notes, whose figures come from the layout of ``sense_columns``
-as Magic extracts it. The timer and write-pulse figures come from a
+the four notes from "Wire load left in the drawn schematic" to "Input wiring
+coupled the wells" and in the notes on the real-number model that follow
+them, whose figures come from the layout of ``sense_columns`` as Magic
+extracts it. The timer and write-pulse figures come from a
 development deck of the read and write path (array, precharge, decoder, column
 mux and timer, with 17 fF standing in for each amplifier input), which is not
 committed. The offset and trim figures come from the trim and trimrange
@@ -358,3 +360,93 @@ these figures (``signoff sim`` of the read, extracted block).
 
 At tt and ff the access time and q_glitch did not change, and the decisions
 of the block alone are as before.
+
+Decisions near balance followed the held q
+------------------------------------------
+
+The model bench's first path run gave the amplifiers input splits from 10 mV
+to 700 mV, alternating in sign so that every q toggled. Every 10 mV split was
+decided the way that kept q, against its sign. The path run was then repeated
+at tt with the same split on all four amplifiers, two of them holding q at 1
+and two at 0. At +10 mV and at +15 mV the amplifiers holding 0 decided 0 in
+every read, while at +20 mV and +30 mV all four decided 1. At ss, +20 mV was
+decided correctly.
+
+The output latch loads out and outb with the gates of its set and reset
+stacks, and the channel under each gate depends on the value it holds, so the
+two outputs carry unequal loads and the amplifier leans toward the held q by
+15 mV to 20 mV at tt. The trim benches load the amplifiers with fixed kit
+gates and never see this. On silicon the trim reads its decisions through q in
+test mode, so a scan that starts with q at 1 can stop about three settings
+late. No block has been changed for this yet. The model bench keeps its splits
+at 40 mV and above, where every decision follows its sign, and the model
+leaves the hysteresis out.
+
+Latch delay moved with the split
+--------------------------------
+
+Timed from the losing amplifier output at half of vdd, the output latch took
+0.34 ns after a 700 mV split and 0.56 ns after a 40 mV split at tt, because
+near balance the output is still falling slowly when it passes vdd/2, and the
+latch's set and reset stacks trip well below that. The amplifier's decision is
+now timed where its falling output reaches a quarter of vdd. The latch then
+takes 0.20 to 0.21 ns to raise q and 0.13 to 0.20 ns to lower it over the
+whole range, and the resolution law carries the rest.
+
+Whole array made the line run slow
+----------------------------------
+
+With the whole ``bitcell_array`` on the column mux, ngspice spent 62 s to
+77 s expanding subcircuits for a 4 ns run at tt, against 6.5 s of analysis
+(its own timing report). The unselected columns reach the data lines only
+through read mux devices that are off, so the line run now places only the
+selected column of each bit (16 cells and the array's 5.6 fF of wire on each
+bitline) and holds the other bitlines at vdd. The run takes 8 s and gives the
+same line capacitance to within 0.01 %.
+
+Forked decisions took the last amplifier's values
+-------------------------------------------------
+
+The first model forked one decision a bit from an automatic task with
+``fork ... join_none``. Icarus gave every forked block the arguments of the
+last call, so all four bits were decided with amplifier 3's split. Each
+amplifier now has its own always block under a generate loop, which races its
+decision delay against the fall of sae.
+
+Known trim bits read as unknown
+-------------------------------
+
+Inside a function, Icarus returned 1 from ``$isunknown`` of a concatenation of
+trim_en and an indexed part-select of trim with every bit known, so every
+test-mode read gave an unknown q. The part-select is now copied into a
+variable and each part is checked on its own.
+
+Replica loads typed ten times long
+----------------------------------
+
+The planted fault ``replica_load_long`` types all three read replica loads of
+the sense timer 12 um long in place of 1.2 um. On a copy of the project with
+the patch applied, ``signoff sim signoff/sram64x4.toml model --corner ss``
+gave the figures below, beside the same bench at ss without the patch. The
+model takes its sae delay from the timer's own block run, so its access moves
+with the transistors' and fails model_access_time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss
+     - Unfaulted
+     - Faulted
+   * - rclk to sae in the path run (ns)
+     - 1.397
+     - 7.197
+   * - model access (ns)
+     - 2.733
+     - 8.534
+   * - transistor access (ns)
+     - 2.751
+     - 8.545
+   * - model against transistors (%)
+     - -0.65
+     - -0.13
+

@@ -215,7 +215,7 @@ C10 and C11 from the reading.
        under 6 ns.
      - minor
      - The fault puts the slip on all three replica loads.
-     - the fault on access_time
+     - the fault on access_time and on model_access_time
    * - C11
      - The CPU budget had no margin, and the march slowed by half beside
        other runs.
@@ -270,7 +270,10 @@ block as its schematic.
   coupled the wells).
 * C9: access_time_ss_hot is 2.927 ns, against 2.751 ns at ss and -40 C.
 * C10: the planted replica_load_long, with the slip on all three loads,
-  fails access_time at 8.55 ns at ss.
+  fails access_time at 8.55 ns at ss. On a copy with the patch, the model
+  bench at ss gave 8.53 ns from the model against 8.55 ns from the
+  transistors, unfaulted 2.73 ns and 2.75 ns (Design notes, Replica loads
+  typed ten times long).
 * C11: the march took 21 to 23 minutes of wall time a corner beside the
   other benches, and the whole ``.ci/run`` took 39.5 minutes on 8 cores.
 * C12: at tt the read gave 1.784 ns with the trapezoidal rule and 1.726 ns

@@ -55,6 +55,9 @@ regenerates the array and stimulus files under `build/`, and draws the sense
 amplifiers into `build/gds/sense_columns.gds` (`make layout`). The second runs
 the pytest tests, then `signoff run` on each configuration in `signoff/`, then
 prints the open items. `make sim` runs the march at the typical corner alone.
+`make model-params` rewrites the real-number model's typical parameters
+(`model/tt.params`) from the model bench at tt, and `make model-sweep` writes
+the model's tables under `doc/tables/` (Real-number model, under `doc/`).
 
 ## Pins
 
@@ -119,7 +122,7 @@ marked "project" are the project's own.
 | cell_write_margin (project) | sigma/mean at most 0.25 | 0.050 to 0.110 | cell, all five, 30 samples | schematic |
 | cell_write_margin_sf_cold (project) | sigma/mean at most 0.25 | 0.060 | cell, sf at 1.62 V and -40 C | schematic |
 | cell_read_flips, cell_write_failures (project) | 0 | 0 in every sample | cell, all five, 30 samples | schematic |
-| model_agreement | within 10 % | not built | | |
+| model_agreement, model_access_time (project) | within 10 %; at most 6 ns | not in this run (Real-number model, under `doc/`) | model, all five | extracted |
 | sequencer and flow rows | 0 failures, no negative slack | not built | | |
 
 Both planted faults of the macro were caught in the same run:
@@ -227,9 +230,10 @@ Input wiring coupled the wells).
 | spice/ | one block a file, the array generator beside its output, the top level sram64x4.spice |
 | benches/ | ngspice decks, the stimulus generator beside its output, the sense slice |
 | rtl/ | the sequencer, its Yosys script and its netlist writer |
+| model/ | the real-number model, its stimulus bench, its typical parameters and the sweep configuration and script |
 | trim/ | the trim procedure and the sense-slice command benches |
 | signoff/ | the specification's limits, the configurations and the pending list |
 | layout/ | the sense_columns layout script and its plot script |
 | crossings/ | the configuration of the crossings, which `make crossings` runs outside CI |
 | tests/ | pytest tests of the Python measurement code, and the planted faults in tests/faults/ |
-| doc/ | design review table, design notes, crossings and the layout plot |
+| doc/ | design review table, design notes, crossings, the real-number model, its tables and the layout plot |
