@@ -25,7 +25,7 @@ AMPLIFIERS = 4
 FAR = stimulus.FAR
 OFFSET_SETTINGS = [(1, 7), (0, 0), (0, 4), (0, 7)]
 
-# Input splits of the path run, mV. Read k gives amplifier i the size of index
+# Input splits of the path run, mV. Read k, from 0, gives amplifier i the size of index
 # (k + 2i) mod 6 with a sign that alternates from read to read, so every q toggles and
 # each size is seen with both signs.
 SPLIT_SIZES_MV = [40, 80, 150, 300, 600, 1000]
@@ -211,7 +211,7 @@ def line_run(folder, header, netlist, vdd):
     capacitances = [mp.line_capacitance(waves[name], TEST_CURRENT, vdd, after=LINE_WINDOW_NS[0] * 1e-9)
                     for name in lines]
     current = mp.settled_current(waves["i(vcell_bl)"], CELL_WINDOW_NS[0] * 1e-9, CELL_WINDOW_NS[1] * 1e-9)
-    floor = max(mp.value_at(waves[name], LINE_WINDOW_NS[1] * 1e-9) for name in lines)
+    floor = mp.line_floor([waves[name] for name in lines], LINE_WINDOW_NS[1] * 1e-9)
     voltages = {code: mp.value_at(waves[f"t{code}"], 0.0) for code in range(1, 8)}
     return current, capacitances, floor, voltages
 
@@ -348,19 +348,13 @@ def read_body():
     """The read bench's circuit, without its includes, saves, transient and measures."""
     dropped = (".include", ".save", ".tran", ".meas", ".measure", ".end")
     with open(os.path.join(HERE, "read.sp")) as handle:
-        lines = handle.read().splitlines()
+        lines = handle.read().splitlines()[1:]
     kept, dropping = [], False
-    for line in lines[1:]:
-        word = line.split()[0].lower() if line.split() else ""
-        if word == "+":
-            if not dropping:
-                kept.append(line)
-            continue
-        if line.startswith("+"):
-            if not dropping:
-                kept.append(line)
-            continue
-        dropping = word in dropped
+    for line in lines:
+        # a continuation line goes with its card
+        if not line.startswith("+"):
+            words = line.split()
+            dropping = bool(words) and words[0].lower() in dropped
         if not dropping:
             kept.append(line)
     return kept

@@ -115,6 +115,8 @@ def timer_delays(waves, vdd, read_edges, write_edges):
     read_edges and write_edges are the times (s) just before the clock edges of the read
     and write cycles. waves holds clk, rclk, wclk, wl_en, sae and wl, the selected wordline.
     """
+    if not read_edges or not write_edges:
+        raise ModelError("the timer needs at least one read and one write cycle")
     level = HALF * vdd
     delays = {"clk_rclk": [], "rclk_wl_en": [], "wl_en_wordline": [], "rclk_sae": [],
               "wclk_wl_en": [], "write_pulse": []}
@@ -137,8 +139,6 @@ def timer_delays(waves, vdd, read_edges, write_edges):
         closed = first_crossing(waves["wl_en"], level, "fall", enable, what="wl_en")
         delays["wclk_wl_en"].append(enable - gated)
         delays["write_pulse"].append(closed - enable)
-    if not read_edges or not write_edges:
-        raise ModelError("the timer needs at least one read and one write cycle")
     return {f"{name}_ns": 1e9 * median(values) for name, values in delays.items()}
 
 
@@ -243,6 +243,13 @@ def line_capacitance(wave, current, vdd, start_drop=0.05, end_drop=0.35, after=0
     start = first_crossing(wave, vdd - start_drop, "fall", after, what="the line")
     end = first_crossing(wave, vdd - end_drop, "fall", start, what="the line")
     return current * (end - start) / (end_drop - start_drop)
+
+
+def line_floor(waves, when):
+    """Highest level (V) of the data lines at a time, the smallest swing that any of them allows."""
+    if not waves:
+        raise ModelError("no data line to take a floor from")
+    return max(value_at(wave, when) for wave in waves)
 
 
 def settled_current(wave, start, end):

@@ -164,6 +164,19 @@ model_agreement allows 10 %.
      - 942
      - 710 to 712
 
+Tables
+------
+
+``make model-sweep`` runs the model bench's block runs at every point of a
+grid at typical process (1.62 V to 1.98 V in five steps, at -40 C, 27 C and
+85 C), the whole model bench with its transistor read at 1.62 V and -40 C,
+1.62 V and 85 C and 1.98 V and 85 C (``model/sweep.toml``), and a search of
+the model's test-mode offset at every trim setting at tt. It writes three
+tables under ``doc/tables/``, each headed by the command that made it:
+``model_access.csv``, ``model_transistor_access.csv`` and
+``model_trim_transfer.csv``. The sweep takes about 60 CPU minutes. Run it with
+``JOBS=3`` or so beside other work.
+
 Limits of the model
 -------------------
 

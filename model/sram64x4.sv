@@ -215,8 +215,7 @@ module sram64x4_analog (
     // Sense enable fires rclk_sae after the gated clock if rclk is still high, and falls
     // with rclk, which resets the amplifiers.
     always @(posedge rclk_late) begin
-        if (!loaded)
-            $fatal(1, "model: a read started before the parameters were loaded");
+        wait (loaded);
         #(rclk_sae);
         if (rclk_late)
             sae = 1'b1;

@@ -61,7 +61,11 @@ def write_table(path, command, header, rows):
 
 
 def decisions(image, params, folder, setting, difference):
-    """Test-mode decision of every amplifier at one trim setting and tester differential (V)."""
+    """Test-mode decision of every amplifier at one trim setting and tester differential (V).
+
+    An amplifier that sae resets before it decides leaves q unknown after the first read,
+    which gives None.
+    """
     text = model.model_events(TRIM_CYCLES, (setting,) * model.AMPLIFIERS, 1.8, 100.0)
     rows = []
     for line in text.splitlines():
@@ -74,19 +78,23 @@ def decisions(image, params, folder, setting, difference):
         handle.write("\n".join(rows) + "\n")
     clocks, changes = model.run_model(image, params, events)
     after = [value for time, value in changes if time > model.stimulus.edge(1)]
-    if not after or any(bit not in "01" for bit in after[-1]):
-        raise ModelError(f"no test-mode decision at {setting} and {1e3 * difference:.3f} mV")
-    return [after[-1][model.AMPLIFIERS - 1 - k] == "1" for k in range(model.AMPLIFIERS)]
+    final = after[-1] if after else "x" * model.AMPLIFIERS
+    return [None if final[model.AMPLIFIERS - 1 - k] not in "01" else final[model.AMPLIFIERS - 1 - k] == "1"
+            for k in range(model.AMPLIFIERS)]
 
 
 def test_mode_offset(image, params, folder, setting):
     """Offset (V) of amplifier 0 at a setting, by bisection of the tester differential."""
     low, high = -SEARCH_SPAN, SEARCH_SPAN
-    if decisions(image, params, folder, setting, low)[0] or not decisions(image, params, folder, setting, high)[0]:
+    if decisions(image, params, folder, setting, low)[0] is not False \
+            or decisions(image, params, folder, setting, high)[0] is not True:
         raise ModelError(f"the offset at {setting} lies outside +-{1e3 * SEARCH_SPAN:g} mV")
     while high - low > SEARCH_RESOLUTION:
         middle = (low + high) / 2
-        if decisions(image, params, folder, setting, middle)[0]:
+        above = decisions(image, params, folder, setting, middle)[0]
+        if above is None:
+            return middle
+        if above:
             high = middle
         else:
             low = middle

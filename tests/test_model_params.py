@@ -260,3 +260,15 @@ def test_resolution_law_shape():
     print("checking that the resolution law is slower for a smaller split")
     assert mp.resolution_time(0.01, 0.3, 0.1, 0.1) > mp.resolution_time(0.1, 0.3, 0.1, 0.1)
     assert mp.resolution_time(-0.1, 0.3, 0.1, 0.1) == pytest.approx(0.3 + 0.1 * math.log(2))
+
+
+def test_line_floor_takes_the_highest_line():
+    print("checking that the floor is the highest data line, in either order")
+    times = [0.0, 10 * NS]
+    low, high = (times, [VDD, 0.60]), (times, [VDD, 0.75])
+    assert mp.line_floor([low, high], 10 * NS) == pytest.approx(0.75)
+    assert mp.line_floor([high, low], 10 * NS) == pytest.approx(0.75)
+    with pytest.raises(ModelError):
+        mp.line_floor([], 10 * NS)
+    with pytest.raises(ModelError):
+        mp.line_floor([low], 20 * NS)

@@ -114,3 +114,29 @@ def test_events_follow_the_stimulus():
     clock = [float(row[0]) for row in rows if row[1] == "clk" and row[2] == "1"]
     assert clock[:2] == [pytest.approx(stimulus.edge(0) + 0.1), pytest.approx(stimulus.edge(1) + 0.1)]
     assert not math.isnan(sum(times))
+
+
+def test_model_access_takes_the_worst_bit_in_either_order():
+    print("checking the model's access picks the slowest bit of either read")
+    clocks = [20.1, 40.1]
+    changes = [(21.8, "0101"), (22.3, "1101"), (41.7, "1001"), (42.0, "1010"), (42.4, "0010")]
+    assert model.model_access(clocks, changes, [20.1, 40.1]) == pytest.approx(2.3)
+    assert model.model_access(clocks, changes, [40.1, 20.1]) == pytest.approx(2.3)
+    slow_first = [(21.8, "x101"), (24.0, "1101"), (41.7, "1001"), (42.0, "1010"), (42.4, "0010")]
+    assert model.model_access(clocks, slow_first, [20.1, 40.1]) == pytest.approx(3.9)
+    with pytest.raises(ModelError):
+        model.model_access(clocks, changes[:2], [20.1, 40.1])
+    with pytest.raises(ModelError):
+        model.model_access(clocks, [(21.8, "01x1")], [20.1])
+
+
+def test_transistor_deck_parts():
+    print("checking the top level alone and the read bench's circuit without its measures")
+    top = model.top_level()
+    assert top[0].startswith(".subckt sram64x4 ") and top[-1].startswith(".ends sram64x4")
+    assert not any(line.startswith(".include") for line in top)
+    body = model.read_body()
+    assert any(line.startswith("xdut ") for line in body)
+    assert any(line.startswith(".option method=gear") for line in body)
+    assert not any(line.split()[:1] in ([".meas"], [".tran"], [".save"], [".include"]) for line in body)
+    assert not any(line.startswith("+ v(xdut.pwa0)") for line in body)
