@@ -57,6 +57,9 @@ loads into `build/sequencer.spice`, regenerates the array and stimulus files und
 amplifiers into `build/gds/sense_columns.gds` (`make layout`). The second runs
 the pytest tests, then `signoff run` on each configuration in `signoff/`, then
 prints the open items. `make sim` runs the march at the typical corner alone.
+`make model-params` rewrites the real-number model's typical parameters
+(`model/tt.params`) from the model bench at tt, and `make model-sweep` writes
+the model's tables under `doc/tables/` (Real-number model, under `doc/`).
 
 ## Pins
 
@@ -125,7 +128,7 @@ marked "project" are the project's own.
 | cell_write_margin (project) | sigma/mean at most 0.25 | 0.050 to 0.110 | cell, all five, 30 samples | schematic |
 | cell_write_margin_sf_cold (project) | sigma/mean at most 0.25 | 0.060 | cell, sf at 1.62 V and -40 C | schematic |
 | cell_read_flips, cell_write_failures (project) | 0 | 0 in every sample | cell, all five, 30 samples | schematic |
-| model_agreement | within 10 % | not built | | |
+| model_agreement, model_access_time (project) | within 10 %; at most 6 ns | not in this run (Real-number model, under `doc/`) | model, all five | extracted |
 | sequencer and flow rows | 0 failures, no negative slack | not in this run (see Sequencer flow and testbench) | | |
 
 Both planted faults of the macro were caught in the same run:
@@ -351,10 +354,11 @@ the same bench, the first of them in the write right after reset.
 | rtl/ | the sequencer, its Yosys script and its netlist writer |
 | flow/ | the OpenROAD flow configuration, constraints and script |
 | tb/ | the sequencer's reset test, its testbench around the model, and their runner |
+| model/ | the real-number model, its stimulus bench, its typical parameters and the sweep configuration and script |
 | trim/ | the trim procedure and the sense-slice command benches |
 | signoff/ | the specification's limits, the configurations and the pending list |
 | layout/ | the sense_columns layout script and its plot script |
 | crossings/ | the configuration of the crossings, which `make crossings` runs outside CI |
 | tests/ | pytest tests of the Python measurement code, and the planted faults in tests/faults/ |
-| doc/ | datasheet with its generated tables and plots, design review table, design notes, crossings |
+| doc/ | datasheet with its generated tables and plots, design review table, design notes, crossings, the real-number model and its tables |
 | doc/plots/ | the scripts that write the datasheet's tables and plots from a signoff run (`make plots`) |
