@@ -1,6 +1,6 @@
 * Sense slice
 
-* Uses the kit cells sky130_fd_sc_hd__buf_4 and sky130_fd_sc_hd__nand2_1.
+* Uses the kit cells sky130_fd_sc_hd__buf_4 and sky130_fd_sc_hd__inv_1.
 * trim[4i+3] is the sign of amplifier i and trim[4i+2:4i] its code.
 
 .subckt sense_slice ta_p ta_n tm sae_in trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 out0 out1 out2 out3 outb0 outb1 outb2 outb3 vdd vss
@@ -43,14 +43,18 @@ xsae_buf sae_in vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
 * amplifiers
 xsense dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3 sae pwa0 pwa1 pwa2 pwa3 pwb0 pwb1 pwb2 pwb3 out0 out1 out2 out3 outb0 outb1 outb2 outb3 vdd vss sense_columns
 
-* output latch inputs as loads
-xload_out0 out0 vdd vss vss vdd vdd load_out0 sky130_fd_sc_hd__nand2_1
-xload_outb0 outb0 vdd vss vss vdd vdd load_outb0 sky130_fd_sc_hd__nand2_1
-xload_out1 out1 vdd vss vss vdd vdd load_out1 sky130_fd_sc_hd__nand2_1
-xload_outb1 outb1 vdd vss vss vdd vdd load_outb1 sky130_fd_sc_hd__nand2_1
-xload_out2 out2 vdd vss vss vdd vdd load_out2 sky130_fd_sc_hd__nand2_1
-xload_outb2 outb2 vdd vss vss vdd vdd load_outb2 sky130_fd_sc_hd__nand2_1
-xload_out3 out3 vdd vss vss vdd vdd load_out3 sky130_fd_sc_hd__nand2_1
-xload_outb3 outb3 vdd vss vss vdd vdd load_outb3 sky130_fd_sc_hd__nand2_1
+* output latches, each q into an inverter and 20 fF
+xlatch0 out0 outb0 q0 vdd vss output_latch
+xlatch1 out1 outb1 q1 vdd vss output_latch
+xlatch2 out2 outb2 q2 vdd vss output_latch
+xlatch3 out3 outb3 q3 vdd vss output_latch
+xq_load0 q0 vss vss vdd vdd q_load0 sky130_fd_sc_hd__inv_1
+xq_load1 q1 vss vss vdd vdd q_load1 sky130_fd_sc_hd__inv_1
+xq_load2 q2 vss vss vdd vdd q_load2 sky130_fd_sc_hd__inv_1
+xq_load3 q3 vss vss vdd vdd q_load3 sky130_fd_sc_hd__inv_1
+cq0 q0 vss 20f
+cq1 q1 vss 20f
+cq2 q2 vss 20f
+cq3 q3 vss 20f
 
 .ends sense_slice

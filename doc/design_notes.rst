@@ -442,12 +442,20 @@ decided correctly.
 The output latch loads out and outb with the gates of its set and reset
 stacks, and the channel under each gate depends on the value it holds, so the
 two outputs carry unequal loads and the amplifier leans toward the held q by
-15 mV to 20 mV at tt. The trim benches load the amplifiers with fixed kit
-gates and never see this. On silicon the trim reads its decisions through q in
-test mode, so a scan that starts with q at 1 can stop about three settings
-late. No block has been changed for this yet. The model bench keeps its splits
-at 40 mV and above, where every decision follows its sign, and the model
-leaves the hysteresis out.
+15 mV to 20 mV at tt. The trim benches loaded the amplifiers with fixed kit
+gates and never saw this. On silicon the trim reads its decisions through q in
+test mode, so a scan that starts with q at 1 could stop about three settings
+late.
+
+The output latch now takes out and outb through two equal inverters each, so
+both outputs see the same load in every reset phase whatever q holds, and the
+trim benches load the amplifiers with the output latch itself. The same path
+run at tt, with the amplifiers starting two at q = 1 and two at q = 0, then
+decided every read by the sign of the split at +2 mV and at -2 mV, and at +10
+mV and +15 mV. The buffers added 35 ps to the access at tt (read bench, 2.036
+ns before and 2.071 ns after, ``signoff sim`` with ``sense_columns``
+extracted). The model bench keeps its splits at 40 mV and above, and the model
+leaves out the amplifier's own noise near balance.
 
 Latch delay moved with the split
 --------------------------------

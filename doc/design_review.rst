@@ -287,3 +287,35 @@ block as its schematic.
 * R11: test mode gives no wrong decision and no read-back error at any
   corner, and the tester's current into ta_p is at most 0.47 uA, against
   2 uA.
+
+Findings of the model and the flow
+----------------------------------
+
+The model bench and the sequencer's flow brought two more faults to light,
+each shown by a run. The table keeps them beside the cases above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The output latch loaded out and outb by the value that q held, so
+       splits under 15 mV to 20 mV at tt were decided toward the held q. The
+       trim reads its decisions through q and could stop three settings late.
+     - serious
+     - Two equal inverters on each amplifier output ahead of the latch, and
+       the output latch as the amplifiers' load in the trim benches.
+     - path run at tt with q held both ways, splits of +-2 mV (design notes);
+       trim and trimrange with the latch as load
+   * - M2
+     - The routed sequencer puts two clkbuf_8 stages ahead of each clock gate,
+       1.14 ns from clk to rclk with the slow Liberty against 0.5 ns in the
+       budget, and the transistor benches simulated the netlist without them.
+     - minor
+     - Every transistor bench simulates the routed netlist with its wire loads.
+     - read at every corner (access_time, access_time_ss_hot)

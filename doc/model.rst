@@ -185,10 +185,10 @@ because the cell current is taken with its bitline at vdd and the wordline as
 fully open from its 50 % point. At these splits the amplifier is close to its
 fastest, so the access time moves by less than 1 %.
 
-The model leaves out the hysteresis that the output latch gives the
-amplifiers. The latch loads out and outb with its set and reset stacks, whose
-capacitance depends on the value it holds, so a split below 15 mV to 20 mV at
-tt decides toward the q already held (Design notes, Decisions near
-balance followed the held q). Model decisions near balance, and the offsets of
-the model, follow the sense slice of the trim benches, which loads the
-amplifiers with fixed kit gates.
+The model decides every split by its sign less the amplifier's offset, with
+no noise and no memory of the last decision. The output latch once gave the
+amplifiers a hysteresis of 15 mV to 20 mV toward the held q, and now takes
+their outputs through equal inverters, after which the same transistor run
+decided splits of 2 mV by their sign (Design notes, Decisions near balance
+followed the held q). The model's offsets follow the sense slice of the trim
+benches, which loads the amplifiers with the output latch.
