@@ -70,16 +70,22 @@ crossings: all
 PLOT_RUN ?= $(BUILD)/signoff/sram64x4
 BLOCK_RUN ?= $(dir $(PLOT_RUN))sense_columns
 RUN_LABEL ?= the run in $(PLOT_RUN)
+TABLE_DIR ?= doc
+MODEL_TABLES := doc/tables
 
 tables:
 	$(PYTHON) doc/plots/datasheet_tables.py $(PLOT_RUN) $(BLOCK_RUN) --label "$(RUN_LABEL)" \
-	    --rows doc/datasheet_rows.rst --codes doc/trim_codes.rst --range doc/trim_settings.rst
+	    --rows $(TABLE_DIR)/datasheet_rows.rst --codes $(TABLE_DIR)/trim_codes.rst \
+	    --range $(TABLE_DIR)/trim_settings.rst --timing $(TABLE_DIR)/input_timing.rst
 
-# The read plot reruns the recorded read deck at ss, about 3 minutes and 2 GB
+# The read plot reruns the recorded read deck at ss, about 3 minutes and 2 GB. The access plot
+# comes from the model tables of make model-sweep, not from the run.
 plots: tables
-	$(PYTHON) doc/plots/plot_trimrange.py $(PLOT_RUN) doc/trim_range.png
+	$(PYTHON) doc/plots/plot_trimrange.py $(PLOT_RUN) doc/trim_range.png --model $(MODEL_TABLES)/model_trim_transfer.csv
 	$(PYTHON) doc/plots/plot_trim.py $(PLOT_RUN) doc/trim_offsets.png
 	$(PYTHON) doc/plots/plot_read.py $(PLOT_RUN) doc/read_ss.png --corner ss --work $(BUILD)/plots/read
+	$(PYTHON) doc/plots/plot_access_model.py $(MODEL_TABLES)/model_access.csv \
+	    $(MODEL_TABLES)/model_transistor_access.csv doc/access_model.png
 
 # Regenerate the model's parameters at the typical corner
 model-params: all

@@ -78,7 +78,9 @@ def main():
     # Compile with the kit's cell models
     image = work / f"{bench['top']}.vvp"
     image.unlink(missing_ok=True)
-    print(f"seq{args.bench}: compiling {bench['top']} with Icarus", flush=True)
+    print(f"seq{args.bench}: compiling {bench['top']} in Icarus from {', '.join(bench['sources'])} "
+          f"with the kit's cell models {', '.join(path.name for path in KIT_MODELS)} ({' '.join(KIT_DEFINES)})",
+          flush=True)
     compile_output = run(["iverilog", "-g2012", *KIT_DEFINES, "-s", bench["top"],
                           "-o", str(image), *map(str, KIT_MODELS), *map(str, sources)],
                          work / "compile.log")
@@ -86,7 +88,7 @@ def main():
         raise BenchError("the compiler reported an error")
 
     # Simulate from the project root, so that plusargs name project files
-    print(f"seq{args.bench}: simulating", flush=True)
+    print(f"seq{args.bench}: simulating" + "".join(f" with {plusarg}" for plusarg in bench["plusargs"]), flush=True)
     output = run(["vvp", "-n", str(image), *bench["plusargs"]], work / "simulation.log")
     if re.search(r"^(ERROR|FATAL)", output, re.M):
         raise BenchError("the simulation reported an error")

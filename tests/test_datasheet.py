@@ -333,21 +333,59 @@ def test_escaped_cell_text():
     assert datasheet_tables.escaped("name_ and trim_range") == "name\\_ and trim_range"
 
 
+# A whole run folder
 
-def fake_run(tmp_path, extra_values=""):
-    """A run folder of sram64x4 with the read, standby and trim benches measured."""
+COMMAND = "cd /project && bash -e -o pipefail -c '{}'"
+
+
+def bench_run(folder, command, log, files=()):
+    """One run folder of a command bench, as signoff leaves it."""
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text(COMMAND.format(command))
+    (folder / "cells.spice").write_text(f"* The cells of bench {folder.parent.name}")
+    shutil.copyfile(CASES / log, folder / "command.log")
+    for case, name in files:
+        shutil.copyfile(CASES / case, folder / name)
+
+
+def fake_run(tmp_path, extra_values="", skip=()):
+    """A run folder of sram64x4 with the read, standby, trim, model and logic benches measured."""
     run = tmp_path / "sram64x4"
+    spec = run / "spec"
+    logs = {"flow": ("python3 flow/flow.py", "flow.log", []),
+            "seqreset": ("python3 tb/run.py reset", "seqreset.log", []),
+            "seqbench": ("python3 tb/run.py bench", "seqbench.log", []),
+            "model": ("python3 benches/model.py", "model_command.log",
+                      [("model.params", "model.params"), ("model_read.sp", "model_read.sp"),
+                       ("sequencer_routed.spice", "sequencer.spice"), ("cells_extracted.spice", "cells.spice")])}
+    for bench in datasheet_tables.load_benches("sram64x4"):
+        if bench in skip:
+            continue
+        if bench in logs:
+            bench_run(spec / bench / "tt", *logs[bench])
+        else:
+            (spec / bench).mkdir(parents=True)
     for bench in ("read/tt", "standby/ff", "trim/tt_sample_1"):
-        (run / "spec" / bench).mkdir(parents=True)
-        shutil.copyfile(CASES / "cells_extracted.spice", run / "spec" / bench / "cells.spice")
+        (spec / bench).mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(CASES / "cells_extracted.spice", spec / bench / "cells.spice")
+    shutil.copyfile(CASES / "read_deck_routed.sp", spec / "read" / "tt" / "run.sp")
+
     (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
                                              "access_time,tt,1.857,ns,schematic\n"
                                              "access_time,ss,2.751,ns,schematic\n"
                                              "standby_current,ff,8.419,uA,schematic\n"
                                              "offset_untrimmed,tt sample 1,4.4,mV,schematic\n"
-                                             "offset_untrimmed,tt sample 2,-17.6,mV,schematic\n" + extra_values)
+                                             "offset_untrimmed,tt sample 2,-17.6,mV,schematic\n"
+                                             "model_agreement,tt,0.681416,%,schematic\n"
+                                             "model_access_time,tt,2.04966,ns,schematic\n"
+                                             "sequencer_bench,tt,0.0,,configured\n"
+                                             "sequencer_reset,tt,0.0,,configured\n"
+                                             "flow_setup_slack_slow,tt,0.857,ns,configured\n"
+                                             "flow_hold_slack_fast,tt,0.165,ns,configured\n" + extra_values)
     specs = datasheet_tables.load_config("sram64x4")
-    items = [{"name": spec["name"], "status": "pass" if spec["name"] == "access_time" else "fail",
+    measured = {"access_time", "model_agreement", "model_access_time", "sequencer_bench", "sequencer_reset",
+                "flow_setup_slack_slow", "flow_hold_slack_fast"}
+    items = [{"name": spec["name"], "status": "pass" if spec["name"] in measured else "fail",
               "pending": "not built"} for spec in specs if not spec.get("stretch")]
     notes = ["stretch row standby_current, met on the schematic: 8.419 uA (at most 10) at ff",
              "stretch row offset_untrimmed, measured on the schematic: 4.4 mV (no limit) at tt sample 1"]
@@ -357,17 +395,38 @@ def fake_run(tmp_path, extra_values=""):
 
 
 def test_rows_of_a_run(tmp_path):
-    print("checking the rows of a run with three benches measured")
+    print("checking the rows of a run with the macro, model and logic benches measured")
     report, rows = datasheet_tables.rows_of_run(fake_run(tmp_path))
     assert report["verdict"] == "OPEN"
     by_name = {row[0].strip("`"): row for row in rows}
+    routed = "extracted sense_columns, routed sequencer, the rest schematic"
     assert by_name["access_time"][1:] == ["specification", "at most 6 ns", "1.857 tt, 2.751 ss (ns)", "read at tt, ss",
-                                          "extracted sense_columns, the rest schematic", "met"]
+                                          routed, "met"]
     assert by_name["standby_current"][3] == "8.419 uA" and by_name["standby_current"][6] == "met (stretch)"
     assert by_name["offset_untrimmed"][3:5] == ["-17.6 to 4.4 mV", "trim at tt, 2 samples"]
+    assert by_name["offset_untrimmed"][5] == "extracted sense_columns, the rest schematic"
     assert by_name["function"][3:] == ["not built", "march", "", "not measured in this run"]
-    assert by_name["model_access_time"][6] == "not measured in this run"
-    assert list(by_name)[-1] == "model_access_time"
+
+    # Model rows, the specification's and the project's
+    model = f"model from block runs at the same corner, and transistor read, both on {routed}"
+    assert by_name["model_agreement"][1:] == ["specification", "-10 to 10 %", "0.6814 %", "model at tt", model, "met"]
+    assert by_name["model_access_time"][1:] == ["project", "at most 6 ns", "2.05 ns", "model at tt", model, "met"]
+
+    # Logic rows, each with what its bench ran
+    assert by_name["flow_setup_slack_slow"][1:] == [
+        "specification", "at least 0 ns", "0.857 ns", "flow at tt",
+        "routed sequencer, timed with the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty", "met"]
+    assert by_name["sequencer_reset"][3:6] == ["0", "seqreset at tt",
+                                               "sequencer RTL with the kit's Verilog cell models, in Icarus"]
+    assert by_name["sequencer_bench"][5] == \
+        "sequencer RTL with the kit's Verilog cell models, around the model with model/tt.params, in Icarus"
+    assert by_name["flow_hold_slack_slow"][6] == "not measured in this run"
+
+    # Every row of the configuration once, the specification's first
+    assert list(by_name) == [spec["name"] for spec in datasheet_tables.load_config("sram64x4")]
+    assert len(rows) == len(by_name)
+    origins = [row[1] for row in rows]
+    assert origins == sorted(origins, key=lambda origin: origin != "specification")
 
 
 def test_rows_of_a_run_that_does_not_match(tmp_path):
@@ -383,3 +442,293 @@ def test_rows_of_a_run_that_does_not_match(tmp_path):
     (run / "report.json").write_text("{")
     with pytest.raises(datasheet_tables.TableError, match="not a signoff report"):
         datasheet_tables.rows_of_run(run)
+
+
+@pytest.mark.parametrize("bench", ["march", "flow", "model"])
+def test_rows_of_a_run_without_a_bench_fail(tmp_path, bench):
+    print(f"checking a run folder that lacks the configured bench {bench}")
+    with pytest.raises(datasheet_tables.TableError, match=f"configured benches {bench}"):
+        datasheet_tables.rows_of_run(fake_run(tmp_path, skip={bench}))
+
+
+def test_rows_of_a_logic_run_without_its_log_fail(tmp_path):
+    print("checking a measured flow row whose log is gone")
+    run = fake_run(tmp_path)
+    (run / "spec" / "flow" / "tt" / "command.log").unlink()
+    with pytest.raises(runlogs.LogError):
+        datasheet_tables.rows_of_run(run)
+
+
+# Sequencer in the decks
+
+def test_sequencer_routed_or_mapped(tmp_path):
+    print("checking the sequencer that a deck holds or includes")
+    assert runlogs.sequencer_of_deck(CASES / "read_deck_routed.sp") == "routed"
+    for case, kind in (("sequencer_routed.spice", "routed"), ("sequencer_mapped.spice", "mapped")):
+        folder = tmp_path / kind
+        folder.mkdir()
+        shutil.copyfile(CASES / case, folder / "sequencer.spice")
+        shutil.copyfile(CASES / "model_read.sp", folder / "model_read.sp")
+        assert runlogs.sequencer_of_deck(folder / "model_read.sp") == kind
+    (tmp_path / "none.sp").write_text("* slice\n.include cells.spice\n.end\n")
+    assert runlogs.sequencer_of_deck(tmp_path / "none.sp") is None
+
+
+def test_sequencer_missing_or_mixed(tmp_path):
+    print("checking a missing sequencer include, an empty sequencer and a bench with both kinds")
+    shutil.copyfile(CASES / "model_read.sp", tmp_path / "model_read.sp")
+    with pytest.raises(runlogs.LogError, match="no file"):
+        runlogs.sequencer_of_deck(tmp_path / "model_read.sp")
+    (tmp_path / "sequencer.spice").write_text(".subckt sequencer clk vdd vss\n.ends\n")
+    with pytest.raises(runlogs.LogError, match="no cell"):
+        runlogs.sequencer_of_deck(tmp_path / "model_read.sp")
+
+    for corner, case in (("tt", "sequencer_routed.spice"), ("ss", "sequencer_mapped.spice")):
+        folder = tmp_path / "read" / corner
+        folder.mkdir(parents=True)
+        shutil.copyfile(CASES / case, folder / "sequencer.spice")
+        shutil.copyfile(CASES / "model_read.sp", folder / "run.sp")
+    assert runlogs.sequencer_of_bench(tmp_path / "read") == "sequencer routed at tt and mapped at ss"
+    shutil.copyfile(CASES / "read_deck_routed.sp", tmp_path / "read" / "ss" / "read.sp")
+    with pytest.raises(runlogs.LogError, match="routed sequencer in some decks"):
+        runlogs.sequencer_of_bench(tmp_path / "read")
+    (tmp_path / "read" / "ss" / "read.sp").unlink()
+    (tmp_path / "read" / "ss" / "run.sp").write_text("* slice\n.end\n")
+    with pytest.raises(runlogs.LogError, match="some corners only"):
+        runlogs.sequencer_of_bench(tmp_path / "read")
+
+
+def test_netlist_phrases():
+    print("checking the words for each mix of cells and sequencer")
+    assert runlogs.netlist_phrase(["sense_columns"], ["bitcell"], "routed sequencer") == \
+        "extracted sense_columns, routed sequencer, the rest schematic"
+    assert runlogs.netlist_phrase(["sense_columns"], ["bitcell"]) == "extracted sense_columns, the rest schematic"
+    assert runlogs.netlist_phrase([], ["bitcell"], "mapped sequencer") == "mapped sequencer, the rest schematic"
+    assert runlogs.netlist_phrase([], ["bitcell"]) == "schematic"
+    assert runlogs.netlist_phrase(["sense_columns"], []) == "extracted sense_columns"
+
+
+def test_bench_of_two_kinds_fails(tmp_path):
+    print("checking a bench whose runs are a flow and a logic simulation")
+    bench_run(tmp_path / "flow" / "tt", "python3 flow/flow.py", "flow.log")
+    bench_run(tmp_path / "flow" / "ss", "python3 tb/run.py reset", "seqreset.log")
+    with pytest.raises(runlogs.LogError, match="different kinds"):
+        runlogs.bench_netlist(tmp_path / "flow")
+
+
+# Flow logs
+
+def test_flow_log_known():
+    print("checking the Liberty and input times of a flow log")
+    log = runlogs.read_flow_log(CASES / "flow.log")
+    assert log["liberty"] == [("slow", "ss_n40C_1v60"), ("fast", "ff_n40C_1v95")]
+    assert log["inputs"] == ["addr", "din", "we", "ce", "test_en", "rst_n"]
+    assert log["times"][("addr", "setup", "slow")] == pytest.approx(3.375)
+    assert log["times"][("addr", "hold", "slow")] == pytest.approx(-0.633)
+    assert log["times"][("test_en", "setup", "fast")] == pytest.approx(1.906)
+    assert log["times"][("we", "hold", "fast")] == pytest.approx(-0.332)
+    assert len(log["times"]) == 24
+    assert runlogs.flow_phrase(log) == "routed sequencer, timed with the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("input_hold_ce_fast_ns = -0.339\n", ""),
+    ("input_setup_din_slow_ns = 3.382", "input_setup_din_slow_ns = 3.3x82"),
+    ("input_setup_din_slow_ns = 3.382", "input_setup_din_slow_ns = 3.382\ninput_setup_din_slow_ns = 3.382"),
+    ("input_setup_din_slow_ns = 3.382", "input_setup_clk_slow_ns = 3.382"),
+    ("input_setup_din_slow_ns = 3.382", "input_setup_din_typical_ns = 3.382"),
+    ("flow: routed\n", ""),
+    ("(sky130_fd_sc_hd__ss_n40C_1v60.lib)", "(nokit__ss_n40C_1v60.lib)"),
+    ("flow: timing with the fast Liberty alone", "flow: timing with the slow Liberty alone"),
+    ("flow: timing with the slow Liberty alone (sky130_fd_sc_hd__ss_n40C_1v60.lib)\n", ""),
+])
+def test_flow_log_garbled_fails(tmp_path, old, new):
+    print(f"checking a flow log with {old!r} made {new!r}")
+    with pytest.raises(runlogs.LogError):
+        runlogs.read_flow_log(edited(tmp_path, "flow.log", old, new))
+
+
+def test_flow_log_missing_fails(tmp_path):
+    print("checking a missing flow log")
+    with pytest.raises(runlogs.LogError):
+        runlogs.read_flow_log(tmp_path / "command.log")
+
+
+def test_timing_table_of_a_run(tmp_path):
+    print("checking the input timing table, columns in Liberty order")
+    bench_run(tmp_path / "spec" / "flow" / "tt", "python3 flow/flow.py", "flow.log")
+    text = datasheet_tables.timing_table(tmp_path, "a test run")
+    assert text.startswith(".. Generated by doc/plots/datasheet_tables.py from ")
+    lines = text.splitlines()
+    header = lines.index("   * - Input")
+    assert lines[header + 1:header + 5] == ["     - Setup, ss_n40C_1v60 (ns)", "     - Hold, ss_n40C_1v60 (ns)",
+                                            "     - Setup, ff_n40C_1v95 (ns)", "     - Hold, ff_n40C_1v95 (ns)"]
+    row = lines.index("   * - ``addr``")
+    assert lines[row + 1:row + 5] == ["     - 3.375", "     - -0.633", "     - 1.785", "     - -0.177"]
+    row = lines.index("   * - ``rst_n``")
+    assert lines[row + 1:row + 5] == ["     - 2.925", "     - -0.477", "     - 0.953", "     - -0.164"]
+
+
+def test_timing_table_needs_one_flow_run(tmp_path):
+    print("checking a run with no flow and one with two")
+    (tmp_path / "spec" / "flow").mkdir(parents=True)
+    with pytest.raises(runlogs.LogError):
+        datasheet_tables.timing_table(tmp_path, "a test run")
+    bench_run(tmp_path / "spec" / "flow" / "tt", "python3 flow/flow.py", "flow.log")
+    bench_run(tmp_path / "spec" / "flow" / "ss", "python3 flow/flow.py", "flow.log")
+    with pytest.raises(runlogs.LogError, match="2 runs"):
+        datasheet_tables.timing_table(tmp_path, "a test run")
+
+
+# Logic bench logs
+
+def test_logic_logs_known():
+    print("checking what the reset test and the testbench compiled and ran")
+    reset = runlogs.read_logic_run(CASES / "seqreset.log")
+    assert reset["sources"] == ["rtl/sequencer.sv", "tb/sequencer_reset_tb.sv"]
+    assert reset["models"] == ["primitives.v", "sky130_fd_sc_hd.v"] and reset["plusargs"] == []
+    assert runlogs.logic_phrase(reset) == "sequencer RTL with the kit's Verilog cell models, in Icarus"
+    bench = runlogs.read_logic_run(CASES / "seqbench.log")
+    assert bench["plusargs"] == ["+params=model/tt.params"]
+    assert runlogs.logic_phrase(bench) == \
+        "sequencer RTL with the kit's Verilog cell models, around the model with model/tt.params, in Icarus"
+
+
+@pytest.mark.parametrize("case, old, new", [
+    ("seqbench.log", " with +params=model/tt.params", ""),
+    ("seqbench.log", "seqbench: simulating", "seqbench: simulating\nseqbench: simulating"),
+    ("seqbench.log", "from model/sram64x4.sv, rtl/sequencer.sv,", "from model/sram64x4.sv,"),
+    ("seqreset.log", "primitives.v, sky130_fd_sc_hd.v", "primitives.v"),
+    ("seqreset.log", "seqreset: compiling", "seqreset: compiled"),
+])
+def test_logic_logs_garbled_fail(tmp_path, case, old, new):
+    print(f"checking a logic log with {old!r} made {new!r}")
+    with pytest.raises(runlogs.LogError):
+        runlogs.logic_phrase(runlogs.read_logic_run(edited(tmp_path, case, old, new)))
+
+
+# Model bench runs
+
+def model_folder(tmp_path, corner="tt", skip=()):
+    folder = tmp_path / corner
+    folder.mkdir()
+    for case, name in (("model.params", "model.params"), ("model_read.sp", "model_read.sp"),
+                       ("model_command.log", "command.log")):
+        if name not in skip:
+            shutil.copyfile(CASES / case, folder / name)
+    return folder
+
+
+def test_model_run_known(tmp_path):
+    print("checking the corner of a model run")
+    assert runlogs.read_model_run(model_folder(tmp_path)) == "tt"
+
+
+@pytest.mark.parametrize("corner, skip", [("ss", ()), ("tt", ("model_read.sp",)), ("tt", ("model.params",)),
+                                          ("tt", ("command.log",))])
+def test_model_run_wrong_or_missing_fails(tmp_path, corner, skip):
+    print(f"checking a model run in folder {corner} without {skip}")
+    with pytest.raises(runlogs.LogError):
+        runlogs.read_model_run(model_folder(tmp_path, corner, skip))
+
+
+@pytest.mark.parametrize("case, old, new", [
+    ("model.params", "at corner tt:", "at corner ss:"),
+    ("model.params", "# Generated by python3 benches/model.py", "# Written by hand"),
+    ("model_command.log", "transistor_access_ns = ", "transistor_access = "),
+    ("model_command.log", "access_ns = 2.04966", "access_ns = 2.04966\naccess_ns = 2.1"),
+])
+def test_model_run_garbled_fails(tmp_path, case, old, new):
+    print(f"checking a model run with {old!r} made {new!r} in {case}")
+    folder = model_folder(tmp_path)
+    edited(tmp_path, case, old, new)
+    shutil.copyfile(tmp_path / case, folder / ("command.log" if case == "model_command.log" else case))
+    with pytest.raises(runlogs.LogError):
+        runlogs.read_model_run(folder)
+
+
+# Model tables
+
+def test_model_access_known():
+    print("checking the model access table")
+    curves = runlogs.read_model_access(CASES / "model_access.csv")
+    assert sorted(curves) == [-40, 27, 85]
+    assert curves[-40][0] == (1.62, pytest.approx(2.2053))
+    assert curves[85][-1] == (1.98, pytest.approx(1.7055))
+    assert dict(curves[27])[1.8] == pytest.approx(1.8725)
+    assert all(len(curve) == 5 for curve in curves.values())
+    points = runlogs.read_transistor_access(CASES / "model_transistor_access.csv")
+    assert points[0] == (1.62, -40, pytest.approx(2.2053), pytest.approx(2.1951))
+    assert points[2][3] == pytest.approx(1.6869)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("process,vdd_v,temp_c,model_access_ns", "process,temp_c,vdd_v,model_access_ns"),
+    ("# Generated by make model-sweep", "# Made by make model-sweep"),
+    ("tt,1.8,27,1.8725", "tt,1.8,27,1.87x5"),
+    ("tt,1.8,27,1.8725", "tt,1.8,27,18.725,1"),
+    ("tt,1.8,27,1.8725", "tt,1.8,27,25.1"),
+    ("tt,1.8,27,1.8725", "tt,1.71,27,1.8725"),
+    ("tt,1.71,-40,1.9551\ntt,1.8,-40,1.7639\ntt,1.89,-40,1.6145\ntt,1.98,-40,1.4929\n", ""),
+])
+def test_model_access_garbled_fails(tmp_path, old, new):
+    print(f"checking a model access table with {old!r} made {new!r}")
+    with pytest.raises(runlogs.LogError):
+        runlogs.read_model_access(edited(tmp_path, "model_access.csv", old, new))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("tt,1.62,85,2.3409,2.3478,-0.29", "tt,1.62,85,2.3409,2.3478,0.29"),
+    ("tt,1.62,85,2.3409,2.3478,-0.29", "tt,1.62,85,2.3478,2.3409,-0.29"),
+    ("tt,1.62,85,2.3409,2.3478,-0.29", "tt,1.62,85,2.3409,,-0.29"),
+])
+def test_transistor_access_garbled_fails(tmp_path, old, new):
+    print(f"checking a transistor point table with {old!r} made {new!r}")
+    with pytest.raises(runlogs.LogError):
+        runlogs.read_transistor_access(edited(tmp_path, "model_transistor_access.csv", old, new))
+
+
+def test_transistor_access_without_typical_fails(tmp_path):
+    print("checking a transistor point table with no point at tt")
+    path = tmp_path / "points.csv"
+    path.write_text((CASES / "model_transistor_access.csv").read_text().replace("\ntt,", "\nss,"))
+    with pytest.raises(runlogs.LogError, match="no transistor point"):
+        runlogs.read_transistor_access(path)
+
+
+def test_trim_transfer_known():
+    print("checking the model's trim transfer")
+    settings, offsets = runlogs.read_trim_transfer(CASES / "model_trim_transfer.csv")
+    assert settings[0] == (1, 7) and settings[7] == (0, 0) and settings[-1] == (0, 7)
+    assert offsets[0] == pytest.approx(-36.187) and offsets[-1] == pytest.approx(37.065)
+    assert offsets[7] == pytest.approx(0.435)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("1,4,-20.190\n", ""),
+    ("1,4,-20.190", "1,5,-20.190"),
+    ("1,4,-20.190", "2,4,-20.190"),
+    ("1,4,-20.190", "1,4.5,-20.190"),
+    ("1,4,-20.190", "1,4,-20.1.90"),
+    ("sign,code,offset_mv", "code,sign,offset_mv"),
+])
+def test_trim_transfer_garbled_fails(tmp_path, old, new):
+    print(f"checking a trim transfer with {old!r} made {new!r}")
+    with pytest.raises(runlogs.LogError):
+        runlogs.read_trim_transfer(edited(tmp_path, "model_trim_transfer.csv", old, new))
+
+
+def test_access_plot_written_and_refused(tmp_path):
+    print("checking that the access plot is drawn, and refused for a point off the sweep")
+    script = ROOT / "doc" / "plots" / "plot_access_model.py"
+    done = subprocess.run([sys.executable, str(script), str(CASES / "model_access.csv"),
+                           str(CASES / "model_transistor_access.csv"), str(tmp_path / "access.png")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "access.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert "1.98 V, 85 C: model 1.706 ns, transistors 1.687 ns" in done.stdout
+    points = edited(tmp_path, "model_transistor_access.csv", "tt,1.62,85,", "tt,1.62,100,")
+    done = subprocess.run([sys.executable, str(script), str(CASES / "model_access.csv"), str(points),
+                           str(tmp_path / "refused.png")], capture_output=True, text=True)
+    assert done.returncode == 1 and "100 C" in done.stderr
+    assert not (tmp_path / "refused.png").exists()

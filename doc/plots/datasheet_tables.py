@@ -15,10 +15,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 SCRIPT = "doc/plots/datasheet_tables.py"
 PREFIXES = ["", "m", "u", "n", "p"]
 CHECKS_SHOWN = ("drc", "lvs", "pex", "faults")
-# Rows whose bench is not built yet, shown until a configuration holds them
-PLANNED = {"sram64x4": [{"name": "model_access_time", "figure": "model.access_ns", "max": 6, "unit": "ns",
-                         "origin": "project",
-                         "reason": "the real-number model is not built yet, nor its own access row"}]}
 STRETCH_WORDS = {"met": "met (stretch)", "measured": "reported (stretch)", "missed": "missed (stretch)",
                  "not met": "missed (stretch)"}
 
@@ -174,18 +170,26 @@ def run_text(bench, found):
 
 # Configuration and report
 
-def load_config(name):
+def read_config(name):
     path = ROOT / "signoff" / f"{name}.toml"
     if not path.is_file():
         raise TableError(f"no configuration {path} for the run {name}")
     config = tomllib.loads(path.read_text())
-    specs = []
     include = config.get("include")
-    if include:
-        included = tomllib.loads((ROOT / include).read_text())
-        specs += [dict(spec, origin="specification") for spec in included.get("spec", [])]
-    specs += [dict(spec, origin="project") for spec in config.get("spec", [])]
-    return specs
+    included = tomllib.loads((ROOT / include).read_text()) if include else {}
+    return config, included
+
+
+def load_config(name):
+    """Rows of a configuration, the specification's first."""
+    config, included = read_config(name)
+    return ([dict(spec, origin="specification") for spec in included.get("spec", [])]
+            + [dict(spec, origin="project") for spec in config.get("spec", [])])
+
+
+def load_benches(name):
+    config, included = read_config(name)
+    return [bench["name"] for bench in included.get("bench", []) + config.get("bench", [])]
 
 
 def load_report(run):
@@ -219,8 +223,14 @@ def netlist_text(run, bench):
     folder = pathlib.Path(run) / "spec" / bench
     if not folder.is_dir():
         raise TableError(f"no run folder {folder} for the figures of bench {bench}")
-    phrase = runlogs.netlist_phrase(*runlogs.netlist_of_bench(folder))
-    return f"model against {phrase}" if bench == "model" else phrase
+    return runlogs.bench_netlist(folder)
+
+
+def check_benches(run, name):
+    """Every bench of the configuration must have run, whatever its rows say."""
+    missing = [bench for bench in load_benches(name) if not (pathlib.Path(run) / "spec" / bench).is_dir()]
+    if missing:
+        raise TableError(f"{run}: no run folder of the configured benches {', '.join(missing)}")
 
 
 def rows_of_run(run):
@@ -229,6 +239,7 @@ def rows_of_run(run):
     report = load_report(run)
     values = runlogs.read_values(run)
     specs = load_config(name)
+    check_benches(run, name)
     names = {spec["name"] for spec in specs}
     unknown = sorted(set(values) - names)
     if unknown:
@@ -249,15 +260,6 @@ def rows_of_run(run):
         print(f"datasheet_tables: {name} {spec['name']}: {result} ({status})", flush=True)
         rows.append([f"``{spec['name']}``", spec["origin"], escaped(limit_text(spec)), escaped(result),
                      escaped(where), escaped(netlist), status])
-
-    # Add planned rows that no configuration holds yet
-    for spec in PLANNED.get(name, []):
-        if spec["name"] in names:
-            continue
-        bench = spec["figure"].split(".")[0]
-        print(f"datasheet_tables: {name} {spec['name']}: planned, not measured", flush=True)
-        rows.append([f"``{spec['name']}``", spec["origin"], escaped(limit_text(spec)), escaped(spec["reason"]),
-                     bench, "", "not measured in this run"])
     return report, rows
 
 
@@ -334,20 +336,42 @@ def range_table(run, label):
     return "\n".join(lines) + "\n"
 
 
+def timing_table(run, label):
+    log = runlogs.read_flow_run(run)
+    lines = [heading(label, [run]), ""]
+    rows = []
+    for group in log["inputs"]:
+        rows.append([f"``{group}``"] + [f"{log['times'][(group, kind, corner)]:.3f}"
+                                         for corner, _ in log["liberty"] for kind in ("setup", "hold")])
+    header = ["Input"] + [f"{kind}, {name} (ns)" for _, name in log["liberty"] for kind in ("Setup", "Hold")]
+    lines += list_table(header, rows, widths=[16] + [21] * (len(header) - 1),
+                        title=f"Setup and hold of each input against the rising edge of clk, flow bench "
+                              f"({runlogs.flow_phrase(log)}), {escaped(label)}")
+    print(f"datasheet_tables: setup and hold of {len(rows)} inputs with the "
+          f"{' and '.join(name for _, name in log['liberty'])} Liberty", flush=True)
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", type=pathlib.Path, nargs="+",
                         help="signoff run folders, the macro's first (build/signoff/sram64x4 ...)")
     parser.add_argument("--label", required=True, help="what made the runs, for the tables' first lines")
-    parser.add_argument("--rows", type=pathlib.Path, required=True)
-    parser.add_argument("--codes", type=pathlib.Path, required=True)
-    parser.add_argument("--range", type=pathlib.Path, required=True)
+    parser.add_argument("--rows", type=pathlib.Path, help="rows of every run")
+    parser.add_argument("--codes", type=pathlib.Path, help="trim codes of the first run")
+    parser.add_argument("--range", type=pathlib.Path, help="offset at each trim setting of the first run")
+    parser.add_argument("--timing", type=pathlib.Path, help="setup and hold of the inputs of the first run")
     options = parser.parse_args()
+    makers = {"rows": lambda: rows_table(options.runs, options.label),
+              "codes": lambda: codes_table(options.runs[0], options.label),
+              "range": lambda: range_table(options.runs[0], options.label),
+              "timing": lambda: timing_table(options.runs[0], options.label)}
+    wanted = {getattr(options, table): make for table, make in makers.items() if getattr(options, table)}
+    if not wanted:
+        parser.error("no table asked for")
 
     # Build every table before writing any, so a failure leaves the old ones
-    texts = {options.rows: rows_table(options.runs, options.label),
-             options.codes: codes_table(options.runs[0], options.label),
-             options.range: range_table(options.runs[0], options.label)}
+    texts = {path: make() for path, make in wanted.items()}
     for path, text in texts.items():
         path.write_text(text)
         print(f"datasheet_tables: wrote {path}")

@@ -14,7 +14,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import runlogs  # noqa: E402
 
 
-def plot(corners, png, source):
+def plot(corners, png, source, model=None):
     figure, axis = pyplot.subplots(figsize=(6.4, 3.6), dpi=100)
 
     # Give each corner its own marker and dash, because ff and sf nearly coincide
@@ -24,6 +24,12 @@ def plot(corners, png, source):
         positions = [runlogs.signed_code(sign, code) for sign, code in corner["settings"]]
         axis.plot(positions, corner["offsets"], marker=marker, markersize=4, linestyle=line, linewidth=1.0,
                   fillstyle="none", label=corner["corner"])
+
+    # Overlay the model's transfer at tt, which has no mismatch either
+    if model:
+        settings, offsets = model
+        axis.plot([runlogs.signed_code(sign, code) for sign, code in settings], offsets, color="0.4",
+                  linestyle=(0, (1, 1)), linewidth=1.4, label="model, tt")
     ticks = list(range(-7, 8))
     axis.set_xticks(ticks)
     axis.set_xticklabels([f"1,{-t}" if t < 0 else f"0,{t}" for t in ticks], fontsize=7)
@@ -43,6 +49,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=pathlib.Path, help="signoff run folder, for example build/signoff/sram64x4")
     parser.add_argument("png", type=pathlib.Path)
+    parser.add_argument("--model", type=pathlib.Path, help="model trim transfer, doc/tables/model_trim_transfer.csv")
     options = parser.parse_args()
 
     corners = runlogs.read_trimrange_run(options.run)
@@ -50,7 +57,14 @@ def main():
         figures = corner["figures"]
         print(f"plot_trimrange: {corner['corner']} shift {figures['shift_negative_mv']:+.2f} to "
               f"{figures['shift_positive_mv']:+.2f} mV, largest step {figures['step_max_mv']:.2f} mV")
-    plot(corners, options.png, runlogs.run_name(options.run))
+    model = None
+    source = runlogs.run_name(options.run)
+    if options.model:
+        model = runlogs.read_trim_transfer(options.model)
+        offsets = dict(zip(*model))
+        print(f"plot_trimrange: model at tt {offsets[(1, 7)]:+.2f} to {offsets[(0, 7)]:+.2f} mV", flush=True)
+        source += f" and {options.model}"
+    plot(corners, options.png, source, model)
     print(f"plot_trimrange: wrote {options.png} ({options.png.stat().st_size // 1024} kB)")
 
 

@@ -4,8 +4,12 @@ import csv
 import math
 import pathlib
 import re
+import sys
 
 import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "flow"))
+import flow  # noqa: E402
 
 AMPLIFIERS = 4
 SIGNS = (0, 1)
@@ -369,10 +373,287 @@ def netlist_of_bench(folder):
     return extracted, schematic
 
 
-def netlist_phrase(extracted, schematic):
-    """Words for what a bench simulated, from netlist_of_bench."""
-    if extracted and schematic:
-        return f"extracted {', '.join(extracted)}, the rest schematic"
+def netlist_phrase(extracted, schematic, sequencer=None):
+    """Words for what a bench simulated, from netlist_of_bench and sequencer_of_bench."""
+    parts = []
     if extracted:
-        return f"extracted {', '.join(extracted)}"
-    return "schematic"
+        parts.append(f"extracted {', '.join(extracted)}")
+    if sequencer:
+        parts.append(sequencer)
+    if schematic or not parts:
+        parts.append("the rest schematic" if parts else "schematic")
+    return ", ".join(parts)
+
+
+# Sequencer netlist in the decks
+
+SEQUENCER_BODY = re.compile(r"(?ims)^\.subckt\s+sequencer\s.*?^\.ends\b")
+INCLUDE = re.compile(r"(?im)^\.include\s+\"?([^\s\"]+)\"?\s*$")
+
+
+def sequencer_kind(body):
+    """'routed' for a sequencer with its routed wire loads, 'mapped' for bare kit cells."""
+    if not re.search(r"(?im)^\s*x\w*\s", body):
+        raise LogError("a sequencer with no cell in it")
+    return "routed" if re.search(r"(?im)^\s*c\w*\s+\S+\s+\S+\s+\S+", body) else "mapped"
+
+
+def sequencer_of_deck(path):
+    """Kind of the sequencer that a deck holds or includes as sequencer.spice, or None."""
+    text = text_of(path)
+    kinds = {sequencer_kind(body) for body in SEQUENCER_BODY.findall(text)}
+    for include in INCLUDE.findall(text):
+        included = pathlib.Path(path).parent / include
+        if included.name == "sequencer.spice":
+            bodies = SEQUENCER_BODY.findall(text_of(included))
+            if len(bodies) != 1:
+                raise LogError(f"{included}: {len(bodies)} sequencer subcircuits, one expected")
+            kinds.add(sequencer_kind(bodies[0]))
+    if len(kinds) > 1:
+        raise LogError(f"{path}: both a routed and a mapped sequencer")
+    return kinds.pop() if kinds else None
+
+
+def sequencer_of_bench(folder):
+    """Words for the sequencer in the decks of every run of a bench, or None where none holds one."""
+    runs = {}
+    for run in corner_folders(folder):
+        kinds = {sequencer_of_deck(deck) for deck in sorted(run.glob("*.sp"))} - {None}
+        if len(kinds) > 1:
+            raise LogError(f"{run}: a routed sequencer in some decks and a mapped one in others")
+        runs[run.name] = kinds.pop() if kinds else None
+    kinds = set(runs.values())
+    if kinds == {None}:
+        return None
+    if None in kinds:
+        raise LogError(f"{folder}: a sequencer in the runs of some corners only")
+    if len(kinds) == 1:
+        return f"{kinds.pop()} sequencer"
+
+    # Runs of different commits can be joined in one folder, so say which corner had which
+    where = {kind: [name for name, found in runs.items() if found == kind] for kind in sorted(kinds, reverse=True)}
+    return "sequencer " + " and ".join(f"{kind} at {', '.join(names)}" for kind, names in where.items())
+
+
+# Logic benches
+
+def read_logic_run(path):
+    """Sources, cell models and plusargs of one run of tb/run.py, from its log."""
+    compiled = []
+    simulated = []
+    for line in text_of(path).splitlines():
+        match = re.fullmatch(r"seq\w+: compiling (\w+) in Icarus from (.+) with the kit's cell models (.+) \((.*)\)",
+                             line)
+        if match:
+            compiled.append(match)
+        match = re.fullmatch(r"seq\w+: simulating((?: with \S+)*)", line)
+        if match:
+            simulated.append(match)
+    if len(compiled) != 1 or len(simulated) != 1:
+        raise LogError(f"{path}: {len(compiled)} compile and {len(simulated)} simulation lines, one of each expected")
+    return {"top": compiled[0][1], "sources": compiled[0][2].split(", "), "models": compiled[0][3].split(", "),
+            "defines": compiled[0][4].split(), "plusargs": simulated[0][1].split(" with ")[1:]}
+
+
+def logic_phrase(run):
+    """Words for what a run of tb/run.py simulated."""
+    if "rtl/sequencer.sv" not in run["sources"]:
+        raise LogError(f"{run['top']} was compiled without the sequencer RTL")
+    if "sky130_fd_sc_hd.v" not in run["models"]:
+        raise LogError(f"{run['top']} was compiled without the kit's cell models")
+    text = "sequencer RTL with the kit's Verilog cell models"
+    if "model/sram64x4.sv" in run["sources"]:
+        params = [arg[len("+params="):] for arg in run["plusargs"] if arg.startswith("+params=")]
+        if len(params) != 1:
+            raise LogError(f"{run['top']} ran the model with parameters {params}, one file expected")
+        text += f", around the model with {params[0]}"
+    return text + ", in Icarus"
+
+
+# Flow logs
+
+def read_flow_log(path):
+    """Liberty of each timing corner and the inputs' setup and hold times (ns) of a flow log."""
+    routed = False
+    liberty = {}
+    times = {}
+    names = "|".join(map(re.escape, flow.INPUT_GROUPS))
+    corners = "|".join(map(re.escape, flow.CORNERS))
+    for line in text_of(path).splitlines():
+        if line == "flow: routed":
+            routed = True
+            continue
+        match = re.fullmatch(r"flow: timing with the (\w+) Liberty alone \((\S+)\)", line)
+        if match:
+            if match[1] not in flow.CORNERS or match[1] in liberty:
+                raise LogError(f"{path}: timing corner {match[1]} unknown or timed twice")
+            name = re.fullmatch(r"sky130_fd_sc_hd__(\w+)\.lib", match[2])
+            if not name:
+                raise LogError(f"{path}: {match[2]} is not a Liberty of the kit's cells")
+            liberty[match[1]] = name[1]
+            continue
+        if line.startswith("input_"):
+            match = re.fullmatch(rf"input_(setup|hold)_({names})_({corners})_ns = (\S+)", line)
+            if not match:
+                raise LogError(f"{path}: unreadable input timing {line!r}")
+            key = (match[2], match[1], match[3])
+            if key in times:
+                raise LogError(f"{path}: {line.split(' =')[0]} printed twice")
+            if match[3] not in liberty:
+                raise LogError(f"{path}: {line.split(' =')[0]} before its corner was timed")
+            times[key] = number(match[4], f"{path}: {line.split(' =')[0]}")
+
+    # Check every input at both corners
+    if not routed:
+        raise LogError(f"{path}: the flow did not say that it routed")
+    missing = [f"input_{kind}_{group}_{corner}_ns" for group in flow.INPUT_GROUPS for corner in flow.CORNERS
+               for kind in ("setup", "hold") if (group, kind, corner) not in times]
+    if missing:
+        raise LogError(f"{path}: no {', '.join(missing)}")
+    return {"liberty": [(corner, liberty[corner]) for corner in flow.CORNERS], "inputs": list(flow.INPUT_GROUPS),
+            "times": times}
+
+
+def flow_phrase(log):
+    names = " and ".join(name for _, name in log["liberty"])
+    return f"routed sequencer, timed with the kit's {names} Liberty"
+
+
+def read_flow_run(run, bench="flow"):
+    """The flow log of a run folder, which holds one run of the flow bench."""
+    folders = corner_folders(pathlib.Path(run) / "spec" / bench)
+    if len(folders) != 1:
+        raise LogError(f"{pathlib.Path(run) / 'spec' / bench}: {len(folders)} runs of the flow, one expected")
+    return read_flow_log(folders[0] / "command.log")
+
+
+# Model bench
+
+MODEL_TITLE = re.compile(r"# Generated by python3 benches/model\.py at corner (\w+): process (\w+), (\S+) V, (\S+) C")
+
+
+def read_model_run(folder):
+    """Corner of one model bench run, checked against its folder and its transistor read."""
+    folder = pathlib.Path(folder)
+    lines = text_of(folder / "model.params").splitlines()
+    title = MODEL_TITLE.fullmatch(lines[0]) if lines else None
+    if not title:
+        raise LogError(f"{folder / 'model.params'}: no title naming the corner")
+    if title[1] != folder.name:
+        raise LogError(f"{folder}: parameters of corner {title[1]}")
+    text_of(folder / "model_read.sp")
+    figures = re.findall(r"(?m)^(access_ns|transistor_access_ns|access_error_pct) = \S+$", text_of(folder / "command.log"))
+    if sorted(figures) != ["access_error_pct", "access_ns", "transistor_access_ns"]:
+        raise LogError(f"{folder / 'command.log'}: figures {sorted(figures)}, the model's, the transistors' and "
+                       f"their error expected once each")
+    return title[1]
+
+
+# Netlist of any bench
+
+def bench_netlist(folder):
+    """Words for what every run of a bench simulated, from what its run folders hold."""
+    folder = pathlib.Path(folder)
+    phrases = set()
+    for run in corner_folders(folder):
+        command = run / "command.log.cmd"
+        command = text_of(command) if command.is_file() else ""
+        if "flow/flow.py" in command:
+            phrases.add(flow_phrase(read_flow_log(run / "command.log")))
+        elif "tb/run.py" in command:
+            phrases.add(logic_phrase(read_logic_run(run / "command.log")))
+        elif "benches/model.py" in command:
+            read_model_run(run)
+            phrases.add("model")
+        else:
+            phrases.add("cells")
+    if len(phrases) != 1:
+        raise LogError(f"{folder}: runs of different kinds, {sorted(phrases)}")
+    phrase = phrases.pop()
+    if phrase not in ("cells", "model"):
+        return phrase
+    cells = netlist_phrase(*netlist_of_bench(folder), sequencer_of_bench(folder))
+    if phrase == "model":
+        return f"model from block runs at the same corner, and transistor read, both on {cells}"
+    return cells
+
+
+# Model tables
+
+def read_model_table(path, header):
+    """Rows of a table that make model-sweep wrote, as dicts, and the command line of its title."""
+    lines = text_of(path).splitlines()
+    if not lines or not lines[0].startswith("# Generated by "):
+        raise LogError(f"{path}: no '# Generated by' title")
+    if len(lines) < 2 or lines[1].split(",") != list(header):
+        raise LogError(f"{path}: header {lines[1] if len(lines) > 1 else None!r}, {','.join(header)} expected")
+    rows = []
+    for line_number, line in enumerate(lines[2:], start=3):
+        fields = line.split(",")
+        if len(fields) != len(header):
+            raise LogError(f"{path}:{line_number}: {len(fields)} fields, {len(header)} expected")
+        row = {}
+        for name, field in zip(header, fields):
+            row[name] = field if name == "process" else number(field, f"{path}:{line_number}: {name}")
+        rows.append(row)
+    if not rows:
+        raise LogError(f"{path}: no row")
+    return lines[0][len("# Generated by "):], rows
+
+
+MODEL_TEMPERATURES = (-40, 27, 85)
+
+
+def read_model_access(path, process="tt"):
+    """Model access (ns) against vdd at each temperature of the sweep: {temp: [(vdd, ns)]}."""
+    _, rows = read_model_table(path, ["process", "vdd_v", "temp_c", "model_access_ns"])
+    curves = {}
+    for row in rows:
+        if row["process"] != process:
+            continue
+        points = curves.setdefault(row["temp_c"], {})
+        if row["vdd_v"] in points:
+            raise LogError(f"{path}: {row['vdd_v']} V at {row['temp_c']:g} C given twice")
+        if not 0 < row["model_access_ns"] < 20:
+            raise LogError(f"{path}: access {row['model_access_ns']} ns is not a read within a cycle")
+        points[row["vdd_v"]] = row["model_access_ns"]
+    for temp in MODEL_TEMPERATURES:
+        if len(curves.get(temp, {})) < 2:
+            raise LogError(f"{path}: fewer than two supplies at {process} and {temp} C")
+    return {temp: sorted(points.items()) for temp, points in sorted(curves.items())}
+
+
+def read_transistor_access(path, process="tt"):
+    """Transistor points of the model bench: [(vdd, temp, model ns, transistor ns)]."""
+    _, rows = read_model_table(path, ["process", "vdd_v", "temp_c", "model_access_ns", "transistor_access_ns",
+                                      "error_pct"])
+    points = []
+    for row in rows:
+        if row["process"] != process:
+            continue
+        model, transistor = row["model_access_ns"], row["transistor_access_ns"]
+        if not 0 < transistor < 20 or not 0 < model < 20:
+            raise LogError(f"{path}: access {model} or {transistor} ns is not a read within a cycle")
+        if abs(100 * (model - transistor) / transistor - row["error_pct"]) > 0.02:
+            raise LogError(f"{path}: error {row['error_pct']} % disagrees with {model} and {transistor} ns")
+        points.append((row["vdd_v"], row["temp_c"], model, transistor))
+    if not points:
+        raise LogError(f"{path}: no transistor point at {process}")
+    return points
+
+
+def read_trim_transfer(path):
+    """Model offset (mV) at each of the 15 settings, in the trimrange order."""
+    _, rows = read_model_table(path, ["sign", "code", "offset_mv"])
+    offsets = {}
+    for row in rows:
+        if row["sign"] != int(row["sign"]) or row["code"] != int(row["code"]):
+            raise LogError(f"{path}: setting ({row['sign']}, {row['code']}) is not a pair of integers")
+        setting = (int(row["sign"]), int(row["code"]))
+        if setting[0] not in SIGNS or setting[1] not in CODES or setting in offsets:
+            raise LogError(f"{path}: setting {setting} unknown or given twice")
+        offsets[setting] = row["offset_mv"]
+    expected = [(1, code) for code in range(7, 0, -1)] + [(0, code) for code in range(8)]
+    if sorted(offsets) != sorted(expected):
+        raise LogError(f"{path}: settings {sorted(offsets)}, the 15 distinct ones expected")
+    return expected, [offsets[setting] for setting in expected]
