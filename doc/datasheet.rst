@@ -10,13 +10,18 @@ p-wells over deep n-well, and a static code per amplifier forward-biases one
 of the two wells from a shared resistor string. You set those codes once, in
 production, to cancel each amplifier's offset.
 
-Every figure below comes from one run: ``make test`` on a clean clone of the
-repository at commit ce3fa0b. In that run every bench of the macro simulated
-``sense_columns`` as Magic extracts it from its drawn layout (capacitance
-only), with every other block as its schematic, except the bitcell bench,
-which holds no drawn block and so is schematic only. No figure comes from a
-model, because the real-number model is not built yet. Each table and plot
-says which run and netlist made it.
+Each table, plot and figure below names the run that made it and the
+netlist that the run simulated. Unless it names another, the run is ``make
+test`` on a clean clone of the repository at commit ce3fa0b. In that run
+every bench of the macro simulated ``sense_columns`` as Magic extracts it
+from its drawn layout (capacitance only), the sequencer as Yosys mapped it to
+kit cells, and every other block as its schematic. The bitcell bench holds
+no drawn block and so is schematic only. The sequencer has since been placed
+and routed, and every transistor bench now simulates its routed netlist,
+clock tree, hold buffers and wire loads included. The figures of the routed
+netlist come from later runs, which are named where they are quoted. Figures
+marked as the model's come from the real-number model of the macro, whose
+parameters are taken from ngspice runs of the blocks (Real-number model).
 
 Pins
 ----
@@ -77,12 +82,14 @@ checkerboard.
 Operation
 ---------
 
-The sequencer captures ce, we, addr, din and test_en in latches that are
+The sequencer captures addr, din and test_en in latches that are
 transparent while clk is low and close at the rising edge, so the address is
 decoded before the edge. Two clock gates take their enables straight from
-the pins and give a read clock (ce high, we low) or a write clock (ce and we
-high) for the cycle whose address they open. A cycle with ce low does
-nothing, and q keeps its value.
+the pins, hold them in their own latches through the high phase, and give a
+read clock (ce high, we low) or a write clock (ce and we high) for the cycle
+whose address they open. A cycle with ce low does nothing, and q keeps its
+value. The sequencer is placed and routed with the OpenROAD flow, and its
+clock tree delays both gated clocks after clk, which counts in the access.
 
 Read cycle
 ~~~~~~~~~~
@@ -101,60 +108,92 @@ off, so every read starts from dl and dlb at vdd.
 .. figure:: read_ss.png
    :alt: Read waveform at ss
 
-   Read of word 63 at ss (1.62 V, -40 C), the slowest read of that corner.
-   The wordline is wl15, and dl0, dlb0 and q0 belong to bit 0. The recorded
-   read deck of the run above was run again in ngspice with these nodes
-   saved, with sense_columns extracted and every other block schematic. The
-   rerun's access, taken from these waveforms, agrees with the recorded
-   2.751 ns within 5 ps.
+   The slowest read of the read bench at ss (1.62 V, -40 C), in the run of
+   the Results table. The title gives the word, the bit and the netlist. The
+   recorded read deck was run again in ngspice with the wordline, data lines
+   and q of that bit saved, and the access taken from these waveforms agrees
+   with the recorded one within 5 ps.
 
 Write cycle
 ~~~~~~~~~~~
 
-You hold ce and we high and present the address and din while clk is low.
-While the write clock is high, the write driver of each bit pulls one of its
-own write lines low, the NMOS write mux passes it to the bitline of the
-selected column, and the addressed row's wordline opens for a fixed pulse
-from the sense timer. The read mux stays open only while the read clock is
-high, so a write never reaches the amplifier inputs. The pulse ends well before clk falls, so
-the address latches, which reopen when clk falls, never meet an open
-wordline. A write leaves q unchanged.
+You hold ce and we high and present the address and din while clk is low,
+at least their setup time (Input timing) before the rising edge. The write
+clock gate holds its enable through the high phase, so the write belongs to
+the cycle whose edge took the request, and the first cycle after reset can
+be a write. While the write clock is high, the write driver of each bit
+pulls one of its own write lines low, the NMOS write mux passes it to the
+bitline of the selected column, and the addressed row's wordline opens for a
+fixed pulse from the sense timer. The pulse lasts 1.52 ns at tt
+(``write_pulse_ns`` in ``model/tt.params``, which ``make model-params``
+takes from the model bench's block runs at tt). The sequencer's flow constrains the latched address
+and data to hold for 4 ns after the rising edge, which covers the pulse, and
+the address latches reopen only when clk falls, so they never meet an open
+wordline. The read mux stays open only while the read clock is high, so a
+write never reaches the amplifier inputs. A write leaves q unchanged, and a
+read in the next cycle returns the new word.
 
 Timing
 ~~~~~~
 
-The access is taken from 50 % of clk to 50 % of q, with a kit inverter and
-20 fF on each q, and inputs from kit buffers with 200 ps edges. Every read of
-the read bench follows a write of the opposite value to another word, and
-every bit toggles.
+The clock runs at 50 MHz, 10 ns high and 10 ns low, in every whole-macro
+bench. The access is taken from 50 % of clk to 50 % of q, with a kit
+inverter and 20 fF on each q, and inputs from kit buffers with 200 ps edges.
+Every read of the read bench follows a write of the opposite value to
+another word, and every bit toggles. The specification's limit on the access
+is 6 ns at every corner. The access at each corner is given by the rows
+access_time and access_time_ss_hot of the Results table below. At 1.62 V the
+read is slower at 85 C than at -40 C, so the slow corner's access is taken
+at both temperatures, and the slower of the two is the macro's worst case.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 40
+The routed sequencer slows the read by 0.18 ns to 0.26 ns against the mapped
+one that the ce3fa0b run simulated. ``signoff sim`` of the read bench on the
+routed netlist gave 2.036 ns at tt, 2.992 ns at ss and 3.185 ns at ss and
+85 C (Design notes, Clock tree missing from the transistor benches).
 
-   * - Parameter
-     - Figure
-     - Condition
-   * - Clock frequency
-     - 50 MHz
-     - 10 ns high and 10 ns low, every whole-macro bench
-   * - Access, clk to q
-     - 2.927 ns
-     - worst case, ss at 1.62 V and 85 C
-   * - Access, clk to q
-     - 2.751 ns
-     - ss at 1.62 V and -40 C
-   * - Access, clk to q
-     - 1.857 ns
-     - tt at 1.8 V and 27 C
+Access over supply and temperature
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-At 1.62 V the read is slower at 85 C than at -40 C, so the slow corner's
-access is taken at both temperatures and the datasheet gives the slower. The
-specification's limit is 6 ns. The access at every corner is in the
-results table below (rows access_time and access_time_ss_hot).
+.. figure:: access_model.png
+   :alt: Model access time against supply at three temperatures
+
+   Access of the real-number model at tt from 1.62 V to 1.98 V at -40 C,
+   27 C and 85 C, with the transistor read of the whole macro marked at three
+   points. The lines come from ``doc/tables/model_access.csv`` and the
+   crosses from ``doc/tables/model_transistor_access.csv``, both written by
+   ``make model-sweep`` and committed in 17ba481. In that sweep the model's
+   block runs and the transistor reads simulated ``sense_columns``
+   extracted, the sequencer as Yosys mapped it, and the rest as schematic.
+
+The model takes its delays, currents and offsets from ngspice runs of the
+blocks at each point and then runs the read bench's pattern in Icarus, so
+you can read the access at any supply and temperature without a transistor
+run of the whole macro. The model bench also runs the transistor read at
+each corner, and the row model_agreement holds the two within 10 %. The
+model bench's rows, model_agreement and model_access_time, are in the
+Results table, and the model's equations, limits and parameters are in
+Real-number model.
+
+Input timing
+^^^^^^^^^^^^
+
+The table gives the setup and hold time of each input against the rising
+edge of clk, for the worst bit of each bus, from the flow's timing of the
+routed sequencer with the kit's slow and fast Liberty. An input must be
+stable from its setup time before the edge until its hold time after it. A
+negative hold time means that the input may change before the edge. The
+setup time of addr, din and test_en also covers the path through the open
+latch, whose output must settle 1 ns before the edge. The times assume the
+constraints of ``flow/constraint.sdc``: each input driven by a kit buf_2,
+20 fF on each output of the sequencer, the clock tree as routed, and 5 %
+early and late derates on every cell and net.
+
+.. include:: input_timing.rst
 
 Supply current
 --------------
+
+These figures come from the ce3fa0b run, with the mapped sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -189,14 +228,19 @@ its decision changes. Above the offset the amplifier reads 1 on q, below it
 sign. Code 1 to 7 connects tap 1 to 7 of the string to one well, and the sign
 picks which. Sign 0 raises the offset and sign 1 lowers it, so the fifteen
 distinct settings step the offset about zero in this order: (1, 7), (1, 6)
-and so on to (1, 1), then (0, 0), then (0, 1) to (0, 7). The step is near
-5.5 mV at tt, and the range at least 33 mV each way at every corner.
+and so on to (1, 1), then (0, 0), then (0, 1) to (0, 7). In the ce3fa0b run
+the step was near 5.5 mV at tt, and the range at least 33 mV each way at
+every corner.
 
 .. figure:: trim_range.png
    :alt: Offset against trim setting at five corners
 
    Offset of the sense slice at each setting (trimrange bench, no mismatch,
-   sense_columns extracted and the rest schematic), from the run above.
+   sense_columns extracted and the rest schematic), from the run of the
+   Results table. The dotted line is the real-number model's offset at tt,
+   found by bisection of the tester differential in test mode, from
+   ``doc/tables/model_trim_transfer.csv``, written by ``make model-sweep``
+   and committed in 17ba481.
 
 .. include:: trim_settings.rst
 
@@ -246,7 +290,7 @@ specification's 6 mV on every sample.
 
    Offsets of the four amplifiers of each sample before and after trim (trim
    bench at tt, sense_columns extracted and the rest schematic), from the
-   run above.
+   run of the Results table.
 
 .. include:: trim_codes.rst
 
@@ -254,21 +298,55 @@ Results
 -------
 
 The table gives every row of the specification and of the project. The
-column Set by says whose row it is, and Netlist what the bench simulated.
-"Extracted sense_columns, the rest schematic" means the macro or the sense
-slice with sense_columns as Magic extracts it (capacitance only). "Schematic"
-means the bench holds no drawn block. signoff's own table calls every row of
-the macro "on the schematic", because the macro as a whole is not drawn. The
-corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistance and
-capacitance), ff (1.98 V, 85 C, low resistance and capacitance), sf (1.98 V,
-85 C) and fs (1.62 V, -40 C). A row marked "not measured in this run" has no
-bench yet, and its figure will come from a later run.
+column Set by says whose row it is, and Netlist what the bench simulated,
+as read from the bench's run folders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Netlist
+     - Meaning
+   * - extracted sense_columns
+     - sense_columns as Magic extracts it from its layout (capacitance only)
+   * - routed sequencer
+     - the sequencer's routed netlist from the flow, with its clock tree,
+       hold buffers and each net's routed capacitance to ground
+   * - mapped sequencer
+     - the sequencer as Yosys mapped it to kit cells, with no wire load
+   * - the rest schematic, schematic
+     - every other block of the bench as its schematic
+   * - model from block runs at the same corner, and transistor read
+     - the real-number model with parameters from ngspice runs of the blocks
+       at that corner, against the read bench's read of the whole macro,
+       both on the netlist that follows
+   * - timed with the kit's Liberty
+     - OpenSTA on the routed sequencer and its extracted parasitics, once
+       with each Liberty named
+   * - sequencer RTL with the kit's Verilog cell models, in Icarus
+     - ``rtl/sequencer.sv`` with the kit's functional cell models and no
+       delay, alone or around the real-number model with the parameters
+       named
+
+signoff's own table calls every row of the macro "on the schematic",
+because the macro as a whole is not drawn. The corners are tt (1.8 V,
+27 C), ss (1.62 V, -40 C, high resistance and capacitance), ff (1.98 V,
+85 C, low resistance and capacitance), sf (1.98 V, 85 C) and fs (1.62 V,
+-40 C). The flow, the reset test and the testbench carry their own corners
+or none, and signoff files them under tt. A row marked "not measured in this
+run" has no figure in that run, and its Result gives the reason from the
+pending list of that run. A table generated from the ce3fa0b run predates the
+routed sequencer and the reading of the sequencer from the decks, so its
+"the rest schematic" includes the mapped sequencer.
 
 .. include:: datasheet_rows.rst
 
 You can regenerate the tables and plots from another signoff run with ``make
 plots PLOT_RUN=<run folder> RUN_LABEL="<what made the run>"``, where the run
-folder is ``build/signoff/sram64x4`` of that run.
+folder is ``build/signoff/sram64x4`` of that run. The script stops when the
+run lacks a bench of the configuration or a log that it reads. The access
+plot and the model's line on the trim plot come from ``doc/tables/``, which
+``make model-sweep`` writes.
 
 Layout
 ------
@@ -280,5 +358,6 @@ Layout
    its own deep n-well, ringed by n-well on vdd and split by an n-well stripe
    into the p-wells pwa and pwb, each holding one input device.
 
-sense_columns is the only drawn block. The rest of the macro is not laid out
-yet.
+sense_columns is the only drawn block of the macro. The sequencer is placed
+and routed on its own by the flow, and the transistor benches take its wire
+loads from that layout. The rest of the macro is not laid out yet.

@@ -365,10 +365,11 @@ def fake_run(tmp_path, extra_values="", skip=()):
             bench_run(spec / bench / "tt", *logs[bench])
         else:
             (spec / bench).mkdir(parents=True)
-    for bench in ("read/tt", "standby/ff", "trim/tt_sample_1"):
+    for bench in ("read/tt", "read/ss", "standby/ff", "trim/tt_sample_1", "trim/tt_sample_2"):
         (spec / bench).mkdir(parents=True, exist_ok=True)
         shutil.copyfile(CASES / "cells_extracted.spice", spec / bench / "cells.spice")
-    shutil.copyfile(CASES / "read_deck_routed.sp", spec / "read" / "tt" / "run.sp")
+    for corner in ("tt", "ss"):
+        shutil.copyfile(CASES / "read_deck_routed.sp", spec / "read" / corner / "run.sp")
 
     (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
                                              "access_time,tt,1.857,ns,schematic\n"
@@ -449,6 +450,24 @@ def test_rows_of_a_run_without_a_bench_fail(tmp_path, bench):
     print(f"checking a run folder that lacks the configured bench {bench}")
     with pytest.raises(datasheet_tables.TableError, match=f"configured benches {bench}"):
         datasheet_tables.rows_of_run(fake_run(tmp_path, skip={bench}))
+
+
+@pytest.mark.parametrize("folder", ["read/ss", "trim/tt_sample_2", "model/tt"])
+def test_rows_of_a_run_without_a_value_s_folder_fail(tmp_path, folder):
+    print(f"checking a run whose values include one from the missing folder {folder}")
+    run = fake_run(tmp_path)
+    shutil.rmtree(run / "spec" / folder)
+    with pytest.raises(datasheet_tables.TableError, match="no run folder"):
+        datasheet_tables.rows_of_run(run)
+
+
+def test_run_folders_of_places():
+    print("checking the run folder named by each place of a value")
+    assert datasheet_tables.run_folder_names("ss temp=85") == ("ss_temp_85", False)
+    assert datasheet_tables.run_folder_names("tt sample 23") == ("tt_sample_23", False)
+    assert datasheet_tables.run_folder_names("sf temp=-40 vdd=1.62 sample 4") == ("sf_temp_-40_vdd_1.62_sample_4", False)
+    assert datasheet_tables.run_folder_names("sf temp=-40 vdd=1.62, sigma/mean of 30 samples") == \
+        ("sf_temp_-40_vdd_1.62_sample_", True)
 
 
 def test_rows_of_a_logic_run_without_its_log_fail(tmp_path):

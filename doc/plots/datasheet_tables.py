@@ -226,6 +226,29 @@ def netlist_text(run, bench):
     return runlogs.bench_netlist(folder)
 
 
+def run_folder_names(where):
+    """Folder of the run that gave a value, or the prefix of its sample folders for a statistic."""
+    place = parse_where(where)
+    conditions = re.findall(r" (\w+)=(\S+?)(?=,| |$)", where.split(" sample ")[0])
+    name = place["corner"] + "".join(f"_{key}_{value}" for key, value in conditions)
+    if place["sample"] is not None:
+        return f"{name}_sample_{place['sample']}", False
+    if place["samples"]:
+        return f"{name}_sample_", True
+    return name, False
+
+
+def check_places(run, bench, found):
+    """Every value of a row must have the run folder that gave it."""
+    folder = pathlib.Path(run) / "spec" / bench
+    names = {path.name for path in folder.iterdir() if path.is_dir()} if folder.is_dir() else set()
+    for where, _, _ in found:
+        name, prefix = run_folder_names(where)
+        present = any(n.startswith(name) for n in names) if prefix else name in names
+        if not present:
+            raise TableError(f"{folder}: no run folder {name}{'N' if prefix else ''} for the value at {where}")
+
+
 def check_benches(run, name):
     """Every bench of the configuration must have run, whatever its rows say."""
     missing = [bench for bench in load_benches(name) if not (pathlib.Path(run) / "spec" / bench).is_dir()]
@@ -251,6 +274,7 @@ def rows_of_run(run):
         status, pending = row_status(spec, report)
         found = values.get(spec["name"], [])
         if found:
+            check_places(run, bench, found)
             result, where, netlist = result_text(spec, found), run_text(bench, found), netlist_text(run, bench)
         elif status == "missed":
             status = "not measured in this run"
