@@ -402,6 +402,9 @@ def sequencer_of_deck(path):
     """Kind of the sequencer that a deck holds or includes as sequencer.spice, or None."""
     text = text_of(path)
     kinds = {sequencer_kind(body) for body in SEQUENCER_BODY.findall(text)}
+
+    # Command benches include build/sequencer.spice by its path instead of copying it, so
+    # the file is read as it stands now and must be the build that the run simulated
     for include in INCLUDE.findall(text):
         included = pathlib.Path(path).parent / include
         if included.name == "sequencer.spice":

@@ -361,4 +361,4 @@ the same bench, the first of them in the write right after reset.
 | crossings/ | the configuration of the crossings, which `make crossings` runs outside CI |
 | tests/ | pytest tests of the Python measurement code, and the planted faults in tests/faults/ |
 | doc/ | datasheet with its generated tables and plots, design review table, design notes, crossings, the real-number model and its tables |
-| doc/plots/ | the scripts that write the datasheet's tables and plots from a signoff run (`make plots`) |
+| doc/plots/ | the scripts that write the datasheet's tables and plots from a signoff run and the model tables (`make plots`) |
