@@ -626,6 +626,12 @@ def test_logic_logs_garbled_fail(tmp_path, case, old, new):
         runlogs.logic_phrase(runlogs.read_logic_run(edited(tmp_path, case, old, new)))
 
 
+def test_logic_log_missing_fails(tmp_path):
+    print("checking a missing logic log")
+    with pytest.raises(runlogs.LogError):
+        runlogs.read_logic_run(tmp_path / "command.log")
+
+
 # Model bench runs
 
 def model_folder(tmp_path, corner="tt", skip=()):
@@ -735,6 +741,17 @@ def test_trim_transfer_garbled_fails(tmp_path, old, new):
     print(f"checking a trim transfer with {old!r} made {new!r}")
     with pytest.raises(runlogs.LogError):
         runlogs.read_trim_transfer(edited(tmp_path, "model_trim_transfer.csv", old, new))
+
+
+@pytest.mark.parametrize("reader", [runlogs.read_model_access, runlogs.read_transistor_access,
+                                    runlogs.read_trim_transfer])
+def test_model_tables_missing_or_empty_fail(tmp_path, reader):
+    print(f"checking {reader.__name__} on a missing and an empty table")
+    with pytest.raises(runlogs.LogError):
+        reader(tmp_path / "none.csv")
+    (tmp_path / "empty.csv").write_text("")
+    with pytest.raises(runlogs.LogError):
+        reader(tmp_path / "empty.csv")
 
 
 def test_access_plot_written_and_refused(tmp_path):
