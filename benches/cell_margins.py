@@ -3,11 +3,13 @@
 import math
 import os
 import resource
-import subprocess
 import sys
 import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+
+import batch  # noqa: E402
 
 # A settled cell has q and qb at least this share of vdd apart.
 SETTLED = 0.5
@@ -50,26 +52,7 @@ def report(name, value):
 
 def read_table(path, columns):
     """Rows of floats from an ngspice wrdata file, each with exactly columns fields."""
-    if not os.path.isfile(path):
-        raise BenchError(f"no file {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != columns:
-                raise BenchError(f"{path} line {number}: {len(fields)} fields, expected {columns}")
-            try:
-                row = [float(field) for field in fields]
-            except ValueError:
-                raise BenchError(f"{path} line {number}: not a number: {line.strip()}") from None
-            if not all(math.isfinite(value) for value in row):
-                raise BenchError(f"{path} line {number}: not a finite number: {line.strip()}")
-            rows.append(row)
-    if len(rows) < 2:
-        raise BenchError(f"{path} holds {len(rows)} rows")
-    return rows
+    return batch.read_rows(path, columns, BenchError)
 
 
 def read_draw(path):
@@ -283,23 +266,7 @@ def run_deck(body, folder, includes, outputs, label):
     deck = os.path.join(folder, os.path.basename(source))
     with open(deck, "w") as handle:
         handle.write("\n".join([f"{title}, {label}"] + [f".include {path}" for path in includes] + lines + [".end", ""]))
-    for name in outputs:
-        path = os.path.join(folder, name)
-        if os.path.exists(path):
-            os.remove(path)
-
-    log = os.path.splitext(deck)[0] + ".log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
-    with open(log) as handle:
-        text = handle.read().splitlines()
-    errors = [line for line in text if line.lower().lstrip().startswith("error")
-              or "aborted" in line.lower() or "timestep too small" in line.lower()]
-    if status != 0 or errors:
-        raise BenchError(f"ngspice failed on {os.path.basename(deck)} (status {status}): " + " | ".join(errors[:3]))
-    missing = [name for name in outputs if not os.path.isfile(os.path.join(folder, name))]
-    if missing:
-        raise BenchError(f"{os.path.basename(deck)} wrote no {', '.join(missing)}")
+    batch.run_deck(deck, outputs, BenchError)
 
 
 def check_draws(folder):

@@ -13,6 +13,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "trim"))
 sys.path.insert(0, os.path.join(ROOT, "spice"))
 
+import batch  # noqa: E402
 import bitcell_array  # noqa: E402
 import model_params as mp  # noqa: E402
 import stimulus  # noqa: E402
@@ -72,23 +73,7 @@ def kit_cells():
 
 def run_ngspice(deck, outputs):
     """Run a deck in batch, fail on any error line or missing output."""
-    folder = os.path.dirname(deck)
-    for name in outputs:
-        path = os.path.join(folder, name)
-        if os.path.exists(path):
-            os.remove(path)
-    log = os.path.splitext(deck)[0] + ".log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
-    with open(log) as handle:
-        text = handle.read().splitlines()
-    errors = [line for line in text if line.lower().lstrip().startswith("error")
-              or "aborted" in line.lower() or "timestep too small" in line.lower()]
-    if status != 0 or errors:
-        raise ModelError(f"ngspice failed on {os.path.basename(deck)} (status {status}): " + " | ".join(errors[:3]))
-    missing = [name for name in outputs if not os.path.isfile(os.path.join(folder, name))]
-    if missing:
-        raise ModelError(f"{os.path.basename(deck)} wrote no {', '.join(missing)}")
+    batch.run_deck(deck, outputs, ModelError)
 
 
 def write_deck(folder, body, title, includes, extra):

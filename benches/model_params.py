@@ -2,6 +2,11 @@
 
 import math
 import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import batch  # noqa: E402
 
 # Clocks, strobes and q count as switched at half of vdd. An amplifier has decided when its
 # falling output reaches a quarter of vdd, near the output latch's trip point, so that the
@@ -30,28 +35,10 @@ def read_wrdata(path, names):
     wrdata writes a time column before every vector, so each row holds 2 * len(names)
     numbers and every time column must agree.
     """
-    if not os.path.isfile(path):
-        raise ModelError(f"no file {path}")
-    columns = 2 * len(names)
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != columns:
-                raise ModelError(f"{path} line {number}: {len(fields)} fields, expected {columns}")
-            try:
-                row = [float(field) for field in fields]
-            except ValueError:
-                raise ModelError(f"{path} line {number}: not a number: {line.strip()}") from None
-            if not all(math.isfinite(value) for value in row):
-                raise ModelError(f"{path} line {number}: not a finite number")
-            if any(row[2 * k] != row[0] for k in range(len(names))):
-                raise ModelError(f"{path} line {number}: the time columns differ")
-            rows.append(row)
-    if len(rows) < 2:
-        raise ModelError(f"{path} holds {len(rows)} rows")
+    rows = batch.read_rows(path, 2 * len(names), ModelError)
+    for number, row in enumerate(rows, 1):
+        if any(row[2 * k] != row[0] for k in range(len(names))):
+            raise ModelError(f"{path} row {number}: the time columns differ")
     times = [row[0] for row in rows]
     if any(b <= a for a, b in zip(times, times[1:])):
         raise ModelError(f"{path}: time does not rise")
