@@ -161,9 +161,11 @@ Access over supply and temperature
    27 C and 85 C, with the transistor read of the whole macro marked at three
    points. The lines come from ``doc/tables/model_access.csv`` and the
    crosses from ``doc/tables/model_transistor_access.csv``, both written by
-   ``make model-sweep`` and committed in 17ba481. In that sweep the model's
-   block runs and the transistor reads simulated ``sense_columns``
-   extracted, the sequencer as Yosys mapped it, and the rest as schematic.
+   ``make model-sweep``. In that sweep the model's block runs and the
+   transistor reads simulated ``sense_columns`` extracted, the routed
+   sequencer with its wire loads, the buffered output latch, and the rest as
+   schematic. The model lies within 0.9 % of the transistors at the three
+   points.
 
 The model takes its delays, currents and offsets from ngspice runs of the
 blocks at each point and then runs the read bench's pattern in Icarus, so
@@ -239,8 +241,7 @@ every corner.
    sense_columns extracted and the rest schematic), from the run of the
    Results table. The dotted line is the real-number model's offset at tt,
    found by bisection of the tester differential in test mode, from
-   ``doc/tables/model_trim_transfer.csv``, written by ``make model-sweep``
-   and committed in 17ba481.
+   ``doc/tables/model_trim_transfer.csv``, written by ``make model-sweep``.
 
 .. include:: trim_settings.rst
 
