@@ -10,18 +10,17 @@ p-wells over deep n-well, and a static code per amplifier forward-biases one
 of the two wells from a shared resistor string. You set those codes once, in
 production, to cancel each amplifier's offset.
 
-Each table, plot and figure below names the run that made it and the
-netlist that the run simulated. Unless it names another, the run is ``make
-test`` on a clean clone of the repository at commit ce3fa0b. In that run
-every bench of the macro simulated ``sense_columns`` as Magic extracts it
-from its drawn layout (capacitance only), the sequencer as Yosys mapped it to
-kit cells, and every other block as its schematic. The bitcell bench holds
-no drawn block and so is schematic only. The sequencer has since been placed
-and routed, and every transistor bench now simulates its routed netlist,
-clock tree, hold buffers and wire loads included. The figures of the routed
-netlist come from later runs, which are named where they are quoted. Figures
-marked as the model's come from the real-number model of the macro, whose
-parameters are taken from ngspice runs of the blocks (Real-number model).
+Each table, plot and figure below names the run that made it and the netlist
+that the run simulated. Unless it names another, the run is ``make test`` on
+a clean clone of the repository at commit c2e4e31, through ``.ci/run`` with
+an empty HOME. In that run every transistor bench of the macro but the
+bitcell bench simulated ``sense_columns`` as Magic extracts it from its
+drawn layout (capacitance only) and every other block as its schematic. The
+benches of the whole macro simulated the sequencer as routed, with its clock
+tree, hold buffers and each net's routed capacitance. The bitcell bench
+holds no drawn block and so is schematic only. Figures marked as the model's
+come from the real-number model of the macro, whose parameters are taken
+from ngspice runs of the blocks (Real-number model).
 
 Pins
 ----
@@ -141,15 +140,41 @@ bench. The access is taken from 50 % of clk to 50 % of q, with a kit
 inverter and 20 fF on each q, and inputs from kit buffers with 200 ps edges.
 Every read of the read bench follows a write of the opposite value to
 another word, and every bit toggles. The specification's limit on the access
-is 6 ns at every corner. The access at each corner is given by the rows
-access_time and access_time_ss_hot of the Results table below. At 1.62 V the
-read is slower at 85 C than at -40 C, so the slow corner's access is taken
-at both temperatures, and the slower of the two is the macro's worst case.
+is 6 ns at every corner. At 1.62 V the read is slower at 85 C than at -40 C,
+so the slow corner's access is taken at both temperatures, and the slower of
+the two is the macro's worst case. The read bench gave these figures in the
+c2e4e31 run.
 
-The routed sequencer slows the read by 0.18 ns to 0.26 ns against the mapped
-one that the ce3fa0b run simulated. ``signoff sim`` of the read bench on the
-routed netlist gave 2.036 ns at tt, 2.992 ns at ss and 3.185 ns at ss and
-85 C (Design notes, Clock tree missing from the transistor benches).
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20
+
+   * - Corner
+     - Supply and temperature
+     - Access (ns)
+   * - tt
+     - 1.8 V, 27 C
+     - 2.071
+   * - ss
+     - 1.62 V, -40 C
+     - 3.052
+   * - ss
+     - 1.62 V, 85 C
+     - 3.235
+   * - ff
+     - 1.98 V, 85 C
+     - 1.608
+   * - sf
+     - 1.98 V, 85 C
+     - 1.837
+   * - fs
+     - 1.62 V, -40 C
+     - 2.544
+
+Of each access, the routed sequencer's clock tree and read clock gate take
+0.37 ns at tt and 0.58 ns at ss, from clk to rclk in the model bench's path
+runs of the same run (Design notes, Clock tree missing from the transistor
+benches).
 
 Access over supply and temperature
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -171,10 +196,12 @@ The model takes its delays, currents and offsets from ngspice runs of the
 blocks at each point and then runs the read bench's pattern in Icarus, so
 you can read the access at any supply and temperature without a transistor
 run of the whole macro. The model bench also runs the transistor read at
-each corner, and the row model_agreement holds the two within 10 %. The
-model bench's rows, model_agreement and model_access_time, are in the
-Results table, and the model's equations, limits and parameters are in
-Real-number model.
+each corner, and the row model_agreement holds the two within 10 %. In the
+c2e4e31 run the model's access was 2.065 ns at tt and 3.038 ns at ss, and it
+lay between 1.04 % under the transistor read (fs) and 0.55 % over it (sf) at
+the five corners. The model bench's rows, model_agreement and
+model_access_time, are in the Results table, and the model's equations,
+limits and parameters are in Real-number model.
 
 Input timing
 ^^^^^^^^^^^^
@@ -195,7 +222,8 @@ early and late derates on every cell and net.
 Supply current
 --------------
 
-These figures come from the ce3fa0b run, with the mapped sequencer.
+These figures come from the c2e4e31 run. The well current comes from a
+bench of the sense slice, and the rest from benches of the whole macro.
 
 .. list-table::
    :header-rows: 1
@@ -205,21 +233,22 @@ These figures come from the ce3fa0b run, with the mapped sequencer.
      - Figure
      - Condition
    * - Supply, active
-     - 90.13 uA
+     - 118.0 uA
      - tt, alternating writes and reads at 50 MHz over the whole array
    * - Supply, standby
-     - 8.42 uA
+     - 8.46 uA
      - ff at 1.98 V and 85 C, clock stopped, trim_en high and every
        amplifier at code 7
    * - Well, each amplifier
-     - 0.75 nA
-     - ff at 1.98 V and 85 C, code 7, clocked
+     - 1.10 nA
+     - ff at 1.98 V and 85 C, code 7, clocked, on a biased pwa (0.30 nA
+       on a biased pwb)
    * - Tester pin ta_p
-     - 0.47 uA
-     - largest mean at the five corners, data lines on the tester
+     - 0.49 uA
+     - largest mean at the five corners (sf), data lines on the tester
 
 Of the standby current, the trim string draws 2.48 uA, the array 0.96 uA and
-the periphery 4.98 uA (standby bench at ff).
+the periphery 5.02 uA (standby bench at ff).
 
 Offset trim
 -----------
@@ -230,9 +259,10 @@ its decision changes. Above the offset the amplifier reads 1 on q, below it
 sign. Code 1 to 7 connects tap 1 to 7 of the string to one well, and the sign
 picks which. Sign 0 raises the offset and sign 1 lowers it, so the fifteen
 distinct settings step the offset about zero in this order: (1, 7), (1, 6)
-and so on to (1, 1), then (0, 0), then (0, 1) to (0, 7). In the ce3fa0b run
-the step was near 5.5 mV at tt, and the range at least 33 mV each way at
-every corner.
+and so on to (1, 1), then (0, 0), then (0, 1) to (0, 7). In the c2e4e31 run
+the largest step was 5.38 mV at tt and 6.0 mV at ff, against the
+specification's 8 mV, and the range reached at least 33.0 mV each way at
+every corner (ss the narrowest, at +33.06 mV and -33.0 mV).
 
 .. figure:: trim_range.png
    :alt: Offset against trim setting at five corners
@@ -281,10 +311,13 @@ Codes chosen for the fixed seeds
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The trim bench runs the procedure on 30 mismatch samples of the sense slice
-at tt (1.8 V, 27 C), with the fixed seeds of CI. The table gives the settings
-that it kept, with the offsets before trim and after, measured again with all
-four amplifiers at their kept settings. The trimmed offsets lie within the
-specification's 6 mV on every sample.
+at tt (1.8 V, 27 C), with the fixed seeds of CI. The table gives the
+settings that it kept, with the offsets before trim and after, measured
+again with all four amplifiers at their kept settings. Before trim the
+offsets spread from -17.44 mV to +18.69 mV, and after trim from -2.57 mV to
++2.55 mV, within the specification's 6 mV on every sample. With sae on every
+cycle the trimmed offsets lay between 0.28 mV below and 0.45 mV above those
+with sae on every fourth cycle.
 
 .. figure:: trim_offsets.png
    :alt: Offsets before and after trim
@@ -313,8 +346,6 @@ as read from the bench's run folders.
    * - routed sequencer
      - the sequencer's routed netlist from the flow, with its clock tree,
        hold buffers and each net's routed capacitance to ground
-   * - mapped sequencer
-     - the sequencer as Yosys mapped it to kit cells, with no wire load
    * - the rest schematic, schematic
      - every other block of the bench as its schematic
    * - model from block runs at the same corner, and transistor read
@@ -334,20 +365,17 @@ because the macro as a whole is not drawn. The corners are tt (1.8 V,
 27 C), ss (1.62 V, -40 C, high resistance and capacitance), ff (1.98 V,
 85 C, low resistance and capacitance), sf (1.98 V, 85 C) and fs (1.62 V,
 -40 C). The flow, the reset test and the testbench carry their own corners
-or none, and signoff files them under tt. A row marked "not measured in this
-run" has no figure in that run, and its Result gives the reason from the
-pending list of that run. A table generated from the ce3fa0b run predates the
-routed sequencer and the reading of the sequencer from the decks, so its
-"the rest schematic" includes the mapped sequencer.
+or none, and signoff files them under tt.
 
 .. include:: datasheet_rows.rst
 
 You can regenerate the tables and plots from another signoff run with ``make
 plots PLOT_RUN=<run folder> RUN_LABEL="<what made the run>"``, where the run
 folder is ``build/signoff/sram64x4`` of that run. The script stops when the
-run lacks a bench of the configuration or a log that it reads. The access
-plot and the model's line on the trim plot come from ``doc/tables/``, which
-``make model-sweep`` writes.
+run lacks a bench of the configuration or a log that it reads. A row that
+the run did not measure is marked "not measured in this run", with the
+reason from that run's pending list. The access plot and the model's line on
+the trim plot come from ``doc/tables/``, which ``make model-sweep`` writes.
 
 Layout
 ------

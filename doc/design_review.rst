@@ -225,7 +225,8 @@ C10 and C11 from the reading.
        other runs.
      - minor
      - The march keeps its 45-minute limit and stays on the trapezoidal
-       rule. The CI time is taken from a fully loaded run.
+       rule. The CI time is taken from a fully loaded run and must stay
+       under 50 minutes.
      - the wall time of ``make test`` in the README
    * - C12
      - Clock nets ring in the transient with the trapezoidal rule.
@@ -238,8 +239,13 @@ Outcome of the revision
 
 Each case was run on the revised circuits. Unless a bullet says otherwise,
 figures come from ``make test`` on a clean clone at commit ce3fa0b, with
-sense_columns extracted from its layout (capacitance only) and every other
-block as its schematic.
+sense_columns extracted from its layout (capacitance only), the sequencer as
+Yosys mapped it, and every other block as its schematic. The bullets for C8
+to C11 give the later run of ``make test`` through ``.ci/run`` on a clean
+clone at commit c2e4e31, with an empty HOME, in which the benches of the
+whole macro simulated the routed sequencer with its wire loads and the
+output latch took the amplifier outputs through equal inverters. That run
+ended in SIGNOFF PASS.
 
 * C1: the trimmed offset spreads from -2.50 to +2.63 mV over 30 samples of
   four amplifiers at tt, against 6 mV and the target of about 3.5 mV. The
@@ -268,18 +274,29 @@ block as its schematic.
   failed write in 30 samples at each corner (cell bench, schematic). The sf
   crossing at 1.62 V and -40 C first stopped the bench and is now the row
   cell_write_margin_sf_cold, at 0.060.
-* C8: well_skew is at most 5.90 mV (ff) at the five corners and 6.23 mV at
-  the fs crossing with 1.98 V and 85 C, against 7 mV. The extracted input
-  wiring raised it from 4.6 mV at ff on the schematic (Design notes, Input wiring
-  coupled the wells).
-* C9: access_time_ss_hot is 2.927 ns, against 2.751 ns at ss and -40 C.
-* C10: the planted replica_load_long, with the slip on all three loads,
-  fails access_time at 8.55 ns at ss. On a copy with the patch, the model
-  bench at ss gave 8.53 ns from the model against 8.55 ns from the
-  transistors, unfaulted 2.73 ns and 2.75 ns (Design notes, Replica loads
-  typed ten times long).
-* C11: the march took 21 to 23 minutes of wall time a corner beside the
-  other benches, and the whole ``.ci/run`` took 39.5 minutes on 8 cores.
+* C8: in the c2e4e31 run, well_skew is at most 5.91 mV (ff) at the five
+  corners (4.58 mV tt, 3.16 mV ss, 4.99 mV sf, 4.02 mV fs), against 7 mV.
+  The ce3fa0b run gave 5.90 mV at ff and the fs crossing with 1.98 V and
+  85 C gave 6.23 mV (Crossings, With sense_columns extracted). The extracted
+  input wiring raised it from 4.6 mV at ff on the schematic (Design notes,
+  Input wiring coupled the wells).
+* C9: in the c2e4e31 run, access_time_ss_hot is 3.235 ns, against 3.052 ns
+  at ss and -40 C. The ce3fa0b run, on the mapped sequencer, gave 2.927 ns
+  and 2.751 ns.
+* C10: in the c2e4e31 run, the planted replica_load_long, with the slip on
+  all three loads, failed access_time at 8.842 ns at ss from the read, and
+  model_access_time at 8.838 ns at ss from the model, whose own transistor
+  read gave 8.842 ns. Unfaulted, the same run gave 3.052 ns from the read
+  and 3.038 ns from the model at ss (Design notes, Replica loads typed ten
+  times long).
+* C11: in the c2e4e31 run, the march took 30.3 to 36.5 minutes of wall time
+  a corner beside the other benches (ss the longest), under its 45-minute
+  limit, against 21 to 23 minutes in the ce3fa0b run. The whole ``.ci/run``
+  took 69.2 minutes on 8 cores, with 50.8 minutes in the spec stage and 17.4
+  in the faults stage, against 39.5 minutes in the ce3fa0b run. It is over
+  the 50-minute bound. The model bench and its planted fault add about an
+  hour of CPU between them, and the overrun stands as an open item in
+  ``signoff/pending`` (ci_wall_time).
 * C12: at tt the read gave 1.784 ns with the trapezoidal rule and 1.726 ns
   with gear, against 1.709 ns and 1.716 ns at a 0.02 ns step (schematic,
   before sense_columns was drawn; Design notes, Clock nets rang with the
@@ -319,3 +336,19 @@ each shown by a run. The table keeps them beside the cases above.
      - minor
      - Every transistor bench simulates the routed netlist with its wire loads.
      - read at every corner (access_time, access_time_ss_hot)
+
+Both fixes were in the c2e4e31 run of ``make test`` named above, which ended
+in SIGNOFF PASS.
+
+* M1: with the buffered output latch as the amplifiers' load, the trim kept
+  every trimmed offset between -2.57 mV and +2.55 mV over 30 samples of four
+  amplifiers at tt, and the trim range was at least 33.0 mV each way with a
+  largest step of 6.0 mV (ff) at the five corners. The read held every q
+  within 0.052 % of vdd (ff). The buffers add 35 ps to the access at tt
+  (Design notes, Decisions near balance followed the held q).
+* M2: on the routed sequencer the read gave 2.071 ns at tt, 3.052 ns at ss,
+  1.608 ns at ff, 1.837 ns at sf and 2.544 ns at fs, and 3.235 ns at ss and
+  85 C, against 6 ns. The model bench's path runs put rclk 0.37 ns after clk
+  at tt and 0.58 ns at ss. The flow's slacks were 0.857 ns setup and
+  0.477 ns hold with the slow Liberty, and 1.603 ns setup and 0.165 ns hold
+  with the fast one, with no routing violation.

@@ -90,60 +90,92 @@ The Datasheet (under `doc/`) gives the pins, cycles, currents and trim
 procedure for users, with every row below and the trim codes chosen for each
 sample.
 
-Every figure below is from one run: `make test` on a clean clone of this
-repository at commit ce3fa0b, with an empty HOME, through `.ci/run`. Its
-`signoff run` of `signoff/sram64x4.toml` ended in SIGNOFF OPEN, with every
-failure on the pending list, and that of `signoff/sense_columns.toml` in
-SIGNOFF PASS. The column Netlist says what was simulated. "Extracted" means
-sense_columns as Magic extracts it from the drawn layout (capacitance only),
-with every other block as its schematic. "Schematic" means the bench holds no
-drawn block. signoff's own table calls every row "met on the schematic",
-because the macro as a whole is not drawn. The corners are tt (1.8 V, 27 C),
-ss (1.62 V, -40 C, high res and cap), ff (1.98 V, 85 C, low res and cap), sf
-(1.98 V, 85 C) and fs (1.62 V, -40 C). Limits are the specification's; rows
+Every figure below is from one run: `make test` through `.ci/run` on a clean
+clone of this repository at commit c2e4e31, with an empty HOME. Its
+`signoff run` of `signoff/sram64x4.toml` ended in SIGNOFF PASS, with 33 of 33
+rows met and 4 of 4 planted faults caught, and that of
+`signoff/sense_columns.toml` also ended in SIGNOFF PASS. The pending list
+printed at the end was empty.
+
+The column Netlist says what each bench simulated.
+
+| Netlist | Meaning |
+|---|---|
+| extracted, routed | sense_columns as Magic extracts it from the drawn layout (capacitance only), the sequencer as routed by the flow with each net's routed capacitance, and every other block as its schematic |
+| extracted | the sense slice, with sense_columns extracted and the trim string, well bias, test switch and output latch as schematics |
+| schematic | the bitcell bench, which holds no drawn block |
+| model | the real-number model with parameters from block runs at the same corner, against the transistor read on the extracted, routed netlist |
+| logic | the sequencer's RTL with the kit's functional cell models in Icarus, or its routed netlist timed in OpenSTA |
+
+signoff's own table calls every row "met on the schematic", because the macro
+as a whole is not drawn. The corners are tt (1.8 V, 27 C), ss (1.62 V,
+-40 C, high res and cap), ff (1.98 V, 85 C, low res and cap), sf (1.98 V,
+85 C) and fs (1.62 V, -40 C). Limits are the specification's, and rows
 marked "project" are the project's own.
 
 | Row | Limit | Result | Bench, corners | Netlist |
 |---|---|---|---|---|
-| function_typical, function | 0 errors | 0 errors at every corner | march, all five | extracted |
-| access_time | at most 6 ns | 1.857 tt, 2.751 ss, 1.431 ff, 1.634 sf, 2.325 fs (ns) | read, all five | extracted |
-| access_time_ss_hot (project) | at most 6 ns | 2.927 ns | read, ss at 85 C | extracted |
-| bitline_differential | at least 50 mV | 558.7 mV | bitline, ss | extracted |
-| offset_trimmed | within 6 mV | -2.50 to +2.63 mV over 30 samples of four amplifiers | trim, tt | extracted |
-| offset_untrimmed | reported | -17.56 to +18.69 mV over the same samples | trim, tt | extracted |
-| offset_rate (project) | within 1 mV | -0.28 to +0.57 mV | trim, tt | extracted |
-| trim_range_positive | at least 30 mV | 36.5 tt, 33.06 ss, 39.63 ff, 39.25 sf, 33.81 fs (mV) | trimrange, all five | extracted |
-| trim_range_negative | at most -30 mV | -36.38 tt, -33.06 ss, -39.75 ff, -39.38 sf, -33.88 fs (mV) | trimrange, all five | extracted |
-| trim_step | at most 8 mV | 5.5 tt, 5.0 ss, 6.0 ff, 5.88 sf, 5.13 fs (mV) | trimrange, all five | extracted |
-| well_current | at most 1 uA | 0.75 nA | wellcurrent, ff | extracted |
-| supply_current | at most 120 uA | 90.13 uA | power, tt | extracted |
-| standby_current (stretch) | at most 10 uA | 8.42 uA | standby, ff | extracted |
-| write_disturb (project) | 0 errors | 0 at every corner | disturb, all five | extracted |
-| q_glitch (project) | at most 10 % of vdd | 0.009 to 0.014 % | read, all five | extracted |
-| well_skew (project) | at most 7 mV | 4.55 tt, 3.11 ss, 5.90 ff, 5.07 sf, 4.09 fs (mV) | read, all five | extracted |
-| test_mode_decisions, test_mode_readback (project) | 0 errors | 0 at every corner | testmode, all five | extracted |
-| test_mode_tester_current (project) | at most 2 uA | 0.43 to 0.47 uA | testmode, all five | extracted |
+| function_typical, function | 0 errors | 0 errors at every corner | march, all five | extracted, routed |
+| access_time | at most 6 ns | 2.071 tt, 3.052 ss, 1.608 ff, 1.837 sf, 2.544 fs (ns) | read, all five | extracted, routed |
+| bitline_differential | at least 50 mV | 574.8 mV | bitline, ss | extracted, routed |
+| offset_trimmed | within 6 mV | -2.57 to +2.55 mV over 30 samples of four amplifiers | trim, tt | extracted |
+| offset_untrimmed (stretch) | reported | -17.44 to +18.69 mV over the same samples | trim, tt | extracted |
+| trim_range_positive | at least 30 mV | 36.38 tt, 33.06 ss, 39.63 ff, 39.25 sf, 33.75 fs (mV) | trimrange, all five | extracted |
+| trim_range_negative | at most -30 mV | -36.38 tt, -33.00 ss, -39.63 ff, -39.38 sf, -33.88 fs (mV) | trimrange, all five | extracted |
+| trim_step | at most 8 mV | 5.38 tt, 5.00 ss, 6.00 ff, 5.88 sf, 5.06 fs (mV) | trimrange, all five | extracted |
+| well_current | at most 1 uA | 1.10 nA on the biased pwa wells, 0.30 nA on the biased pwb wells | wellcurrent, ff | extracted |
+| supply_current | at most 120 uA | 118.0 uA | power, tt | extracted, routed |
+| standby_current (stretch) | at most 10 uA | 8.46 uA | standby, ff | extracted, routed |
+| model_agreement | within 10 % | -0.28 tt, -0.45 ss, -0.39 ff, +0.55 sf, -1.04 fs (%) | model, all five | model |
+| sequencer_bench | 0 failures | 0 failures in 415 checked reads | seqbench | logic |
+| sequencer_reset | 0 unknown outputs | 0 | seqreset | logic |
+| flow_setup_slack_slow, flow_hold_slack_slow | at least 0 ns | 0.857 ns setup, 0.477 ns hold | flow, ss_n40C_1v60 Liberty | logic |
+| flow_setup_slack_fast, flow_hold_slack_fast | at least 0 ns | 1.603 ns setup, 0.165 ns hold | flow, ff_n40C_1v95 Liberty | logic |
+| flow_route_violations | 0 | 0 | flow | logic |
+| model_access_time (project) | at most 6 ns | 2.065 tt, 3.038 ss, 1.601 ff, 1.847 sf, 2.518 fs (ns) | model, all five | model |
+| write_disturb (project) | 0 errors | 0 at every corner | disturb, all five | extracted, routed |
+| q_glitch (project) | at most 10 % of vdd | 0.022 to 0.052 % (ff the largest) | read, all five | extracted, routed |
+| well_skew (project) | at most 7 mV | 4.58 tt, 3.16 ss, 5.91 ff, 4.99 sf, 4.02 fs (mV) | read, all five | extracted, routed |
+| access_time_ss_hot (project) | at most 6 ns | 3.235 ns | read, ss at 85 C | extracted, routed |
+| test_mode_decisions, test_mode_readback (project) | 0 errors | 0 at every corner | testmode, all five | extracted, routed |
+| test_mode_tester_current (project) | at most 2 uA | 0.45 to 0.49 uA (sf the largest) | testmode, all five | extracted, routed |
+| offset_rate (project) | within 1 mV | -0.28 to +0.45 mV | trim, tt | extracted |
 | cell_read_snm (project) | sigma/mean at most 0.25 | 0.046 to 0.059 | cell, all five, 30 samples | schematic |
 | cell_read_snm_floor (project) | at least 100 mV | 285.7 mV, worst sample at sf | cell, all five, 30 samples | schematic |
 | cell_write_margin (project) | sigma/mean at most 0.25 | 0.050 to 0.110 | cell, all five, 30 samples | schematic |
-| cell_write_margin_sf_cold (project) | sigma/mean at most 0.25 | 0.060 | cell, sf at 1.62 V and -40 C | schematic |
 | cell_read_flips, cell_write_failures (project) | 0 | 0 in every sample | cell, all five, 30 samples | schematic |
-| model_agreement, model_access_time (project) | within 10 %; at most 6 ns | not in this run (Real-number model, under `doc/`) | model, all five | extracted |
-| sequencer and flow rows | 0 failures, no negative slack | not in this run (see Sequencer flow and testbench) | | |
+| cell_write_margin_sf_cold (project) | sigma/mean at most 0.25 | 0.060 | cell, sf at 1.62 V and -40 C, 30 samples | schematic |
 
-Both planted faults of the macro were caught in the same run:
-`replica_load_long` failed access_time (8.55 ns at ss) and
-`trim_sign_swapped` failed trim_range_positive (-39.5 mV at ff). The figures
-at the six crossings of corner, supply and temperature are in Crossings
-(under `doc/`). The open rows and parts are listed in `signoff/pending`,
-which `make test` prints.
+model_agreement is the specification's row, locked with its limits, while
+model_access_time, which holds the model's own access to 6 ns, is the
+project's.
 
-The march is the longest run. Its 256 cycles took 20.1 minutes of CPU at tt
-when it ran alone on an 8-core machine with the trapezoidal rule. In the run
-above, the five corners ran side by side with the other benches and took 21
-to 23 minutes of wall time each. The whole `.ci/run`, which installs the
-Python test runner, runs `make all` and then `make test`, took 39.5 minutes of
-wall time on 8 cores. The march's bench allows 45 minutes a run.
+The four planted faults of the macro were each applied to a copy of the
+project, and each failed its row in the same run.
+
+| Fault | Row | Faulted figure |
+|---|---|---|
+| `replica_load_long` (read) | access_time | 8.842 ns at ss from the read, and 5.725 tt, 4.485 ff, 5.204 sf, 7.266 fs (ns), against 3.052 ns at ss unfaulted |
+| `replica_load_long` (model) | model_access_time | 8.838 ns at ss from the model against 8.842 ns from its transistor read, and 7.238 ns at fs, against 3.038 ns and 3.052 ns unfaulted |
+| `trim_sign_swapped` | trim_range_positive | -39.5 mV at ff, and negative at all five corners (-32.94 mV to -39.5 mV) |
+| `write_gate_we_inverted` | sequencer_bench | 1794 failures, the first in the write right after reset |
+
+`replica_load_long` types all three read replica loads of the sense timer ten
+times long, and signoff runs it once against each of the two rows.
+`signoff run signoff/sense_columns.toml` caught `tap_strap_open` in its lvs
+check. The figures at the six crossings of corner, supply and temperature are
+in Crossings (under `doc/`), from earlier runs named there.
+
+The whole `.ci/run`, which installs the Python packages, runs `make all` and
+then `make test`, took 69.2 minutes of wall time on 8 cores. Of that, the
+spec stage of `signoff/sram64x4.toml` took 50.8 minutes and its faults stage
+17.4 minutes, in which the model bench's fault ran longest (17.4 minutes).
+The march is the longest bench. Its five corners ran side by side with the
+other benches and took 30.3 to 36.5 minutes of wall time each, ss the
+longest, against the bench's own limit of 45 minutes. The model bench took
+5.9 to 6.6 CPU minutes a corner. The run is over the 50-minute bound that the
+Design review sets on CI (case C11), and it stands in `signoff/pending` as
+the project's row ci_wall_time.
 
 ## Trimming the offset
 
@@ -209,7 +241,7 @@ and outb with 3.2 to 3.4 fF of wiring.
 
 The extracted block slows the read slightly and leaves the trim as it was.
 These figures are from `signoff sim signoff/sram64x4.toml` at tt, with and
-without `--schematic`.
+without `--schematic`, run before the benches took the routed sequencer.
 
 | Figure | Schematic | Extracted sense_columns |
 |---|---|---|
@@ -219,8 +251,8 @@ without `--schematic`.
 | trimrange shift_negative_mv | -35.8 mV | -36.4 mV |
 | trimrange step_max_mv | 5.38 mV | 5.50 mV |
 
-The well skew rises with the extracted block. The read bench gives 5.90 mV at
-ff and 5.07 mV at sf (`signoff sim` of the read at each corner), against
+The well skew rises with the extracted block. The read bench gave 5.91 mV at
+ff and 4.99 mV at sf in the c2e4e31 run of the table under Results, against
 4.6 mV at ff on the schematic (Design notes, Writes kicked the amplifier
 wells) and a limit of 7 mV. Most of the rise comes from the wiring of each
 input over its own well, 0.52 fF in the extraction, which the read's falling
