@@ -9,7 +9,8 @@ amplifier forward-biases one of the two wells from a shared res_high_po
 string, which trims the amplifier's offset in production.
 
 Every block is a transistor-level SPICE subcircuit on the kit's devices, and
-the read and write sequencer is SystemVerilog mapped to sky130_fd_sc_hd cells.
+the read and write sequencer is SystemVerilog, placed and routed in
+sky130_fd_sc_hd cells by the OpenROAD flow.
 
 ```
  clk rst_n ce we addr din test_en          trim_en trim[15:0]     ta_p ta_n
@@ -151,17 +152,17 @@ model_access_time, which holds the model's own access to 6 ns, is the
 project's.
 
 The four planted faults of the macro were each applied to a copy of the
-project, and each failed its row in the same run.
+project in the same run, and each failed its row.
 
 | Fault | Row | Faulted figure |
 |---|---|---|
-| `replica_load_long` (read) | access_time | 8.842 ns at ss from the read, and 5.725 tt, 4.485 ff, 5.204 sf, 7.266 fs (ns), against 3.052 ns at ss unfaulted |
-| `replica_load_long` (model) | model_access_time | 8.838 ns at ss from the model against 8.842 ns from its transistor read, and 7.238 ns at fs, against 3.038 ns and 3.052 ns unfaulted |
-| `trim_sign_swapped` | trim_range_positive | -39.5 mV at ff, and negative at all five corners (-32.94 mV to -39.5 mV) |
-| `write_gate_we_inverted` | sequencer_bench | 1794 failures, the first in the write right after reset |
+| replica_load_long_access | access_time | 8.842 ns at ss from the read, and 5.725 tt, 4.485 ff, 5.204 sf, 7.266 fs (ns), against 3.052 ns at ss unfaulted |
+| replica_load_long_model | model_access_time | 8.838 ns at ss from the model against 8.842 ns from the bench's transistor read (unfaulted 3.038 ns and 3.052 ns), and 7.238 ns at fs |
+| trim_sign_swapped | trim_range_positive | -39.5 mV at ff, and negative at all five corners, from -32.94 mV (ss) to -39.5 mV (ff) |
+| write_gate_we_inverted | sequencer_bench | 1794 failures, the first in the write right after reset |
 
-`replica_load_long` types all three read replica loads of the sense timer ten
-times long, and signoff runs it once against each of the two rows.
+The first two apply the same patch, `tests/faults/replica_load_long.patch`,
+which types all three read replica loads of the sense timer ten times long.
 `signoff run signoff/sense_columns.toml` caught `tap_strap_open` in its lvs
 check. The figures at the six crossings of corner, supply and temperature are
 in Crossings (under `doc/`), from earlier runs named there.
@@ -169,7 +170,8 @@ in Crossings (under `doc/`), from earlier runs named there.
 The whole `.ci/run`, which installs the Python packages, runs `make all` and
 then `make test`, took 69.2 minutes of wall time on 8 cores. Of that, the
 spec stage of `signoff/sram64x4.toml` took 50.8 minutes and its faults stage
-17.4 minutes, in which the model bench's fault ran longest (17.4 minutes).
+17.4 minutes. The four faults ran side by side, and replica_load_long_model,
+which reruns the model bench at five corners, set the stage's length.
 The march is the longest bench. Its five corners ran side by side with the
 other benches and took 30.3 to 36.5 minutes of wall time each, ss the
 longest, against the bench's own limit of 45 minutes. The model bench took
