@@ -301,6 +301,21 @@ from ``signoff sim`` of the read at tt and ss.
      - 2.927
      - 3.185
 
+Routed sequencer raised the supply current
+------------------------------------------
+
+The power bench at tt gave 90.13 uA with the mapped sequencer (``make test``
+on a clean clone at commit ce3fa0b) and 118.01 uA with the routed one
+(``make test`` on a clean clone at commit c2e4e31), 2 uA under the
+specification's 120 uA. A copy of c2e4e31 with the output latch as it was
+before its buffers gave 117.01 uA (``signoff sim`` of the power bench at tt),
+so the buffers draw about 1 uA and the routed sequencer about 27 uA. Its clock
+tree of seven clkbuf_8 stages switches on every edge of the 50 MHz clock, and
+fifteen dlygate4sd3 hold buffers switch with the inputs. The row is met, but
+its margin is small. The next step is a smaller clock tree (smaller clock
+buffers for the 13 sinks, which also shortens the clock latency and with it
+the hold repair), and it has not been tried yet.
+
 Hold repair stopped at the latch opening
 ----------------------------------------
 

@@ -151,6 +151,10 @@ model_agreement is the specification's row, locked with its limits, while
 model_access_time, which holds the model's own access to 6 ns, is the
 project's.
 
+supply_current meets its limit by only 2 uA. The routed sequencer's clock tree
+and hold buffers added about 27 uA to the 90.13 uA of the mapped sequencer
+(Design notes, Routed sequencer raised the supply current).
+
 The four planted faults of the macro were each applied to a copy of the
 project in the same run, and each failed its row.
 
