@@ -312,9 +312,13 @@ before its buffers gave 117.01 uA (``signoff sim`` of the power bench at tt),
 so the buffers draw about 1 uA and the routed sequencer about 27 uA. Its clock
 tree of seven clkbuf_8 stages switches on every edge of the 50 MHz clock, and
 fifteen dlygate4sd3 hold buffers switch with the inputs. The row is met, but
-its margin is small. The next step is a smaller clock tree (smaller clock
-buffers for the 13 sinks, which also shortens the clock latency and with it
-the hold repair), and it has not been tried yet.
+its margin is small. A copy of the project whose flow builds the tree from
+clkbuf_2 alone with clusters of up to 20 sinks (CTS_BUF_LIST and
+CTS_CLUSTER_SIZE) gave eight clkbuf_2 in place of the clkbuf_8 stages, the same
+fifteen hold buffers, setup and hold slack of 0.884 and 0.484 ns at the slow
+Liberty and 1.617 and 0.177 ns at the fast one, no route violation, and
+108.06 uA from the power bench at tt (``signoff sim``). That copy has not been
+through the other benches or CI, so the flow still builds the larger tree.
 
 Hold repair stopped at the latch opening
 ----------------------------------------
