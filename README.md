@@ -183,6 +183,26 @@ longest, against the bench's own limit of 45 minutes. The model bench took
 Design review sets on CI (case C11), and it stands in `signoff/pending` as
 the project's row ci_wall_time.
 
+### Release run
+
+`signoff run --release` was then run on both configurations in the same
+clean clone at commit c2e4e31, with `--out build/release/NAME`. Their last
+lines were:
+
+```
+SIGNOFF PASS sense_columns: 6 passed; not applicable: lef, rebuilt, goals
+SIGNOFF FAIL sram64x4 (not signed off): 2 passed; failed: spec, faults; not applicable: logic, liberty, arcs, reference, goals
+```
+
+The macro's release run is not a release. Four of its ngspice runs (the
+march at fs and the read at tt, ss and ff) were killed by the kernel's
+out-of-memory handler, because other whole-macro simulations ran on the
+machine beside it, and signoff counts a run that gives no value as an error.
+With access_time unmeasured, the replica_load_long_access fault could show
+nothing either. The same runs passed in the CI run of that commit above. The
+release bars also hold ci_wall_time in `signoff/pending` open. A whole-macro
+ngspice run takes about 2.4 GB, so a release run needs the machine to itself.
+
 ## Trimming the offset
 
 You trim the four amplifiers together in test mode. Stop the clock after a
