@@ -199,7 +199,9 @@ march at fs and the read at tt, ss and ff) were killed by the kernel's
 out-of-memory handler, because other whole-macro simulations ran on the
 machine beside it, and signoff counts a run that gives no value as an error.
 With access_time unmeasured, the replica_load_long_access fault could show
-nothing either. The same runs passed in the CI run of that commit above. The row
+nothing either. The same runs passed in the CI run of that commit above, and `signoff sim`
+of the read at tt, ss and ff in that clone, run alone afterwards, gave the CI
+run's figures again (3.052 ns at ss). The row
 ci_wall_time, added to `signoff/pending` after that commit, would also keep a
 release open. A whole-macro
 ngspice run takes about 2.4 GB, so a release run needs the machine to itself.
