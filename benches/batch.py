@@ -3,6 +3,7 @@
 import math
 import os
 import subprocess
+import sys
 
 
 def read_rows(path, columns, error):
@@ -52,3 +53,35 @@ def run_deck(deck, outputs, error):
     missing = [name for name in outputs if not os.path.isfile(os.path.join(folder, name))]
     if missing:
         raise error(f"{os.path.basename(deck)} wrote no {', '.join(missing)}")
+
+
+def setting(name, error):
+    """A setting that signoff hands to a command bench, which must be set."""
+    value = os.environ.get(name)
+    if value is None or value == "":
+        raise error(f"{name} is not set")
+    return value
+
+
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def value_at(times, values, when, error):
+    """Value of a waveform at a time, linearly interpolated, found by bisection."""
+    if not times[0] <= when <= times[-1]:
+        raise error(f"no waveform at {when * 1e9:.3f} ns")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    weight = (when - times[low]) / span if span > 0 else 0.0
+    return values[low] + weight * (values[high] - values[low])

@@ -36,18 +36,11 @@ class BenchError(RuntimeError):
 
 
 def setting(name):
-    value = os.environ.get(name)
-    if value is None or value == "":
-        raise BenchError(f"{name} is not set")
-    return value
+    return batch.setting(name, BenchError)
 
 
-def progress(text):
-    print(text, file=sys.stderr, flush=True)
-
-
-def report(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
+progress = batch.progress
+report = batch.report
 
 
 def read_table(path, columns):
@@ -187,18 +180,7 @@ def write_margin(rows, held, vdd, start_high):
 
 
 def value_at(times, values, when):
-    if not times[0] <= when <= times[-1]:
-        raise BenchError(f"no waveform at {when * 1e9:.2f} ns")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= when:
-            low = middle
-        else:
-            high = middle
-    span = times[high] - times[low]
-    weight = (when - times[low]) / span if span > 0 else 0.0
-    return values[low] + weight * (values[high] - values[low])
+    return batch.value_at(times, values, when, BenchError)
 
 
 def wordline_pulses(times, wordline, vdd):

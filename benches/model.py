@@ -49,18 +49,11 @@ MODEL_LEVELS = {"{vdd}": 1, "0": 0}
 
 
 def setting(name):
-    value = os.environ.get(name)
-    if value is None or value == "":
-        raise ModelError(f"{name} is not set")
-    return value
+    return batch.setting(name, ModelError)
 
 
-def progress(text):
-    print(text, file=sys.stderr, flush=True)
-
-
-def report(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
+progress = batch.progress
+report = batch.report
 
 
 def kit_file(*parts):

@@ -73,19 +73,7 @@ def first_crossing(wave, level, direction, after, before=None, what="signal"):
 
 
 def value_at(wave, when):
-    times, values = wave
-    if not times[0] <= when <= times[-1]:
-        raise ModelError(f"no waveform at {when * 1e9:.3f} ns")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= when:
-            low = middle
-        else:
-            high = middle
-    span = times[high] - times[low]
-    weight = (when - times[low]) / span if span > 0 else 0.0
-    return values[low] + weight * (values[high] - values[low])
+    return batch.value_at(*wave, when, ModelError)
 
 
 def median(values):
