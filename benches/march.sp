@@ -22,6 +22,11 @@ cload1 q1 0 20f
 cload2 q2 0 20f
 cload3 q3 0 20f
 
+* Bypass the evaluation of devices whose terminal voltages moved less than the tolerances,
+* which most of the array's cells do in any cycle (design notes, Benches too slow for the
+* CI budget)
+.option bypass=1
+
 .save v(q0) v(q1) v(q2) v(q3) v(vdd)
 .tran 1n 5140n
 

@@ -136,3 +136,6 @@ cload3 q3 0 20f
 .ic v(xrow_cell15.q)=0 v(xrow_cell15.qb)={vdd}
 
 .option method=gear
+* Bypass devices whose terminal voltages did not move (design notes, Benches too slow for
+* the CI budget)
+.option bypass=1

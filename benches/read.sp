@@ -24,6 +24,10 @@ cload3 q3 0 20f
 * Integrate with gear. At the 0.1 ns step the trapezoidal rule rings on the clock nets and
 * puts access 4 % above a 0.02 ns step, while gear stays within 1 % at the same cost.
 .option method=gear
+* Bypass the evaluation of devices whose terminal voltages moved less than the tolerances,
+* which most of the array's cells do in any cycle: access at tt moved by 0.3 ps and the
+* CPU time fell by a fifth (design notes, Benches too slow for the CI budget)
+.option bypass=1
 
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.wl7) v(xdut.sae)
 + v(xdut.pwa0) v(xdut.pwa1) v(xdut.pwa2) v(xdut.pwa3) v(xdut.pwb0) v(xdut.pwb1) v(xdut.pwb2) v(xdut.pwb3)

@@ -28,3 +28,9 @@ export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/preserve.tcl
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.5
+
+# Clock tree of clkbuf_2 in clusters of up to 20 sinks: the tree drives 11 latches and
+# two clock gates, so the default clkbuf_8 stages only add switched capacitance
+# (118.01 uA of supply current at tt with them, 108.06 uA on a copy with these)
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
+export CTS_CLUSTER_SIZE = 20
