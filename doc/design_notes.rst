@@ -317,8 +317,9 @@ clkbuf_2 alone with clusters of up to 20 sinks (CTS_BUF_LIST and
 CTS_CLUSTER_SIZE) gave eight clkbuf_2 in place of the clkbuf_8 stages, the same
 fifteen hold buffers, setup and hold slack of 0.884 and 0.484 ns at the slow
 Liberty and 1.617 and 0.177 ns at the fast one, no route violation, and
-108.06 uA from the power bench at tt (``signoff sim``). That copy has not been
-through the other benches or CI, so the flow still builds the larger tree.
+108.06 uA from the power bench at tt (``signoff sim``). The flow now builds
+that tree (``flow/config.mk``), and ``make test`` on a clean clone at commit
+52458b2 gave the same 108.06 uA and slacks, with every row met.
 
 Hold repair stopped at the latch opening
 ----------------------------------------
@@ -543,4 +544,95 @@ with the transistors' and fails model_access_time.
    * - model against transistors (%)
      - -0.65
      - -0.13
+
+
+Benches too slow for the CI budget
+----------------------------------
+
+``make test`` through ``.ci/run`` took 69.2 minutes on 8 cores at commit
+c2e4e31, against the 50 minutes of the Design review (C11). A profile of the
+first 600 ns of the march at tt (its deck from that run, ngspice alone with
+signoff's start-up file and ``rusage all``) spent 10 s reading and expanding
+the netlist and 193 s in the transient: 3618 time points, 661 of them
+rejected, 18214 Newton iterations, and 136 s of that in loading the device
+equations. Most of the array's cells hold still in any cycle, so the
+simulator's bypass, which reuses a device's last evaluation while its
+terminal voltages move less than the tolerances, brought the load to 92 s
+and the transient to 146 s. Gear in place of the trapezoidal rule took 250 s
+on the same 600 ns, because it took 5446 time points.
+
+Each deck that takes the bypass was checked with and without it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (``signoff sim`` unless named)
+     - Without bypass
+     - With bypass
+   * - trim at tt, 4 samples: offsets before, after, rate (mV)
+     - -11.812 to 9.1875, -1.9531 to 1.9434, -0.1692 to 0.4353
+     - the same
+   * - trim at tt, 4 samples: CPU (s)
+     - 828
+     - 660
+   * - read at tt: access (ns)
+     - 2.0706
+     - 2.0703
+   * - read at tt, 85 C: access (ns)
+     - 2.1538
+     - 2.1507
+   * - read at tt: well_skew (mV)
+     - 4.581
+     - 4.597
+   * - read and model at tt: CPU (s)
+     - 754
+     - 586
+   * - read at ss, 0.1 ns step: access (ns)
+     - 3.0518 (CI run of c2e4e31)
+     - 3.0699
+   * - read at ss, 0.02 ns step to 170 ns (ngspice alone): access (ns)
+     - 3.0194
+     - 3.0186
+   * - model at ss: model access (ns)
+     - 3.0382 (CI run of c2e4e31)
+     - 3.0380
+   * - trimrange at tt and ss: shifts and largest step (mV)
+     - 36.375, -36.375, 5.375 and 33.062, -33.0, 5.0 (CI run)
+     - the same
+   * - testmode at tt and ss: tester current (uA)
+     - 0.4754 and 0.4465 (CI run)
+     - 0.4758 and 0.4429
+   * - disturb and testmode at tt and ss: errors
+     - 0
+     - 0
+
+At the 0.1 ns step the bypass puts the ss read 0.6 % further above the
+0.02 ns answer (1.7 % above it in place of 1.1 %), on the slow side of an
+upper limit; at the 0.02 ns step it moves the access by 0.03 %. The march,
+read, testmode and disturb decks, the sense slice of the trim, trimrange and
+model benches, and the model bench's path run now take the bypass. The model
+bench's line run does not: with the bypass on every deck, its line floor at
+ss moved from 845.6 mV to 861.9 mV. The cell, standby, wellcurrent, power and
+bitline decks were not checked and stay without it.
+
+Two cuts were tried and left out. A trim warm-up of 80 ns in place of 160 ns
+(bypass on, 4 samples at tt) cut the CPU to 524 s but moved offset_rate from
+-0.169 to 0.435 mV to -0.074 to 0.581 mV, so the wells had not settled. A
+50 ps step in place of 20 ps in the model bench's path run, tried with the
+bypass on every deck, cut the block runs at ss from 206 s to 118 s of CPU but
+moved the amplifier's fitted time constant from 0.173 ns to 0.154 ns and
+rclk to sae from 1.402 ns to 1.423 ns.
+
+With both changes, ``make test`` through ``.ci/run`` on a clean clone at
+commit 52458b2 (empty HOME) took 54.6 minutes in place of 69.2: the spec
+stage 39.4 minutes in place of 50.8, with the march at 19.8 to 22.9 minutes a
+corner in place of 30.3 to 36.5, and the faults stage 14.2 in place of 17.4.
+Every row was met again; the access at ss rose from 3.052 ns to 3.076 ns and
+the supply current fell from 118.01 uA to 108.06 uA (smaller clock tree). The
+run is still over the 50-minute bound. The spec stage kept all 8 cores busy
+(the run folders' times add to 314 minutes: march 107, trim 93, model 26,
+cell 25, read 16, trimrange 15, testmode 11, disturb 10, the rest 11), and
+the faults stage is set by the model bench's fault, which runs the bench at
+five corners on two cores, three rounds of runs that took 4.6 to 5.2
+minutes each.
 

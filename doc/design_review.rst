@@ -242,10 +242,11 @@ figures come from ``make test`` on a clean clone at commit ce3fa0b, with
 sense_columns extracted from its layout (capacitance only), the sequencer as
 Yosys mapped it, and every other block as its schematic. The bullets for C8
 to C11 give the later run of ``make test`` through ``.ci/run`` on a clean
-clone at commit c2e4e31, with an empty HOME, in which the benches of the
-whole macro simulated the routed sequencer with its wire loads and the
-output latch took the amplifier outputs through equal inverters. That run
-ended in SIGNOFF PASS.
+clone at commit 52458b2, with an empty HOME, in which the benches of the
+whole macro simulated the routed sequencer (clock tree of clkbuf_2) with its
+wire loads, the output latch took the amplifier outputs through equal
+inverters, and the march, read, testmode, disturb, sense-slice and model
+path decks took the simulator's bypass. That run ended in SIGNOFF PASS.
 
 * C1: the trimmed offset spreads from -2.50 to +2.63 mV over 30 samples of
   four amplifiers at tt, against 6 mV and the target of about 3.5 mV. The
@@ -274,29 +275,34 @@ ended in SIGNOFF PASS.
   failed write in 30 samples at each corner (cell bench, schematic). The sf
   crossing at 1.62 V and -40 C first stopped the bench and is now the row
   cell_write_margin_sf_cold, at 0.060.
-* C8: in the c2e4e31 run, well_skew is at most 5.91 mV (ff) at the five
-  corners (4.58 mV tt, 3.16 mV ss, 4.99 mV sf, 4.02 mV fs), against 7 mV.
+* C8: in the 52458b2 run, well_skew is at most 6.04 mV (ff) at the five
+  corners (4.60 mV tt, 3.14 mV ss, 4.99 mV sf, 4.04 mV fs), against 7 mV;
+  the c2e4e31 run, with the clkbuf_8 tree and no bypass, gave 5.91 mV at ff.
   The ce3fa0b run gave 5.90 mV at ff and the fs crossing with 1.98 V and
   85 C gave 6.23 mV (Crossings, With sense_columns extracted). The extracted
   input wiring raised it from 4.6 mV at ff on the schematic (Design notes,
   Input wiring coupled the wells).
-* C9: in the c2e4e31 run, access_time_ss_hot is 3.235 ns, against 3.052 ns
+* C9: in the 52458b2 run, access_time_ss_hot is 3.235 ns, against 3.076 ns
   at ss and -40 C. The ce3fa0b run, on the mapped sequencer, gave 2.927 ns
   and 2.751 ns.
-* C10: in the c2e4e31 run, the planted replica_load_long, with the slip on
-  all three loads, failed access_time at 8.842 ns at ss from the read, and
-  model_access_time at 8.838 ns at ss from the model, whose own transistor
-  read gave 8.842 ns. Unfaulted, the same run gave 3.052 ns from the read
-  and 3.038 ns from the model at ss (Design notes, Replica loads typed ten
+* C10: in the 52458b2 run, the planted replica_load_long, with the slip on
+  all three loads, failed access_time at 8.874 ns at ss from the read, and
+  model_access_time at 8.817 ns at ss from the model, whose own transistor
+  read gave 8.874 ns. Unfaulted, the same run gave 3.076 ns from the read
+  and 3.035 ns from the model at ss (Design notes, Replica loads typed ten
   times long).
 * C11: in the c2e4e31 run, the march took 30.3 to 36.5 minutes of wall time
-  a corner beside the other benches (ss the longest), under its 45-minute
-  limit, against 21 to 23 minutes in the ce3fa0b run. The whole ``.ci/run``
-  took 69.2 minutes on 8 cores, with 50.8 minutes in the spec stage and 17.4
-  in the faults stage, against 39.5 minutes in the ce3fa0b run. It is over
-  the 50-minute bound. The model bench and its planted fault add about an
-  hour of CPU between them, and the overrun stands as an open item in
-  ``signoff/pending`` (ci_wall_time).
+  a corner beside the other benches (ss the longest), and the whole
+  ``.ci/run`` took 69.2 minutes on 8 cores, with 50.8 minutes in the spec
+  stage and 17.4 in the faults stage, against 39.5 minutes in the ce3fa0b
+  run, before the model bench and its planted fault were added. With the
+  simulator's bypass on the benches where it was checked and the smaller
+  clock tree (Design notes, Benches too slow for the CI budget), the 52458b2
+  run took 54.6 minutes: 39.4 in the spec stage, where the march took 19.8
+  to 22.9 minutes a corner, and 14.2 in the faults stage, which the model
+  bench's fault sets at three rounds of five corners on two cores. It is
+  still over the 50-minute bound and stands as an open item in
+  ``signoff/pending`` (ci_wall_time), with this as its first attempt.
 * C12: at tt the read gave 1.784 ns with the trapezoidal rule and 1.726 ns
   with gear, against 1.709 ns and 1.716 ns at a 0.02 ns step (schematic,
   before sense_columns was drawn; Design notes, Clock nets rang with the
@@ -337,8 +343,9 @@ each shown by a run. The table keeps them beside the cases above.
      - Every transistor bench simulates the routed netlist with its wire loads.
      - read at every corner (access_time, access_time_ss_hot)
 
-Both fixes were in the c2e4e31 run of ``make test`` named above, which ended
-in SIGNOFF PASS.
+Both fixes were in the c2e4e31 run of ``make test`` and again in the
+52458b2 run named above; both ended in SIGNOFF PASS. The figures below are
+from the 52458b2 run.
 
 * M1: with the buffered output latch as the amplifiers' load, the trim kept
   every trimmed offset between -2.57 mV and +2.55 mV over 30 samples of four
@@ -346,9 +353,9 @@ in SIGNOFF PASS.
   largest step of 6.0 mV (ff) at the five corners. The read held every q
   within 0.052 % of vdd (ff). The buffers add 35 ps to the access at tt
   (Design notes, Decisions near balance followed the held q).
-* M2: on the routed sequencer the read gave 2.071 ns at tt, 3.052 ns at ss,
-  1.608 ns at ff, 1.837 ns at sf and 2.544 ns at fs, and 3.235 ns at ss and
-  85 C, against 6 ns. The model bench's path runs put rclk 0.37 ns after clk
-  at tt and 0.58 ns at ss. The flow's slacks were 0.857 ns setup and
-  0.477 ns hold with the slow Liberty, and 1.603 ns setup and 0.165 ns hold
+* M2: on the routed sequencer the read gave 2.066 ns at tt, 3.076 ns at ss,
+  1.609 ns at ff, 1.823 ns at sf and 2.534 ns at fs, and 3.235 ns at ss and
+  85 C, against 6 ns. The model bench's path runs put rclk 0.36 ns after clk
+  at tt and 0.58 ns at ss. The flow's slacks were 0.884 ns setup and
+  0.484 ns hold with the slow Liberty, and 1.617 ns setup and 0.177 ns hold
   with the fast one, with no routing violation.

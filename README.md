@@ -92,11 +92,11 @@ procedure for users, with every row below and the trim codes chosen for each
 sample.
 
 Every figure below is from one run: `make test` through `.ci/run` on a clean
-clone of this repository at commit c2e4e31, with an empty HOME. Its
+clone of this repository at commit 52458b2, with an empty HOME. Its
 `signoff run` of `signoff/sram64x4.toml` ended in SIGNOFF PASS, with 33 of 33
 rows met and 4 of 4 planted faults caught, and that of
 `signoff/sense_columns.toml` also ended in SIGNOFF PASS. The pending list
-printed at the end was empty.
+printed at the end held one row of the project, ci_wall_time (below).
 
 The column Netlist says what each bench simulated.
 
@@ -117,29 +117,29 @@ marked "project" are the project's own.
 | Row | Limit | Result | Bench, corners | Netlist |
 |---|---|---|---|---|
 | function_typical, function | 0 errors | 0 errors at every corner | march, all five | extracted, routed |
-| access_time | at most 6 ns | 2.071 tt, 3.052 ss, 1.608 ff, 1.837 sf, 2.544 fs (ns) | read, all five | extracted, routed |
-| bitline_differential | at least 50 mV | 574.8 mV | bitline, ss | extracted, routed |
+| access_time | at most 6 ns | 2.066 tt, 3.076 ss, 1.609 ff, 1.823 sf, 2.534 fs (ns) | read, all five | extracted, routed |
+| bitline_differential | at least 50 mV | 569.9 mV | bitline, ss | extracted, routed |
 | offset_trimmed | within 6 mV | -2.57 to +2.55 mV over 30 samples of four amplifiers | trim, tt | extracted |
 | offset_untrimmed (stretch) | reported | -17.44 to +18.69 mV over the same samples | trim, tt | extracted |
 | trim_range_positive | at least 30 mV | 36.38 tt, 33.06 ss, 39.63 ff, 39.25 sf, 33.75 fs (mV) | trimrange, all five | extracted |
 | trim_range_negative | at most -30 mV | -36.38 tt, -33.00 ss, -39.63 ff, -39.38 sf, -33.88 fs (mV) | trimrange, all five | extracted |
 | trim_step | at most 8 mV | 5.38 tt, 5.00 ss, 6.00 ff, 5.88 sf, 5.06 fs (mV) | trimrange, all five | extracted |
 | well_current | at most 1 uA | 1.10 nA on the biased pwa wells, 0.30 nA on the biased pwb wells | wellcurrent, ff | extracted |
-| supply_current | at most 120 uA | 118.0 uA | power, tt | extracted, routed |
-| standby_current (stretch) | at most 10 uA | 8.46 uA | standby, ff | extracted, routed |
-| model_agreement | within 10 % | -0.28 tt, -0.45 ss, -0.39 ff, +0.55 sf, -1.04 fs (%) | model, all five | model |
+| supply_current | at most 120 uA | 108.1 uA | power, tt | extracted, routed |
+| standby_current (stretch) | at most 10 uA | 8.45 uA | standby, ff | extracted, routed |
+| model_agreement | within 10 % | -0.60 tt, -1.34 ss, -0.71 ff, +0.91 sf, -1.31 fs (%) | model, all five | model |
 | sequencer_bench | 0 failures | 0 failures in 415 checked reads | seqbench | logic |
 | sequencer_reset | 0 unknown outputs | 0 | seqreset | logic |
-| flow_setup_slack_slow, flow_hold_slack_slow | at least 0 ns | 0.857 ns setup, 0.477 ns hold | flow, ss_n40C_1v60 Liberty | logic |
-| flow_setup_slack_fast, flow_hold_slack_fast | at least 0 ns | 1.603 ns setup, 0.165 ns hold | flow, ff_n40C_1v95 Liberty | logic |
+| flow_setup_slack_slow, flow_hold_slack_slow | at least 0 ns | 0.884 ns setup, 0.484 ns hold | flow, ss_n40C_1v60 Liberty | logic |
+| flow_setup_slack_fast, flow_hold_slack_fast | at least 0 ns | 1.617 ns setup, 0.177 ns hold | flow, ff_n40C_1v95 Liberty | logic |
 | flow_route_violations | 0 | 0 | flow | logic |
-| model_access_time (project) | at most 6 ns | 2.065 tt, 3.038 ss, 1.601 ff, 1.847 sf, 2.518 fs (ns) | model, all five | model |
+| model_access_time (project) | at most 6 ns | 2.054 tt, 3.035 ss, 1.597 ff, 1.840 sf, 2.501 fs (ns) | model, all five | model |
 | write_disturb (project) | 0 errors | 0 at every corner | disturb, all five | extracted, routed |
-| q_glitch (project) | at most 10 % of vdd | 0.022 to 0.052 % (ff the largest) | read, all five | extracted, routed |
-| well_skew (project) | at most 7 mV | 4.58 tt, 3.16 ss, 5.91 ff, 4.99 sf, 4.02 fs (mV) | read, all five | extracted, routed |
+| q_glitch (project) | at most 10 % of vdd | 0.018 to 0.052 % (ff the largest) | read, all five | extracted, routed |
+| well_skew (project) | at most 7 mV | 4.60 tt, 3.14 ss, 6.04 ff, 4.99 sf, 4.04 fs (mV) | read, all five | extracted, routed |
 | access_time_ss_hot (project) | at most 6 ns | 3.235 ns | read, ss at 85 C | extracted, routed |
 | test_mode_decisions, test_mode_readback (project) | 0 errors | 0 at every corner | testmode, all five | extracted, routed |
-| test_mode_tester_current (project) | at most 2 uA | 0.45 to 0.49 uA (sf the largest) | testmode, all five | extracted, routed |
+| test_mode_tester_current (project) | at most 2 uA | 0.44 to 0.48 uA (sf the largest) | testmode, all five | extracted, routed |
 | offset_rate (project) | within 1 mV | -0.28 to +0.45 mV | trim, tt | extracted |
 | cell_read_snm (project) | sigma/mean at most 0.25 | 0.046 to 0.059 | cell, all five, 30 samples | schematic |
 | cell_read_snm_floor (project) | at least 100 mV | 285.7 mV, worst sample at sf | cell, all five, 30 samples | schematic |
@@ -151,17 +151,18 @@ model_agreement is the specification's row, locked with its limits, while
 model_access_time, which holds the model's own access to 6 ns, is the
 project's.
 
-supply_current meets its limit by only 2 uA. The routed sequencer's clock tree
-and hold buffers added about 27 uA to the 90.13 uA of the mapped sequencer
-(Design notes, Routed sequencer raised the supply current).
+supply_current meets its limit by 12 uA. The routed sequencer first brought
+it to 118.0 uA, 2 uA under the limit, with a clock tree of clkbuf_8 stages; the
+flow now builds the tree from clkbuf_2 (Design notes, Routed sequencer raised
+the supply current).
 
 The four planted faults of the macro were each applied to a copy of the
 project in the same run, and each failed its row.
 
 | Fault | Row | Faulted figure |
 |---|---|---|
-| replica_load_long_access | access_time | 8.842 ns at ss from the read, and 5.725 tt, 4.485 ff, 5.204 sf, 7.266 fs (ns), against 3.052 ns at ss unfaulted |
-| replica_load_long_model | model_access_time | 8.838 ns at ss from the model against 8.842 ns from the bench's transistor read (unfaulted 3.038 ns and 3.052 ns), and 7.238 ns at fs |
+| replica_load_long_access | access_time | 8.874 ns at ss from the read, and 5.732 tt, 4.488 ff, 5.202 sf, 7.261 fs (ns), against 3.076 ns at ss unfaulted |
+| replica_load_long_model | model_access_time | 8.817 ns at ss from the model against 8.874 ns from the bench's transistor read (unfaulted 3.035 ns and 3.076 ns), and 7.219 ns at fs |
 | trim_sign_swapped | trim_range_positive | -39.5 mV at ff, and negative at all five corners, from -32.94 mV (ss) to -39.5 mV (ff) |
 | write_gate_we_inverted | sequencer_bench | 1794 failures, the first in the write right after reset |
 
@@ -172,16 +173,19 @@ check. The figures at the six crossings of corner, supply and temperature are
 in Crossings (under `doc/`), from earlier runs named there.
 
 The whole `.ci/run`, which installs the Python packages, runs `make all` and
-then `make test`, took 69.2 minutes of wall time on 8 cores. Of that, the
-spec stage of `signoff/sram64x4.toml` took 50.8 minutes and its faults stage
-17.4 minutes. The four faults ran side by side, and replica_load_long_model,
-which reruns the model bench at five corners, set the stage's length.
-The march is the longest bench. Its five corners ran side by side with the
-other benches and took 30.3 to 36.5 minutes of wall time each, ss the
-longest, against the bench's own limit of 45 minutes. The model bench took
-5.9 to 6.6 CPU minutes a corner. The run is over the 50-minute bound that the
-Design review sets on CI (case C11), and it stands in `signoff/pending` as
-the project's row ci_wall_time.
+then `make test`, took 54.6 minutes of wall time on 8 cores. Of that, the
+spec stage of `signoff/sram64x4.toml` took 39.4 minutes and its faults stage
+14.2 minutes. The four faults ran side by side on two cores each, and
+replica_load_long_model, which reruns the model bench at five corners, set
+the stage's length. The march is the longest bench. Its five corners ran
+side by side with the other benches and took 19.8 to 22.9 minutes of wall
+time each, ss the longest, against the bench's own limit of 45 minutes. The
+model bench took 4.6 to 5.5 minutes a corner. The run is over the 50-minute
+bound that the Design review sets on CI (case C11), and it stands in
+`signoff/pending` as the project's row ci_wall_time. It was 69.2 minutes at
+commit c2e4e31; the simulator's bypass on the benches where it was checked
+and a smaller clock tree in the sequencer brought it to 54.6 (Design notes,
+Benches too slow for the CI budget).
 
 ### Release run
 
@@ -280,8 +284,8 @@ without `--schematic`, run before the benches took the routed sequencer.
 | trimrange shift_negative_mv | -35.8 mV | -36.4 mV |
 | trimrange step_max_mv | 5.38 mV | 5.50 mV |
 
-The well skew rises with the extracted block. The read bench gave 5.91 mV at
-ff and 4.99 mV at sf in the c2e4e31 run of the table under Results, against
+The well skew rises with the extracted block. The read bench gave 6.04 mV at
+ff and 4.99 mV at sf in the 52458b2 run of the table under Results, against
 4.6 mV at ff on the schematic (Design notes, Writes kicked the amplifier
 wells) and a limit of 7 mV. Most of the rise comes from the wiring of each
 input over its own well, 0.52 fF in the extraction, which the read's falling
