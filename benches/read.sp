@@ -22,11 +22,12 @@ cload2 q2 0 20f
 cload3 q3 0 20f
 
 * Integrate with gear. At the 0.1 ns step the trapezoidal rule rings on the clock nets and
-* puts access 4 % above a 0.02 ns step, while gear stays within 1 % at the same cost.
+* puts access 4 % above a 0.02 ns step at tt, while gear stays within 1 % there at the same cost.
 .option method=gear
 * Bypass the evaluation of devices whose terminal voltages moved less than the tolerances,
-* which most of the array's cells do in any cycle: access at tt moved by 0.3 ps and the
-* CPU time fell by a fifth (design notes, Benches too slow for the CI budget)
+* which most of the array's cells do in any cycle. Access moved by 0.3 ps at tt and rose by
+* 0.6 % at ss, where a 0.02 ns step gives the same access with and without it, and the CPU
+* time fell by a fifth (design notes, Benches too slow for the CI budget)
 .option bypass=1
 
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.wl7) v(xdut.sae)

@@ -608,7 +608,7 @@ Each deck that takes the bypass was checked with and without it:
 
 At the 0.1 ns step the bypass puts the ss read 0.6 % further above the
 0.02 ns answer (1.7 % above it in place of 1.1 %), on the slow side of an
-upper limit; at the 0.02 ns step it moves the access by 0.03 %. The march,
+upper limit. At the 0.02 ns step it moves the access by 0.03 %. The march,
 read, testmode and disturb decks, the sense slice of the trim, trimrange and
 model benches, and the model bench's path run now take the bypass. The model
 bench's line run does not: with the bypass on every deck, its line floor at
@@ -627,7 +627,7 @@ With both changes, ``make test`` through ``.ci/run`` on a clean clone at
 commit 52458b2 (empty HOME) took 54.6 minutes in place of 69.2: the spec
 stage 39.4 minutes in place of 50.8, with the march at 19.8 to 22.9 minutes a
 corner in place of 30.3 to 36.5, and the faults stage 14.2 in place of 17.4.
-Every row was met again; the access at ss rose from 3.052 ns to 3.076 ns and
+Every row was met again. The access at ss rose from 3.052 ns to 3.076 ns and
 the supply current fell from 118.01 uA to 108.06 uA (smaller clock tree). The
 run is still over the 50-minute bound. The spec stage kept all 8 cores busy
 (the run folders' times add to 314 minutes: march 107, trim 93, model 26,

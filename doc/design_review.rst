@@ -276,8 +276,8 @@ path decks took the simulator's bypass. That run ended in SIGNOFF PASS.
   crossing at 1.62 V and -40 C first stopped the bench and is now the row
   cell_write_margin_sf_cold, at 0.060.
 * C8: in the 52458b2 run, well_skew is at most 6.04 mV (ff) at the five
-  corners (4.60 mV tt, 3.14 mV ss, 4.99 mV sf, 4.04 mV fs), against 7 mV;
-  the c2e4e31 run, with the clkbuf_8 tree and no bypass, gave 5.91 mV at ff.
+  corners (4.60 mV tt, 3.14 mV ss, 4.99 mV sf, 4.04 mV fs), against 7 mV.
+  The c2e4e31 run, with the clkbuf_8 tree and no bypass, gave 5.91 mV at ff.
   The ce3fa0b run gave 5.90 mV at ff and the fs crossing with 1.98 V and
   85 C gave 6.23 mV (Crossings, With sense_columns extracted). The extracted
   input wiring raised it from 4.6 mV at ff on the schematic (Design notes,
@@ -344,7 +344,7 @@ each shown by a run. The table keeps them beside the cases above.
      - read at every corner (access_time, access_time_ss_hot)
 
 Both fixes were in the c2e4e31 run of ``make test`` and again in the
-52458b2 run named above; both ended in SIGNOFF PASS. The figures below are
+52458b2 run named above, and both ended in SIGNOFF PASS. The figures below are
 from the 52458b2 run.
 
 * M1: with the buffered output latch as the amplifiers' load, the trim kept

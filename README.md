@@ -152,7 +152,7 @@ model_access_time, which holds the model's own access to 6 ns, is the
 project's.
 
 supply_current meets its limit by 12 uA. The routed sequencer first brought
-it to 118.0 uA, 2 uA under the limit, with a clock tree of clkbuf_8 stages; the
+it to 118.0 uA, 2 uA under the limit, with a clock tree of clkbuf_8 stages. The
 flow now builds the tree from clkbuf_2 (Design notes, Routed sequencer raised
 the supply current).
 
@@ -183,7 +183,7 @@ time each, ss the longest, against the bench's own limit of 45 minutes. The
 model bench took 4.6 to 5.5 minutes a corner. The run is over the 50-minute
 bound that the Design review sets on CI (case C11), and it stands in
 `signoff/pending` as the project's row ci_wall_time. It was 69.2 minutes at
-commit c2e4e31; the simulator's bypass on the benches where it was checked
+commit c2e4e31, and the simulator's bypass on the benches where it was checked
 and a smaller clock tree in the sequencer brought it to 54.6 (Design notes,
 Benches too slow for the CI budget).
 
