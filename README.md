@@ -331,19 +331,19 @@ The constraints are those that a user of the macro would expect.
 | every path | 5 % early and late derates on cells and nets |
 
 The flow keeps the RTL's clkbuf_4 on rclk and wclk and buffers only the
-inputs (Design notes, Flow replaced the gated clock buffers). `signoff sim` of
-the flow gave these figures, and `make flow` in a clean clone with an empty
-HOME gave the same.
+inputs (Design notes, Flow replaced the gated clock buffers). The flow bench
+of the 52458b2 run under Results gave these figures.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| setup slack | 0.857 ns | 1.603 ns |
-| hold slack | 0.477 ns | 0.165 ns |
+| setup slack | 0.884 ns | 1.617 ns |
+| hold slack | 0.484 ns | 0.177 ns |
 | detailed router violations | 0 | |
 
 The worst setup slack at both corners is the 2 ns bound on rclk and wclk. The
-routed sequencer raises them 1.14 ns after clk at the slow corner, because the
-clock tree puts two clkbuf_8 stages ahead of each clock gate, while the read
+routed sequencer raises wclk 1.12 ns and rclk 1.10 ns after clk with the slow
+Liberty (OpenSTA on the 52458b2 run's routed netlist), because the
+clock tree puts two clkbuf_2 stages ahead of each clock gate, while the read
 access budget allows 0.5 ns for the gate and buffer. The transistor benches
 therefore simulate the routed netlist, clock tree and hold buffers included,
 with each net's routed capacitance from the flow's SPEF as one capacitor to
