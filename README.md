@@ -190,25 +190,22 @@ Benches too slow for the CI budget).
 ### Release run
 
 `signoff run --release` was then run on both configurations in the same
-clean clone at commit c2e4e31, with `--out build/release/NAME`. Their last
-lines were:
+clean clone at commit 52458b2, with `--out build/release/NAME`, and with no
+other simulation on the machine. Their last lines were:
 
 ```
 SIGNOFF PASS sense_columns: 6 passed; not applicable: lef, rebuilt, goals
-SIGNOFF FAIL sram64x4 (not signed off): 2 passed; failed: spec, faults; not applicable: logic, liberty, arcs, reference, goals
+SIGNOFF PASS sram64x4: 4 passed; not applicable: logic, liberty, arcs, reference, goals
 ```
 
-The macro's release run is not a release. Four of its ngspice runs (the
-march at fs and the read at tt, ss and ff) were killed by the kernel's
-out-of-memory handler, because other whole-macro simulations ran on the
-machine beside it, and signoff counts a run that gives no value as an error.
-With access_time unmeasured, the replica_load_long_access fault could show
-nothing either. The same runs passed in the CI run of that commit above, and `signoff sim`
-of the read at tt, ss and ff in that clone, run alone afterwards, gave the CI
-run's figures again (3.052 ns at ss). The row
-ci_wall_time, added to `signoff/pending` after that commit, would also keep a
-release open. A whole-macro
-ngspice run takes about 2.4 GB, so a release run needs the machine to itself.
+The macro's run met 33 of 33 rows in 42.9 minutes and caught 4 of 4 faults
+in 14.7 minutes. No release is cut from it, because the project's own row
+ci_wall_time still stands in `signoff/pending` with one recorded attempt,
+and signoff does not judge that row. The release run at commit c2e4e31
+before it ended in SIGNOFF FAIL for sram64x4, because the kernel's
+out-of-memory handler killed four of its ngspice runs while other
+whole-macro simulations ran beside it. A whole-macro ngspice run takes about
+2.4 GB, so a release run needs the machine to itself.
 
 ## Trimming the offset
 
