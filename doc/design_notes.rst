@@ -561,7 +561,12 @@ terminal voltages move less than the tolerances, brought the load to 92 s
 and the transient to 146 s. Gear in place of the trapezoidal rule took 250 s
 on the same 600 ns, because it took 5446 time points.
 
-Each deck that takes the bypass was checked with and without it:
+Each deck that takes the bypass was checked with and without it, on copies
+of commit 185623d (sense_columns extracted, the sequencer routed with its
+clkbuf_8 tree, the rest schematic). In the trim rows and the rows at tt the
+copy gave the bypass to every deck through signoff's spice options. In the
+rows at ss and in the trimrange and testmode rows it took the bypass deck by
+deck, as committed.
 
 .. list-table::
    :header-rows: 1
