@@ -58,7 +58,7 @@ seqbench:
 	$(PYTHON) tb/run.py bench
 
 # Run each block's shortest bench at the crossings, outside CI
-CROSSINGS := ss_hot,ff_cold,sf_cold,fs_hot,ss_low_rc,ff_high_rc
+CROSSINGS := ss_hot,ff_cold,sf_cold,fs_hot,ff_low_hot,ss_low_rc,ff_high_rc
 CROSSING_BENCHES := read bitline disturb testmode cell trimrange wellcurrent standby
 JOBS ?= 8
 

@@ -5,7 +5,8 @@ Crossings
 The locked corners pair slow transistors with low supply and cold, and fast
 transistors with high supply and heat. The crossings below pair them the
 other way, and set the passives against the transistors. Each block's
-shortest bench runs once at each crossing, outside CI.
+shortest bench runs once at each crossing, outside CI. ff_low_hot is the
+specification's fast and hot corner at low supply.
 
 .. list-table::
    :header-rows: 1
@@ -35,6 +36,11 @@ shortest bench runs once at each crossing, outside CI.
      - 1.98 V
      - 85 C
      - typical
+   * - ff_low_hot
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
    * - ss_low_rc
      - ss
      - 1.62 V
@@ -49,7 +55,7 @@ shortest bench runs once at each crossing, outside CI.
 You run them with ``make crossings`` (``JOBS`` sets the parallel runs). It
 calls ``signoff sim crossings/sram64x4.toml`` with the read, bitline,
 disturb, testmode, cell, trimrange, wellcurrent and standby benches at the
-six crossings, and leaves the figures in ``build/crossings/spec/table.md``
+seven crossings, and leaves the figures in ``build/crossings/spec/table.md``
 and ``values.csv``. The limits are those of the sign-off configuration.
 
 Figures
@@ -366,6 +372,75 @@ circuits are those above (``signoff sim crossings/sram64x4.toml standby
 string draws 2.33 uA. The standby figures at every crossing are the
 schematic's to the last digit, because sense_columns draws no current with
 sae low.
+
+Fast and hot at low supply
+--------------------------
+
+ff_low_hot was added after the other six. Every bench of ``make crossings``
+ran there once with sense_columns extracted from its layout (capacitance
+only), the sequencer as routed with its wire loads, and the other blocks as
+schematics, on the circuits of commit 1ab0bf1 (``signoff sim
+crossings/sram64x4.toml read bitline disturb testmode cell trimrange
+wellcurrent standby --corner ff_low_hot -j 1``, 20.8 minutes of wall time
+and 20.7 CPU minutes). Every row was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_low_hot
+   * - access_time (ns)
+     - at most 6
+     - 2.110
+   * - bitline_differential (mV)
+     - at least 50
+     - 767
+   * - q_glitch (% of vdd)
+     - at most 10
+     - 0.040
+   * - well_skew (mV)
+     - at most 7
+     - 4.67
+   * - write_disturb (errors)
+     - 0
+     - 0
+   * - test_mode_decisions, test_mode_readback (errors)
+     - 0
+     - 0
+   * - test_mode_tester_current (uA)
+     - at most 2
+     - 0.45
+   * - trim_range_positive (mV)
+     - at least 30
+     - 33.9
+   * - trim_range_negative (mV)
+     - at most -30
+     - -34.1
+   * - trim_step (mV)
+     - at most 8
+     - 5.00
+   * - well_current, largest amplifier (nA)
+     - at most 1000
+     - 0.24
+   * - standby_current (uA)
+     - at most 10 (stretch)
+     - 5.25
+   * - cell read SNM (mV), 30 samples
+     - at least 100, sigma/mean at most 0.25
+     - 294 to 355, 0.058
+   * - cell write margin (mV), 30 samples
+     - sigma/mean at most 0.25
+     - 464 to 622, 0.076
+   * - cell read flips, write failures
+     - 0
+     - 0
+
+The low supply sets the read here, so the access (2.110 ns) lies between
+that at ff (1.609 ns) and at fs (2.534 ns) in the CI run of commit 52458b2,
+and the trim range (33.9 mV) is close to that at ss (33.06 mV), because the
+ratiometric taps scale with vdd. The standby current is 5.25 uA, of which the
+trim string draws 2.04 uA and the periphery 2.52 uA.
 
 Failures
 --------

@@ -36,55 +36,6 @@ sky130_fd_sc_hd cells by the OpenROAD flow.
  +---------------------------+
 ```
 
-## Getting started
-
-You need the chip image of this project's machines: ngspice 45, Yosys with
-read_slang, Icarus Verilog, OpenROAD and OpenSTA with the OpenROAD flow
-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, a Python with
-the klayout module (`$PYTHON_EXE`), and `signoff`, the project's sign-off
-command. `signoff` judges every bench against the
-specification's limits, and only a run whose last line is `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list in `signoff/pending`.
-
-```
-python3 -m pip install -r requirements.txt && make all
-make test
-```
-
-The first command installs the Python test runner and plotting packages,
-places and routes the sequencer and writes its routed netlist with its wire
-loads into `build/sequencer.spice`, regenerates the array and stimulus files under `build/`, and draws the sense
-amplifiers into `build/gds/sense_columns.gds` (`make layout`). The second runs
-the pytest tests, then `signoff run` on each configuration in `signoff/`, then
-prints the open items. `make sim` runs the march at the typical corner alone.
-`make model-params` rewrites the real-number model's typical parameters
-(`model/tt.params`) from the model bench at tt, and `make model-sweep` writes
-the model's tables under `doc/tables/` (Real-number model, under `doc/`).
-
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| clk | input | clock, rising edge |
-| rst_n | input | asynchronous reset of the sequencer, active low |
-| ce | input | cycle enable |
-| we | input | write when high, read when low |
-| addr[5:0] | input | word address (addr[3:0] row, addr[5:4] column group) |
-| din[3:0] | input | write data |
-| q[3:0] | output | read data, held until the next read |
-| trim_en | input | connects the trim string to vdd |
-| trim[15:0] | input | static trim, trim[4i+3] sign and trim[4i+2:4i] code of amplifier i |
-| test_en | input | test mode |
-| ta_p, ta_n | analog | tester inputs onto every amplifier in test mode, held at vdd - 50 mV (the read common mode) while trimming |
-| vdd, vss | supply | 1.8 V and ground |
-
-Inputs are captured in latches that are transparent while clk is low, so they
-must be stable before the rising edge, and they may change at any time while
-clk is high. Bit b of a word is stored in column 4b + addr[5:4] of row
-addr[3:0], so a word of all zeros next to a word of all ones forms the
-physical checkerboard.
-
 ## Results
 
 The Datasheet (under `doc/`) gives the pins, cycles, currents and trim
@@ -206,6 +157,55 @@ before it ended in SIGNOFF FAIL for sram64x4, because the kernel's
 out-of-memory handler killed four of its ngspice runs while other
 whole-macro simulations ran beside it. A whole-macro ngspice run takes about
 2.4 GB, so a release run needs the machine to itself.
+
+## Getting started
+
+You need the chip image of this project's machines: ngspice 45, Yosys with
+read_slang, Icarus Verilog, OpenROAD and OpenSTA with the OpenROAD flow
+scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, a Python with
+the klayout module (`$PYTHON_EXE`), and `signoff`, the project's sign-off
+command. `signoff` judges every bench against the
+specification's limits, and only a run whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list in `signoff/pending`.
+
+```
+python3 -m pip install -r requirements.txt && make all
+make test
+```
+
+The first command installs the Python test runner and plotting packages,
+places and routes the sequencer and writes its routed netlist with its wire
+loads into `build/sequencer.spice`, regenerates the array and stimulus files under `build/`, and draws the sense
+amplifiers into `build/gds/sense_columns.gds` (`make layout`). The second runs
+the pytest tests, then `signoff run` on each configuration in `signoff/`, then
+prints the open items. `make sim` runs the march at the typical corner alone.
+`make model-params` rewrites the real-number model's typical parameters
+(`model/tt.params`) from the model bench at tt, and `make model-sweep` writes
+the model's tables under `doc/tables/` (Real-number model, under `doc/`).
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | clock, rising edge |
+| rst_n | input | asynchronous reset of the sequencer, active low |
+| ce | input | cycle enable |
+| we | input | write when high, read when low |
+| addr[5:0] | input | word address (addr[3:0] row, addr[5:4] column group) |
+| din[3:0] | input | write data |
+| q[3:0] | output | read data, held until the next read |
+| trim_en | input | connects the trim string to vdd |
+| trim[15:0] | input | static trim, trim[4i+3] sign and trim[4i+2:4i] code of amplifier i |
+| test_en | input | test mode |
+| ta_p, ta_n | analog | tester inputs onto every amplifier in test mode, held at vdd - 50 mV (the read common mode) while trimming |
+| vdd, vss | supply | 1.8 V and ground |
+
+Inputs are captured in latches that are transparent while clk is low, so they
+must be stable before the rising edge, and they may change at any time while
+clk is high. Bit b of a word is stored in column 4b + addr[5:4] of row
+addr[3:0], so a word of all zeros next to a word of all ones forms the
+physical checkerboard.
 
 ## Trimming the offset
 
