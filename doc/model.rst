@@ -74,10 +74,10 @@ ta_p - ta_n. A write opens the wordline ``wclk_wl_en_ns`` plus
 Where the parameters come from
 ------------------------------
 
-``benches/model.py`` is a command bench of ``signoff/sram64x4.toml`` (bench
+``model/model.py`` is a command bench of ``signoff/sram64x4.toml`` (bench
 ``model``). At each corner it simulates the blocks below through signoff's
 header and netlist, with ``sense_columns`` as extracted from its layout, and
-turns the waveforms into parameters with ``benches/model_params.py``.
+turns the waveforms into parameters with ``model/model_params.py``.
 
 .. list-table::
    :header-rows: 1
