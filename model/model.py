@@ -5,7 +5,6 @@ import os
 import resource
 import subprocess
 import sys
-import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -28,12 +27,19 @@ AMPLIFIERS = 4
 FAR = stimulus.FAR
 OFFSET_SETTINGS = [(1, 7), (0, 0), (0, 4), (0, 7)]
 
-# Input splits of the path run, mV. Read k, from 0, gives amplifier i the size of index
-# (k + 2i) mod 6 with a sign that alternates from read to read, so every q toggles and
-# each size is seen with both signs.
-SPLIT_SIZES_MV = [40, 80, 150, 300, 600, 1000]
-PATH_READS = 6
+# Input splits of the path run (mV), a row a read and a column an amplifier. The signs
+# alternate from read to read, so every q toggles, and each of the six sizes is seen once
+# with each sign.
+PATH_SPLITS_MV = [
+    [40, -1000, 600, -150],
+    [-300, 150, -40, 300],
+    [1000, -80, 80, -600],
+]
 PATH_STEP = "20p"
+
+# The path run stops this long after the clock falls in its last read, once sae and rclk
+# have fallen.
+PATH_TAIL_NS = 2.0
 
 # The line run draws this current from each selected bitline, first to time the fall of
 # its data line and then, once the bitline is clamped below vss, to find the lowest level
@@ -45,6 +51,17 @@ CELL_WINDOW_NS = (2.5, 4.0)
 # The read bench's timed reads are those at cycles 4 and 7.
 TIMED_READS = (4, 7)
 READ_STOP_NS = 180
+
+# The transistor read keeps the two timed reads of the read bench, each right after a write
+# of the opposite value elsewhere, with the far word and q as the read bench leaves them.
+# q starts as B from an .ic of the output latches in place of the read bench's untimed read
+# of word 0, and the run stops when clk falls in the second timed read.
+TRANSISTOR_OPERATIONS = [
+    ("write", FAR, stimulus.A), ("write", 16, stimulus.B), ("read", FAR, None),
+    ("write", FAR, stimulus.B), ("write", 16, stimulus.A), ("read", FAR, None), ("idle", 0, None),
+]
+TRANSISTOR_TIMED_READS = (2, 5)
+TRANSISTOR_START_Q = stimulus.B
 
 VERILOG_SOURCES = ["model/stimulus_bench.sv", "model/sram64x4.sv", "rtl/sequencer.sv"]
 MODEL_LEVELS = {"{vdd}": 1, "0": 0}
@@ -93,19 +110,16 @@ def pin_sources(operations, trim):
 # Path run
 
 def path_operations():
-    return [("write", FAR, stimulus.A)] + [("read", FAR, None)] * PATH_READS + [("idle", 0, None)]
+    return [("write", FAR, stimulus.A)] + [("read", FAR, None)] * len(PATH_SPLITS_MV) + [("idle", 0, None)]
 
 
 def path_splits():
     """Input split (V) of each amplifier in each read of the path run."""
-    rows = []
-    for read in range(1, PATH_READS + 1):
-        row = []
-        for amplifier in range(AMPLIFIERS):
-            size = SPLIT_SIZES_MV[(read - 1 + 2 * amplifier) % len(SPLIT_SIZES_MV)] * 1e-3
-            row.append(size if (read + amplifier) % 2 else -size)
-        rows.append(row)
-    return rows
+    return [[1e-3 * split for split in row] for row in PATH_SPLITS_MV]
+
+
+def path_stop_ns():
+    return stimulus.edge(len(PATH_SPLITS_MV)) + stimulus.PERIOD_NS / 2 + PATH_TAIL_NS
 
 
 def split_sources(splits, vdd):
@@ -140,10 +154,10 @@ def path_run(folder, header, netlist, vdd):
     splits = path_splits()
     names = ["clk", "rclk", "wclk", "wl_en", "sae", "wl15"] + [f"{kind}{k}" for kind in ("out", "outb", "q")
                                                                for k in range(AMPLIFIERS)]
-    stop = stimulus.edge(len(operations) - 1)
+    stop = path_stop_ns()
     extra = (["", "* pins"] + pin_sources(operations, [(0, 0)] * AMPLIFIERS) + ["", "* input splits"]
              + split_sources(splits, vdd) + ["", "* output latches"] + latch_start(splits)
-             + ["", ".control", f"tran {PATH_STEP} {stop}n",
+             + ["", ".control", f"tran {PATH_STEP} {stop:g}n",
                 "wrdata model_path.txt " + " ".join(f"v({name})" for name in names), ".endc"])
     includes = [header, netlist, kit_cells(), os.path.join(ROOT, "build", "sequencer.spice")]
     deck = write_deck(folder, "model_path.sp", "* Read path blocks of the model bench", includes, extra)
@@ -340,25 +354,55 @@ def read_body():
     return kept
 
 
+def transistor_stimulus():
+    """The read bench's sources and array state for the timed reads alone, and q held at B."""
+    for cycle in TRANSISTOR_TIMED_READS:
+        if TRANSISTOR_OPERATIONS[cycle][0] != "read":
+            raise ModelError(f"cycle {cycle} of the transistor read is not a read")
+    text = stimulus.stimulus("Timed reads of the read stimulus", TRANSISTOR_OPERATIONS, stimulus.checkerboard,
+                             trim=stimulus.FULL_CODE)
+    lines = ["* output latches holding q"]
+    for bit, value in enumerate(TRANSISTOR_START_Q):
+        high, low = ("{vdd}", "0") if value else ("0", "{vdd}")
+        lines.append(f".ic v(xdut.xlatch{bit}.held)={high} v(xdut.xlatch{bit}.held_b)={low}")
+    return text + "\n".join(lines) + "\n"
+
+
+def transistor_stop_ns():
+    return stimulus.edge(TRANSISTOR_TIMED_READS[-1]) + stimulus.PERIOD_NS / 2
+
+
+def check_start_q(outputs, vdd, when):
+    """Each q at its starting value just before the first timed read."""
+    for bit, (wave, value) in enumerate(zip(outputs, TRANSISTOR_START_Q)):
+        level = mp.value_at(wave, when)
+        if abs(level - value * vdd) > 0.1 * vdd:
+            raise ModelError(f"q{bit} is {level:.3f} V before the first timed read, not {value}")
+
+
 def transistor_read(folder, header, netlist, vdd):
     top = os.path.join(folder, "model_top.spice")
     with open(top, "w") as handle:
         handle.write("\n".join(["* sram64x4 top level, taken from spice/sram64x4.spice"] + top_level()) + "\n")
+    sources = os.path.join(folder, "model_read_stimulus.spice")
+    with open(sources, "w") as handle:
+        handle.write(transistor_stimulus())
     includes = [header, netlist, kit_cells(), os.path.join(ROOT, "spice", "bitcell_array.spice"),
-                os.path.join(ROOT, "build", "sequencer.spice"), top,
-                os.path.join(BENCHES, "read_stimulus.spice")]
+                os.path.join(ROOT, "build", "sequencer.spice"), top, sources]
     names = ["clk", "q0", "q1", "q2", "q3", "xdut.sae"] + [f"xdut.{line}{k}" for line in ("dl", "dlb")
                                                           for k in range(AMPLIFIERS)]
     deck = os.path.join(folder, "model_read.sp")
     lines = (["* sram64x4 read access for the model bench", ".options klu"]
              + [f".include {path}" for path in includes] + read_body()
-             + ["", ".control", "save " + " ".join(f"v({name})" for name in names), f"tran 0.1n {READ_STOP_NS}n",
+             + ["", ".control", "save " + " ".join(f"v({name})" for name in names),
+                f"tran 0.1n {transistor_stop_ns():g}n",
                 "wrdata model_read.txt " + " ".join(f"v({name})" for name in names), ".endc", ".end", ""])
     with open(deck, "w") as handle:
         handle.write("\n".join(lines))
     run_ngspice(deck, ["model_read.txt"])
     waves = mp.read_wrdata(os.path.join(folder, "model_read.txt"), names)
-    edges = [(stimulus.edge(cycle) - 1) * 1e-9 for cycle in TIMED_READS]
+    edges = [(stimulus.edge(cycle) - 1) * 1e-9 for cycle in TRANSISTOR_TIMED_READS]
+    check_start_q([waves[f"q{k}"] for k in range(AMPLIFIERS)], vdd, edges[0])
 
     # The data-line split at sae, for comparison with the model's line equation
     splits = []
@@ -373,18 +417,24 @@ def transistor_read(folder, header, netlist, vdd):
 # Bench
 
 def block_params(folder, header, netlist, vdd, corner):
+    start = cpu_seconds()
     current, capacitances, floor, taps = line_run(folder, header, netlist, vdd)
+    progress(f"{corner}: line run {cpu_seconds() - start:.1f} s CPU")
     capacitance = sum(capacitances) / len(capacitances)
     progress(f"{corner}: cell current {1e6 * current:.2f} uA, line capacitance {1e15 * capacitance:.2f} fF "
              f"({1e15 * min(capacitances):.2f} to {1e15 * max(capacitances):.2f}), line floor {1e3 * floor:.1f} mV, taps "
              + " ".join(f"{1e3 * taps[code]:.1f}" for code in range(1, 8)) + " mV")
 
+    start = cpu_seconds()
     offsets, cycles = offset_run(folder, header, netlist, vdd)
+    progress(f"{corner}: offset run {cpu_seconds() - start:.1f} s CPU")
     progress(f"{corner}: offsets " + ", ".join(f"{setting} {1e3 * value:+.2f} mV" for setting, value in offsets.items())
              + f" ({cycles} slice cycles)")
     own, positive, negative, curvature = mp.body_effect(offsets, taps)
 
+    start = cpu_seconds()
     delays, points, latch = path_run(folder, header, netlist, vdd)
+    progress(f"{corner}: path run {cpu_seconds() - start:.1f} s CPU")
     progress(f"{corner}: " + ", ".join(f"{name} {value:.4f}" for name, value in delays.items()))
     t0, tau, v1 = mp.fit_resolution([(abs(split - own), spent) for split, spent in points])
     progress(f"{corner}: resolution t0 {t0:.4f} ns, tau {tau:.4f} ns, v1 {1e3 * v1:.1f} mV over {len(points)} decisions")
@@ -416,7 +466,6 @@ def main():
         if not os.path.isfile(path):
             raise ModelError(f"no file {path}")
     os.makedirs(folder, exist_ok=True)
-    start = time.process_time()
 
     # Block runs and parameters
     values = block_params(folder, header, netlist, vdd, corner)
@@ -424,26 +473,31 @@ def main():
     title = (f"Generated by python3 model/model.py at corner {corner}: "
              f"process {setting('SIGNOFF_PROCESS')}, {vdd:g} V, {setting('SIGNOFF_TEMP')} C")
     mp.write_params(params, values, title)
-    blocks_cpu = time.process_time() - start + children_cpu()
-    progress(f"{corner}: parameters in {params}, {blocks_cpu:.1f} s CPU")
+    progress(f"{corner}: parameters in {params}, {cpu_seconds():.1f} s CPU since the start")
 
     # Model on the read pattern
+    start = cpu_seconds()
     access = read_pattern_access(folder, params)
+    progress(f"{corner}: model compile and run {cpu_seconds() - start:.1f} s CPU")
     report("access_ns", access)
     if options.model_only:
         return
 
     # Transistor read
     progress(f"{corner}: transistor read")
+    start = cpu_seconds()
     transistor = transistor_read(folder, header, netlist, vdd)
+    progress(f"{corner}: transistor read {cpu_seconds() - start:.1f} s CPU")
     report("access_error_pct", 100 * (access - transistor) / transistor)
     report("transistor_access_ns", transistor)
-    progress(f"{corner}: {time.process_time() - start + children_cpu():.1f} s CPU")
+    progress(f"{corner}: {cpu_seconds():.1f} s CPU since the start")
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def cpu_seconds():
+    """User and system time of this process and its finished children, ngspice runs included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":

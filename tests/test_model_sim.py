@@ -141,3 +141,47 @@ def test_transistor_deck_parts():
     assert any(line.startswith(".option method=gear") for line in body)
     assert not any(line.split()[:1] in ([".meas"], [".tran"], [".save"], [".include"]) for line in body)
     assert not any(line.startswith("+ v(xdut.pwa0)") for line in body)
+
+
+def test_path_splits_cover_each_size_with_both_signs():
+    print("checking the path run's splits: every q toggles, each size once with each sign")
+    splits = model.path_splits()
+    assert len(splits) == 3 and all(len(row) == model.AMPLIFIERS for row in splits)
+    assert splits[0][0] == pytest.approx(0.04) and splits[0][1] == pytest.approx(-1.0)
+    for earlier, later in zip(splits, splits[1:]):
+        assert all((a > 0) != (b > 0) for a, b in zip(earlier, later))
+    positive = sorted(round(1e3 * split) for row in splits for split in row if split > 0)
+    negative = sorted(round(-1e3 * split) for row in splits for split in row if split < 0)
+    assert positive == negative == [40, 80, 150, 300, 600, 1000]
+    assert model.path_stop_ns() == pytest.approx(stimulus.edge(3) + 12.0)
+
+
+def test_transistor_stimulus_keeps_the_timed_reads():
+    print("checking the transistor read's stimulus: the read bench's sources, q held at B")
+    operations = model.TRANSISTOR_OPERATIONS
+    full = stimulus.read_operations()
+    for mine, theirs in zip(model.TRANSISTOR_TIMED_READS, model.TIMED_READS):
+        assert operations[mine] == full[theirs]
+        assert operations[mine - 1] == full[theirs - 1]
+    assert operations[model.TRANSISTOR_TIMED_READS[0] - 2] == full[model.TIMED_READS[0] - 4]
+    text = model.transistor_stimulus()
+    assert ".ic v(xdut.xlatch0.held)={vdd} v(xdut.xlatch0.held_b)=0" in text
+    assert ".ic v(xdut.xlatch1.held)=0 v(xdut.xlatch1.held_b)={vdd}" in text
+    assert ".ic v(xdut.xarray.xcell_15_3.q)=0" in text
+    assert "xbuffer_clk source_clk 0 0 vio vio clk sky130_fd_sc_hd__buf_2" in text
+    assert model.transistor_stop_ns() == pytest.approx(stimulus.edge(5) + 10.0)
+
+
+def test_start_q_checked():
+    print("checking that q must hold B before the first timed read")
+    times = [0.0, 60e-9]
+    held = [(times, [1.8, 1.8]), (times, [0.0, 0.0]), (times, [1.8, 1.8]), (times, [0.0, 0.0])]
+    model.check_start_q(held, 1.8, 59e-9)
+    swapped = [held[1], held[0], held[2], held[3]]
+    with pytest.raises(ModelError):
+        model.check_start_q(swapped, 1.8, 59e-9)
+    middle = [(times, [0.9, 0.9])] + held[1:]
+    with pytest.raises(ModelError):
+        model.check_start_q(middle, 1.8, 59e-9)
+    with pytest.raises(ModelError):
+        model.check_start_q(held, 1.8, 80e-9)
