@@ -91,10 +91,10 @@ turns the waveforms into parameters with ``model/model_params.py``.
        the column mux and precharge as clock loads, the four amplifiers with
        each input split behind 5 kOhm and 8 fF, the trim string and well
        switches at code 0, and the output latches with the read bench's
-       q loads. One write, then six reads with splits from 40 mV to 1 V of
-       both signs, every q toggling.
+       q loads. One write, then three reads with splits from 40 mV to 1 V,
+       each of the six sizes once with each sign, every q toggling.
      - clk to rclk, the timer delays and write pulse, the decoder delay, the
-       resolution law (least squares over 24 decisions) and the latch delays
+       resolution law (least squares over 12 decisions) and the latch delays
        (medians)
    * - line
      - The selected column of each bit (16 cells and wire), its precharge,
@@ -110,19 +110,44 @@ turns the waveforms into parameters with ``model/model_params.py``.
      - own offset, the slopes of each sign and the curvature
 
 The model then runs the read bench's pattern in Icarus, and the bench runs the
-read itself on the whole macro (the read bench's circuit and stimulus, KLU and
-gear, stopped after the second timed read). Both access times are the worst
-bit over the two timed reads, from 50 % of clk to 50 % of q. The bench prints
-``access_ns`` (the model's), ``transistor_access_ns`` and
-``access_error_pct``, and takes about 2.5 minutes of CPU for the blocks and
-2 minutes for the transistor read at one corner.
+two timed reads of that pattern on the whole macro with the read bench's
+circuit, sources, array contents and solver settings (KLU and gear). Each
+timed read of the far word follows a write of the opposite value to word 16,
+as in the read bench. The read bench's first write of word 0 and its untimed
+read, which only set q, are left out. An initial condition on the output
+latches starts q at the value that the untimed read leaves (q0 and q2 high),
+and the bench checks q just before the first timed read. The run stops when clk falls in the second
+timed read.
+
+Both access times are the worst bit over the two timed reads, from 50 % of
+clk to 50 % of q. The bench prints ``access_ns`` (the model's),
+``transistor_access_ns`` and ``access_error_pct``, and reports the CPU time of
+each part as it goes. At one corner it takes about 3 minutes of CPU in all,
+and the transistor read takes about 2.4 GB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - CPU at tt (s)
+   * - line run
+     - 7
+   * - offset run
+     - 43
+   * - path run
+     - 60
+   * - model compile and run
+     - 0.2
+   * - transistor read
+     - 73
 
 Agreement
 ---------
 
 These figures come from ``signoff sim signoff/sram64x4.toml model`` at each
-corner, with ``sense_columns`` extracted from its layout. The row
-model_agreement allows 10 %.
+corner at commit 7f71d9f, with ``sense_columns`` extracted from its layout, the
+sequencer as routed and the rest as schematic. The model's split is its
+line equation at sae. The row model_agreement allows 10 %.
 
 .. list-table::
    :header-rows: 1
@@ -134,35 +159,35 @@ model_agreement allows 10 %.
      - Split at sae, model (mV)
      - Split at sae, transistors (mV)
    * - tt
-     - 1.873
-     - 1.857
-     - +0.82
+     - 2.060
+     - 2.077
+     - -0.84
      - 1138
-     - 833
+     - 843 to 848
    * - ss
-     - 2.733
-     - 2.751
-     - -0.65
+     - 3.041
+     - 3.079
+     - -1.26
      - 774
-     - 559 to 568
+     - 571 to 573
    * - ff
-     - 1.454
-     - 1.431
-     - +1.56
+     - 1.602
+     - 1.622
+     - -1.21
      - 1483
-     - 1039 to 1043
+     - 1060 to 1074
    * - sf
-     - 1.661
-     - 1.634
-     - +1.67
+     - 1.844
+     - 1.829
+     - +0.78
      - 1312
-     - 983 to 985
+     - 955 to 969
    * - fs
-     - 2.329
-     - 2.325
-     - +0.17
+     - 2.506
+     - 2.546
+     - -1.57
      - 942
-     - 710 to 712
+     - 702 to 703
 
 Tables
 ------
@@ -180,7 +205,7 @@ tables under ``doc/tables/``, each headed by the command that made it:
 Limits of the model
 -------------------
 
-The model's data-line split at sae is 33 % to 42 % above the transistors',
+The model's data-line split at sae is 34 % to 40 % above the transistors',
 because the cell current is taken with its bitline at vdd and the wordline as
 fully open from its 50 % point. At these splits the amplifier is close to its
 fastest, so the access time moves by less than 1 %.

@@ -54,8 +54,10 @@ READ_STOP_NS = 180
 
 # The transistor read keeps the two timed reads of the read bench, each right after a write
 # of the opposite value elsewhere, with the far word and q as the read bench leaves them.
-# q starts as B from an .ic of the output latches in place of the read bench's untimed read
-# of word 0, and the run stops when clk falls in the second timed read.
+# q starts as B from an .ic of the output latches in place of the read bench's write and
+# untimed read of word 0, and the run stops when clk falls in the second timed read. The
+# timed reads come 40 ns earlier than in the read bench, and their access is 3 to 13 ps
+# longer (design notes, Model bench cut for the CI budget).
 TRANSISTOR_OPERATIONS = [
     ("write", FAR, stimulus.A), ("write", 16, stimulus.B), ("read", FAR, None),
     ("write", FAR, stimulus.B), ("write", 16, stimulus.A), ("read", FAR, None), ("idle", 0, None),
