@@ -37,8 +37,10 @@ PATH_SPLITS_MV = [
 ]
 PATH_STEP = "20p"
 
-# The path run stops this long after the clock falls in its last read, once sae and rclk
-# have fallen.
+# The path run's cycles come this much earlier than the macro benches' cycles, after the
+# same reset, and the run stops PATH_TAIL_NS after the clock falls in its last read, once
+# sae and rclk have fallen.
+PATH_ADVANCE_NS = 10.0
 PATH_TAIL_NS = 2.0
 
 # The line run draws this current from each selected bitline, first to time the fall of
@@ -54,15 +56,16 @@ READ_STOP_NS = 180
 
 # The transistor read keeps the two timed reads of the read bench, each right after a write
 # of the opposite value elsewhere, with the far word and q as the read bench leaves them.
-# q starts as B from an .ic of the output latches in place of the read bench's write and
-# untimed read of word 0, and the run stops when clk falls in the second timed read. The
-# timed reads come 40 ns earlier than in the read bench, and their access is 3 to 13 ps
-# longer (design notes, Model bench cut for the CI budget).
+# The far word starts as A and q as B from .ic lines, in place of the read bench's first
+# three cycles, and the run stops when clk falls in the second timed read. The timed reads
+# come 60 ns earlier than in the read bench, after one read fewer, and their access is a
+# few ps longer (design notes, Model bench cut for the CI budget).
 TRANSISTOR_OPERATIONS = [
-    ("write", FAR, stimulus.A), ("write", 16, stimulus.B), ("read", FAR, None),
+    ("write", 16, stimulus.B), ("read", FAR, None),
     ("write", FAR, stimulus.B), ("write", 16, stimulus.A), ("read", FAR, None), ("idle", 0, None),
 ]
-TRANSISTOR_TIMED_READS = (2, 5)
+TRANSISTOR_TIMED_READS = (1, 4)
+TRANSISTOR_START_WORD = stimulus.A
 TRANSISTOR_START_Q = stimulus.B
 
 VERILOG_SOURCES = ["model/stimulus_bench.sv", "model/sram64x4.sv", "rtl/sequencer.sv"]
@@ -100,11 +103,16 @@ def write_deck(folder, body, title, includes, extra):
     return deck
 
 
-def pin_sources(operations, trim):
+def advanced(points, shift):
+    """PWL points with every change after the reset release moved earlier by shift (ns)."""
+    return [(when - shift if when > stimulus.RESET_RELEASE_NS else when, level) for when, level in points]
+
+
+def pin_sources(operations, trim, shift=0.0):
     """PWL sources and kit buffers of the macro pins, from the macro benches' generator."""
     lines = []
     for name, points in stimulus.pins(operations, trim).items():
-        lines.append(f"v_{name} source_{name} 0 {stimulus.pwl(points)}")
+        lines.append(f"v_{name} source_{name} 0 {stimulus.pwl(advanced(points, shift))}")
         lines.append(f"xbuffer_{name} source_{name} 0 0 vio vio {name} sky130_fd_sc_hd__buf_2")
     return lines
 
@@ -120,8 +128,12 @@ def path_splits():
     return [[1e-3 * split for split in row] for row in PATH_SPLITS_MV]
 
 
+def path_edge(cycle):
+    return stimulus.edge(cycle) - PATH_ADVANCE_NS
+
+
 def path_stop_ns():
-    return stimulus.edge(len(PATH_SPLITS_MV)) + stimulus.PERIOD_NS / 2 + PATH_TAIL_NS
+    return path_edge(len(PATH_SPLITS_MV)) + stimulus.PERIOD_NS / 2 + PATH_TAIL_NS
 
 
 def split_sources(splits, vdd):
@@ -133,7 +145,7 @@ def split_sources(splits, vdd):
             for read, row in enumerate(splits, 1):
                 split = row[amplifier]
                 level = vdd - abs(split) if (split > 0) == (sign > 0) else vdd
-                points.append((stimulus.edge(read) - 8.0, level))
+                points.append((path_edge(read) - 8.0, level))
             text, last = [f"0 {vdd:.6g}"], vdd
             for when, level in points[1:]:
                 text.append(f"{when:g}n {last:.6g} {when + 0.2:g}n {level:.6g}")
@@ -157,8 +169,8 @@ def path_run(folder, header, netlist, vdd):
     names = ["clk", "rclk", "wclk", "wl_en", "sae", "wl15"] + [f"{kind}{k}" for kind in ("out", "outb", "q")
                                                                for k in range(AMPLIFIERS)]
     stop = path_stop_ns()
-    extra = (["", "* pins"] + pin_sources(operations, [(0, 0)] * AMPLIFIERS) + ["", "* input splits"]
-             + split_sources(splits, vdd) + ["", "* output latches"] + latch_start(splits)
+    pins = pin_sources(operations, [(0, 0)] * AMPLIFIERS, PATH_ADVANCE_NS)
+    extra = (["", "* pins"] + pins + ["", "* input splits"] + split_sources(splits, vdd) + ["", "* output latches"] + latch_start(splits)
              + ["", ".control", f"tran {PATH_STEP} {stop:g}n",
                 "wrdata model_path.txt " + " ".join(f"v({name})" for name in names), ".endc"])
     includes = [header, netlist, kit_cells(), os.path.join(ROOT, "build", "sequencer.spice")]
@@ -168,8 +180,8 @@ def path_run(folder, header, netlist, vdd):
     waves["wl"] = waves["wl15"]
 
     # Each cycle is measured from 1 ns before its clock edge
-    reads = [(stimulus.edge(k) - 1) * 1e-9 for k, op in enumerate(operations) if op[0] == "read"]
-    writes = [(stimulus.edge(k) - 1) * 1e-9 for k, op in enumerate(operations) if op[0] == "write"]
+    reads = [(path_edge(k) - 1) * 1e-9 for k, op in enumerate(operations) if op[0] == "read"]
+    writes = [(path_edge(k) - 1) * 1e-9 for k, op in enumerate(operations) if op[0] == "write"]
     delays = mp.timer_delays(waves, vdd, reads, writes)
     points, latch = mp.decisions(waves, vdd, reads, splits)
     return delays, points, latch
@@ -356,12 +368,16 @@ def read_body():
     return kept
 
 
+def transistor_contents(word):
+    return list(TRANSISTOR_START_WORD) if word == FAR else stimulus.checkerboard(word)
+
+
 def transistor_stimulus():
     """The read bench's sources and array state for the timed reads alone, and q held at B."""
     for cycle in TRANSISTOR_TIMED_READS:
         if TRANSISTOR_OPERATIONS[cycle][0] != "read":
             raise ModelError(f"cycle {cycle} of the transistor read is not a read")
-    text = stimulus.stimulus("Timed reads of the read stimulus", TRANSISTOR_OPERATIONS, stimulus.checkerboard,
+    text = stimulus.stimulus("Timed reads of the read stimulus", TRANSISTOR_OPERATIONS, transistor_contents,
                              trim=stimulus.FULL_CODE)
     lines = ["* output latches holding q"]
     for bit, value in enumerate(TRANSISTOR_START_Q):

@@ -153,23 +153,38 @@ def test_path_splits_cover_each_size_with_both_signs():
     positive = sorted(round(1e3 * split) for row in splits for split in row if split > 0)
     negative = sorted(round(-1e3 * split) for row in splits for split in row if split < 0)
     assert positive == negative == [40, 80, 150, 300, 600, 1000]
-    assert model.path_stop_ns() == pytest.approx(stimulus.edge(3) + 12.0)
+    assert model.path_stop_ns() == pytest.approx(stimulus.edge(3) - 10.0 + 12.0)
+
+
+def test_path_pins_come_earlier_after_the_reset():
+    print("checking that the path run's pins move 10 ns earlier, and the reset does not")
+    points = [(0, "0"), (5, "{vdd}"), (20, "{vdd}"), (30.2, "0")]
+    assert model.advanced(points, 10.0) == [(0, "0"), (5, "{vdd}"), (10.0, "{vdd}"), (20.2, "0")]
+    lines = model.pin_sources([("write", 1, [1, 0, 1, 0]), ("read", 1, None), ("idle", 0, None)], [(0, 0)] * 4, 10.0)
+    clock = next(line for line in lines if line.startswith("v_clk "))
+    assert "10n 0 10.2n {vdd} 20n {vdd} 20.2n 0" in clock and " 30n 0 30.2n {vdd}" in clock
+    reset = next(line for line in lines if line.startswith("v_rst_n "))
+    assert "5n 0 5.2n {vdd}" in reset
+    split = next(line for line in model.split_sources(model.path_splits(), 1.8) if line.startswith("v_inn0 "))
+    assert "22n 1.8 22.2n 1.76" in split
 
 
 def test_transistor_stimulus_keeps_the_timed_reads():
-    print("checking the transistor read's stimulus: the read bench's sources, q held at B")
+    print("checking the transistor read's stimulus: the read bench's sources, far word at A, q at B")
     operations = model.TRANSISTOR_OPERATIONS
     full = stimulus.read_operations()
     for mine, theirs in zip(model.TRANSISTOR_TIMED_READS, model.TIMED_READS):
         assert operations[mine] == full[theirs]
         assert operations[mine - 1] == full[theirs - 1]
-    assert operations[model.TRANSISTOR_TIMED_READS[0] - 2] == full[model.TIMED_READS[0] - 4]
+    assert full[0] == ("write", model.FAR, model.TRANSISTOR_START_WORD)
     text = model.transistor_stimulus()
     assert ".ic v(xdut.xlatch0.held)={vdd} v(xdut.xlatch0.held_b)=0" in text
     assert ".ic v(xdut.xlatch1.held)=0 v(xdut.xlatch1.held_b)={vdd}" in text
     assert ".ic v(xdut.xarray.xcell_15_3.q)=0" in text
+    assert ".ic v(xdut.xarray.xcell_15_7.qb)=0" in text
+    assert ".ic v(xdut.xarray.xcell_15_6.qb)=0" in text
     assert "xbuffer_clk source_clk 0 0 vio vio clk sky130_fd_sc_hd__buf_2" in text
-    assert model.transistor_stop_ns() == pytest.approx(stimulus.edge(5) + 10.0)
+    assert model.transistor_stop_ns() == pytest.approx(stimulus.edge(4) + 10.0)
 
 
 def test_start_q_checked():
