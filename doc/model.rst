@@ -91,8 +91,9 @@ turns the waveforms into parameters with ``model/model_params.py``.
        the column mux and precharge as clock loads, the four amplifiers with
        each input split behind 5 kOhm and 8 fF, the trim string and well
        switches at code 0, and the output latches with the read bench's
-       q loads. One write, then three reads with splits from 40 mV to 1 V,
-       each of the six sizes once with each sign, every q toggling.
+       q loads. One write at 10 ns, then three reads with splits from
+       40 mV to 1 V, each of the six sizes once with each sign, every q
+       toggling.
      - clk to rclk, the timer delays and write pulse, the decoder delay, the
        resolution law (least squares over 12 decisions) and the latch delays
        (medians)
@@ -113,17 +114,19 @@ The model then runs the read bench's pattern in Icarus, and the bench runs the
 two timed reads of that pattern on the whole macro with the read bench's
 circuit, sources, array contents and solver settings (KLU and gear). Each
 timed read of the far word follows a write of the opposite value to word 16,
-as in the read bench. The read bench's first write of word 0 and its untimed
-read, which only set q, are left out. An initial condition on the output
-latches starts q at the value that the untimed read leaves (q0 and q2 high),
-and the bench checks q just before the first timed read. The run stops when clk falls in the second
-timed read.
+as in the read bench. The read bench's first three cycles, which write the
+far word and word 0 and read word 0 to set q, are left out. Initial
+conditions on the array and the output latches start the far word with
+bits 1 and 3 set and q with q0 and q2 high, as those cycles leave them, and
+the bench checks q just before the first timed read. The run stops when clk
+falls in the second timed read.
 
 Both access times are the worst bit over the two timed reads, from 50 % of
 clk to 50 % of q. The bench prints ``access_ns`` (the model's),
 ``transistor_access_ns`` and ``access_error_pct``, and reports the CPU time of
-each part as it goes. At one corner it takes about 3 minutes of CPU in all,
-and the transistor read takes about 2.4 GB.
+each part as it goes. At one corner it takes 2.7 to 3 minutes of CPU in all,
+and the transistor read takes about 2.4 GB. These are the parts at tt in the
+run at commit 7d4e34a.
 
 .. list-table::
    :header-rows: 1
@@ -131,21 +134,21 @@ and the transistor read takes about 2.4 GB.
    * - Part
      - CPU at tt (s)
    * - line run
-     - 7
+     - 6
    * - offset run
-     - 43
+     - 42
    * - path run
-     - 60
+     - 49
    * - model compile and run
      - 0.2
    * - transistor read
-     - 73
+     - 61
 
 Agreement
 ---------
 
 These figures come from ``signoff sim signoff/sram64x4.toml model`` at each
-corner at commit 7f71d9f, with ``sense_columns`` extracted from its layout, the
+corner at commit 7d4e34a, with ``sense_columns`` extracted from its layout, the
 sequencer as routed and the rest as schematic. The model's split is its
 line equation at sae. The row model_agreement allows 10 %.
 
@@ -160,10 +163,10 @@ line equation at sae. The row model_agreement allows 10 %.
      - Split at sae, transistors (mV)
    * - tt
      - 2.060
-     - 2.077
-     - -0.84
+     - 2.078
+     - -0.89
      - 1138
-     - 843 to 848
+     - 843 to 849
    * - ss
      - 3.041
      - 3.079
@@ -172,14 +175,14 @@ line equation at sae. The row model_agreement allows 10 %.
      - 571 to 573
    * - ff
      - 1.602
-     - 1.622
-     - -1.21
+     - 1.614
+     - -0.74
      - 1483
-     - 1060 to 1074
+     - 1060 to 1068
    * - sf
      - 1.844
-     - 1.829
-     - +0.78
+     - 1.830
+     - +0.72
      - 1312
      - 955 to 969
    * - fs

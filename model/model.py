@@ -58,8 +58,8 @@ READ_STOP_NS = 180
 # of the opposite value elsewhere, with the far word and q as the read bench leaves them.
 # The far word starts as A and q as B from .ic lines, in place of the read bench's first
 # three cycles, and the run stops when clk falls in the second timed read. The timed reads
-# come 60 ns earlier than in the read bench, after one read fewer, and their access is a
-# few ps longer (design notes, Model bench cut for the CI budget).
+# come 60 ns earlier than in the read bench, after one read fewer, and their access is 3 to
+# 12 ps longer (design notes, Model bench cut for the CI budget).
 TRANSISTOR_OPERATIONS = [
     ("write", 16, stimulus.B), ("read", FAR, None),
     ("write", FAR, stimulus.B), ("write", 16, stimulus.A), ("read", FAR, None), ("idle", 0, None),
