@@ -5,13 +5,14 @@ import os
 import resource
 import subprocess
 import sys
-import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-sys.path.insert(0, HERE)
+BENCHES = os.path.join(ROOT, "benches")
 sys.path.insert(0, os.path.join(ROOT, "trim"))
 sys.path.insert(0, os.path.join(ROOT, "spice"))
+sys.path.insert(0, BENCHES)
+sys.path.insert(0, HERE)
 
 import batch  # noqa: E402
 import bitcell_array  # noqa: E402
@@ -26,12 +27,21 @@ AMPLIFIERS = 4
 FAR = stimulus.FAR
 OFFSET_SETTINGS = [(1, 7), (0, 0), (0, 4), (0, 7)]
 
-# Input splits of the path run, mV. Read k, from 0, gives amplifier i the size of index
-# (k + 2i) mod 6 with a sign that alternates from read to read, so every q toggles and
-# each size is seen with both signs.
-SPLIT_SIZES_MV = [40, 80, 150, 300, 600, 1000]
-PATH_READS = 6
+# Input splits of the path run (mV), a row a read and a column an amplifier. The signs
+# alternate from read to read, so every q toggles, and each of the six sizes is seen once
+# with each sign.
+PATH_SPLITS_MV = [
+    [40, -1000, 600, -150],
+    [-300, 150, -40, 300],
+    [1000, -80, 80, -600],
+]
 PATH_STEP = "20p"
+
+# The path run's cycles come this much earlier than the macro benches' cycles, after the
+# same reset, and the run stops PATH_TAIL_NS after the clock falls in its last read, once
+# sae and rclk have fallen.
+PATH_ADVANCE_NS = 10.0
+PATH_TAIL_NS = 2.0
 
 # The line run draws this current from each selected bitline, first to time the fall of
 # its data line and then, once the bitline is clamped below vss, to find the lowest level
@@ -43,6 +53,20 @@ CELL_WINDOW_NS = (2.5, 4.0)
 # The read bench's timed reads are those at cycles 4 and 7.
 TIMED_READS = (4, 7)
 READ_STOP_NS = 180
+
+# The transistor read keeps the two timed reads of the read bench, each right after a write
+# of the opposite value elsewhere, with the far word and q as the read bench leaves them.
+# The far word starts as A and q as B from .ic lines, in place of the read bench's first
+# three cycles, and the run stops when clk falls in the second timed read. The timed reads
+# come 60 ns earlier than in the read bench, after one read fewer, and their access is 3 to
+# 12 ps longer (design notes, Model bench cut for the CI budget).
+TRANSISTOR_OPERATIONS = [
+    ("write", 16, stimulus.B), ("read", FAR, None),
+    ("write", FAR, stimulus.B), ("write", 16, stimulus.A), ("read", FAR, None), ("idle", 0, None),
+]
+TRANSISTOR_TIMED_READS = (1, 4)
+TRANSISTOR_START_WORD = stimulus.A
+TRANSISTOR_START_Q = stimulus.B
 
 VERILOG_SOURCES = ["model/stimulus_bench.sv", "model/sram64x4.sv", "rtl/sequencer.sv"]
 MODEL_LEVELS = {"{vdd}": 1, "0": 0}
@@ -79,11 +103,16 @@ def write_deck(folder, body, title, includes, extra):
     return deck
 
 
-def pin_sources(operations, trim):
+def advanced(points, shift):
+    """PWL points with every change after the reset release moved earlier by shift (ns)."""
+    return [(when - shift if when > stimulus.RESET_RELEASE_NS else when, level) for when, level in points]
+
+
+def pin_sources(operations, trim, shift=0.0):
     """PWL sources and kit buffers of the macro pins, from the macro benches' generator."""
     lines = []
     for name, points in stimulus.pins(operations, trim).items():
-        lines.append(f"v_{name} source_{name} 0 {stimulus.pwl(points)}")
+        lines.append(f"v_{name} source_{name} 0 {stimulus.pwl(advanced(points, shift))}")
         lines.append(f"xbuffer_{name} source_{name} 0 0 vio vio {name} sky130_fd_sc_hd__buf_2")
     return lines
 
@@ -91,19 +120,20 @@ def pin_sources(operations, trim):
 # Path run
 
 def path_operations():
-    return [("write", FAR, stimulus.A)] + [("read", FAR, None)] * PATH_READS + [("idle", 0, None)]
+    return [("write", FAR, stimulus.A)] + [("read", FAR, None)] * len(PATH_SPLITS_MV) + [("idle", 0, None)]
 
 
 def path_splits():
     """Input split (V) of each amplifier in each read of the path run."""
-    rows = []
-    for read in range(1, PATH_READS + 1):
-        row = []
-        for amplifier in range(AMPLIFIERS):
-            size = SPLIT_SIZES_MV[(read - 1 + 2 * amplifier) % len(SPLIT_SIZES_MV)] * 1e-3
-            row.append(size if (read + amplifier) % 2 else -size)
-        rows.append(row)
-    return rows
+    return [[1e-3 * split for split in row] for row in PATH_SPLITS_MV]
+
+
+def path_edge(cycle):
+    return stimulus.edge(cycle) - PATH_ADVANCE_NS
+
+
+def path_stop_ns():
+    return path_edge(len(PATH_SPLITS_MV)) + stimulus.PERIOD_NS / 2 + PATH_TAIL_NS
 
 
 def split_sources(splits, vdd):
@@ -115,7 +145,7 @@ def split_sources(splits, vdd):
             for read, row in enumerate(splits, 1):
                 split = row[amplifier]
                 level = vdd - abs(split) if (split > 0) == (sign > 0) else vdd
-                points.append((stimulus.edge(read) - 8.0, level))
+                points.append((path_edge(read) - 8.0, level))
             text, last = [f"0 {vdd:.6g}"], vdd
             for when, level in points[1:]:
                 text.append(f"{when:g}n {last:.6g} {when + 0.2:g}n {level:.6g}")
@@ -138,10 +168,10 @@ def path_run(folder, header, netlist, vdd):
     splits = path_splits()
     names = ["clk", "rclk", "wclk", "wl_en", "sae", "wl15"] + [f"{kind}{k}" for kind in ("out", "outb", "q")
                                                                for k in range(AMPLIFIERS)]
-    stop = stimulus.edge(len(operations) - 1)
-    extra = (["", "* pins"] + pin_sources(operations, [(0, 0)] * AMPLIFIERS) + ["", "* input splits"]
-             + split_sources(splits, vdd) + ["", "* output latches"] + latch_start(splits)
-             + ["", ".control", f"tran {PATH_STEP} {stop}n",
+    stop = path_stop_ns()
+    pins = pin_sources(operations, [(0, 0)] * AMPLIFIERS, PATH_ADVANCE_NS)
+    extra = (["", "* pins"] + pins + ["", "* input splits"] + split_sources(splits, vdd) + ["", "* output latches"] + latch_start(splits)
+             + ["", ".control", f"tran {PATH_STEP} {stop:g}n",
                 "wrdata model_path.txt " + " ".join(f"v({name})" for name in names), ".endc"])
     includes = [header, netlist, kit_cells(), os.path.join(ROOT, "build", "sequencer.spice")]
     deck = write_deck(folder, "model_path.sp", "* Read path blocks of the model bench", includes, extra)
@@ -150,8 +180,8 @@ def path_run(folder, header, netlist, vdd):
     waves["wl"] = waves["wl15"]
 
     # Each cycle is measured from 1 ns before its clock edge
-    reads = [(stimulus.edge(k) - 1) * 1e-9 for k, op in enumerate(operations) if op[0] == "read"]
-    writes = [(stimulus.edge(k) - 1) * 1e-9 for k, op in enumerate(operations) if op[0] == "write"]
+    reads = [(path_edge(k) - 1) * 1e-9 for k, op in enumerate(operations) if op[0] == "read"]
+    writes = [(path_edge(k) - 1) * 1e-9 for k, op in enumerate(operations) if op[0] == "write"]
     delays = mp.timer_delays(waves, vdd, reads, writes)
     points, latch = mp.decisions(waves, vdd, reads, splits)
     return delays, points, latch
@@ -325,7 +355,7 @@ def top_level():
 def read_body():
     """The read bench's circuit, without its includes, saves, transient and measures."""
     dropped = (".include", ".save", ".tran", ".meas", ".measure", ".end")
-    with open(os.path.join(HERE, "read.sp")) as handle:
+    with open(os.path.join(BENCHES, "read.sp")) as handle:
         lines = handle.read().splitlines()[1:]
     kept, dropping = [], False
     for line in lines:
@@ -338,25 +368,59 @@ def read_body():
     return kept
 
 
+def transistor_contents(word):
+    return list(TRANSISTOR_START_WORD) if word == FAR else stimulus.checkerboard(word)
+
+
+def transistor_stimulus():
+    """The read bench's sources and array state for the timed reads alone, and q held at B."""
+    for cycle in TRANSISTOR_TIMED_READS:
+        if TRANSISTOR_OPERATIONS[cycle][0] != "read":
+            raise ModelError(f"cycle {cycle} of the transistor read is not a read")
+    text = stimulus.stimulus("Timed reads of the read stimulus", TRANSISTOR_OPERATIONS, transistor_contents,
+                             trim=stimulus.FULL_CODE)
+    lines = ["* output latches holding q"]
+    for bit, value in enumerate(TRANSISTOR_START_Q):
+        high, low = ("{vdd}", "0") if value else ("0", "{vdd}")
+        lines.append(f".ic v(xdut.xlatch{bit}.held)={high} v(xdut.xlatch{bit}.held_b)={low}")
+    return text + "\n".join(lines) + "\n"
+
+
+def transistor_stop_ns():
+    return stimulus.edge(TRANSISTOR_TIMED_READS[-1]) + stimulus.PERIOD_NS / 2
+
+
+def check_start_q(outputs, vdd, when):
+    """Each q at its starting value just before the first timed read."""
+    for bit, (wave, value) in enumerate(zip(outputs, TRANSISTOR_START_Q)):
+        level = mp.value_at(wave, when)
+        if abs(level - value * vdd) > 0.1 * vdd:
+            raise ModelError(f"q{bit} is {level:.3f} V before the first timed read, not {value}")
+
+
 def transistor_read(folder, header, netlist, vdd):
     top = os.path.join(folder, "model_top.spice")
     with open(top, "w") as handle:
         handle.write("\n".join(["* sram64x4 top level, taken from spice/sram64x4.spice"] + top_level()) + "\n")
+    sources = os.path.join(folder, "model_read_stimulus.spice")
+    with open(sources, "w") as handle:
+        handle.write(transistor_stimulus())
     includes = [header, netlist, kit_cells(), os.path.join(ROOT, "spice", "bitcell_array.spice"),
-                os.path.join(ROOT, "build", "sequencer.spice"), top,
-                os.path.join(HERE, "read_stimulus.spice")]
+                os.path.join(ROOT, "build", "sequencer.spice"), top, sources]
     names = ["clk", "q0", "q1", "q2", "q3", "xdut.sae"] + [f"xdut.{line}{k}" for line in ("dl", "dlb")
                                                           for k in range(AMPLIFIERS)]
     deck = os.path.join(folder, "model_read.sp")
     lines = (["* sram64x4 read access for the model bench", ".options klu"]
              + [f".include {path}" for path in includes] + read_body()
-             + ["", ".control", "save " + " ".join(f"v({name})" for name in names), f"tran 0.1n {READ_STOP_NS}n",
+             + ["", ".control", "save " + " ".join(f"v({name})" for name in names),
+                f"tran 0.1n {transistor_stop_ns():g}n",
                 "wrdata model_read.txt " + " ".join(f"v({name})" for name in names), ".endc", ".end", ""])
     with open(deck, "w") as handle:
         handle.write("\n".join(lines))
     run_ngspice(deck, ["model_read.txt"])
     waves = mp.read_wrdata(os.path.join(folder, "model_read.txt"), names)
-    edges = [(stimulus.edge(cycle) - 1) * 1e-9 for cycle in TIMED_READS]
+    edges = [(stimulus.edge(cycle) - 1) * 1e-9 for cycle in TRANSISTOR_TIMED_READS]
+    check_start_q([waves[f"q{k}"] for k in range(AMPLIFIERS)], vdd, edges[0])
 
     # The data-line split at sae, for comparison with the model's line equation
     splits = []
@@ -371,18 +435,24 @@ def transistor_read(folder, header, netlist, vdd):
 # Bench
 
 def block_params(folder, header, netlist, vdd, corner):
+    start = cpu_seconds()
     current, capacitances, floor, taps = line_run(folder, header, netlist, vdd)
+    progress(f"{corner}: line run {cpu_seconds() - start:.1f} s CPU")
     capacitance = sum(capacitances) / len(capacitances)
     progress(f"{corner}: cell current {1e6 * current:.2f} uA, line capacitance {1e15 * capacitance:.2f} fF "
              f"({1e15 * min(capacitances):.2f} to {1e15 * max(capacitances):.2f}), line floor {1e3 * floor:.1f} mV, taps "
              + " ".join(f"{1e3 * taps[code]:.1f}" for code in range(1, 8)) + " mV")
 
+    start = cpu_seconds()
     offsets, cycles = offset_run(folder, header, netlist, vdd)
+    progress(f"{corner}: offset run {cpu_seconds() - start:.1f} s CPU")
     progress(f"{corner}: offsets " + ", ".join(f"{setting} {1e3 * value:+.2f} mV" for setting, value in offsets.items())
              + f" ({cycles} slice cycles)")
     own, positive, negative, curvature = mp.body_effect(offsets, taps)
 
+    start = cpu_seconds()
     delays, points, latch = path_run(folder, header, netlist, vdd)
+    progress(f"{corner}: path run {cpu_seconds() - start:.1f} s CPU")
     progress(f"{corner}: " + ", ".join(f"{name} {value:.4f}" for name, value in delays.items()))
     t0, tau, v1 = mp.fit_resolution([(abs(split - own), spent) for split, spent in points])
     progress(f"{corner}: resolution t0 {t0:.4f} ns, tau {tau:.4f} ns, v1 {1e3 * v1:.1f} mV over {len(points)} decisions")
@@ -414,34 +484,38 @@ def main():
         if not os.path.isfile(path):
             raise ModelError(f"no file {path}")
     os.makedirs(folder, exist_ok=True)
-    start = time.process_time()
 
     # Block runs and parameters
     values = block_params(folder, header, netlist, vdd, corner)
     params = os.path.join(folder, "model.params")
-    title = (f"Generated by python3 benches/model.py at corner {corner}: "
+    title = (f"Generated by python3 model/model.py at corner {corner}: "
              f"process {setting('SIGNOFF_PROCESS')}, {vdd:g} V, {setting('SIGNOFF_TEMP')} C")
     mp.write_params(params, values, title)
-    blocks_cpu = time.process_time() - start + children_cpu()
-    progress(f"{corner}: parameters in {params}, {blocks_cpu:.1f} s CPU")
+    progress(f"{corner}: parameters in {params}, {cpu_seconds():.1f} s CPU since the start")
 
     # Model on the read pattern
+    start = cpu_seconds()
     access = read_pattern_access(folder, params)
+    progress(f"{corner}: model compile and run {cpu_seconds() - start:.1f} s CPU")
     report("access_ns", access)
     if options.model_only:
         return
 
     # Transistor read
     progress(f"{corner}: transistor read")
+    start = cpu_seconds()
     transistor = transistor_read(folder, header, netlist, vdd)
+    progress(f"{corner}: transistor read {cpu_seconds() - start:.1f} s CPU")
     report("access_error_pct", 100 * (access - transistor) / transistor)
     report("transistor_access_ns", transistor)
-    progress(f"{corner}: {time.process_time() - start + children_cpu():.1f} s CPU")
+    progress(f"{corner}: {cpu_seconds():.1f} s CPU since the start")
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def cpu_seconds():
+    """User and system time of this process and its finished children, ngspice runs included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":
