@@ -121,6 +121,25 @@ def test_range_figures_known_answer():
     assert figures["shift_positive_mv"] == pytest.approx(35.0)
     assert figures["shift_negative_mv"] == pytest.approx(-35.0)
     assert figures["step_max_mv"] == pytest.approx(5.0)
+    assert figures["step_min_mv"] == pytest.approx(5.0)
+
+
+def test_smallest_step_in_both_orders():
+    print("checking the smallest signed step at either end")
+    first = search.range_figures(linear_offsets([3.5] + [5.0] * 13))
+    last = search.range_figures(linear_offsets([5.0] * 13 + [3.5]))
+    assert first["step_min_mv"] == pytest.approx(3.5)
+    assert last["step_min_mv"] == pytest.approx(3.5)
+    assert first["step_max_mv"] == pytest.approx(5.0)
+
+
+def test_smallest_step_of_a_reversed_trim_is_negative():
+    print("checking a trim whose sign runs backwards")
+    backwards = {setting: -value for setting, value in linear_offsets([5.0] * 14).items()}
+    figures = search.range_figures(backwards)
+    assert figures["step_min_mv"] == pytest.approx(-5.0)
+    assert figures["step_max_mv"] == pytest.approx(5.0)
+    assert figures["shift_positive_mv"] == pytest.approx(-35.0)
 
 
 def test_largest_step_in_both_orders():
@@ -135,6 +154,7 @@ def test_largest_step_counts_a_reversal():
     print("checking a step that goes the wrong way")
     figures = search.range_figures(linear_offsets([5.0] * 6 + [-9.0] + [5.0] * 7))
     assert figures["step_max_mv"] == pytest.approx(9.0)
+    assert figures["step_min_mv"] == pytest.approx(-9.0)
 
 
 def test_range_figures_missing_setting_fails():

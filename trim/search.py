@@ -173,7 +173,11 @@ def signed_steps(offsets):
 
 
 def range_figures(offsets_by_setting):
-    """Shift at each end and the largest step, from offsets keyed by (sign, code)."""
+    """Shift at each end, the largest step and the smallest signed step, from offsets keyed by (sign, code).
+
+    The smallest signed step is negative where the offset falls from one setting to the
+    next in signed order, which breaks the scan and the choice of the nearer setting.
+    """
     missing = [s for s in SETTINGS if s not in offsets_by_setting]
     if missing:
         raise SearchError(f"no offset at settings {missing}")
@@ -182,4 +186,5 @@ def range_figures(offsets_by_setting):
     steps = signed_steps(ordered)
     return {"shift_positive_mv": offsets_by_setting[(0, 7)] - zero,
             "shift_negative_mv": offsets_by_setting[(1, 7)] - zero,
-            "step_max_mv": max(abs(s) for s in steps)}
+            "step_max_mv": max(abs(s) for s in steps),
+            "step_min_mv": min(steps)}
