@@ -97,3 +97,133 @@ def test_warmup_covers_the_well_settling():
     assert slice_bench.warmup_evaluations(4) == 2
     for every in (1, 2, 4, 7):
         assert slice_bench.warmup_evaluations(every) * every * slice_bench.PERIOD_NS >= slice_bench.WARMUP_NS
+
+
+class FakeSession:
+    """Records commands and runs a transient to each stop in 0.5 ns steps, with out above outb."""
+
+    def __init__(self, overshoot=0.0):
+        self.commands = []
+        self.times = []
+        self.stop = None
+        self.overshoot = overshoot
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("stop when time >= "):
+            self.stop = float(text.split()[-1])
+        elif text.startswith("tran") or text == "resume":
+            if text.startswith("tran"):
+                self.times = [0.0]
+            end = self.stop + self.overshoot
+            while self.times[-1] + 0.5e-9 < end:
+                self.times.append(self.times[-1] + 0.5e-9)
+            self.times.append(end)
+        return []
+
+    def vector(self, name, start=0):
+        values = self.times if name == "time" else [1.8 if name.startswith("out") and "outb" not in name else 0.0
+                                                    for _ in self.times]
+        return values[start:]
+
+
+def fake_run(monkeypatch, session):
+    run = object.__new__(slice_bench.SliceRun)
+    run.vdd = 1.8
+    run.common = 1.75
+    run.session = session
+    run.settings = [(0, 0)] * slice_bench.AMPLIFIERS
+    run.cycles_run = 0
+    run.transients = 0
+    run.trim_changes = 0
+    sampled = []
+    original = slice_bench.decisions_at
+
+    def recording(times, out, outb, sample_times, split=0.05):
+        sampled.append([round(t * 1e9, 6) for t in sample_times])
+        return original(times, out, outb, sample_times, split)
+    monkeypatch.setattr(slice_bench, "decisions_at", recording)
+    return run, sampled
+
+
+def test_search_rounds_continue_one_transient(monkeypatch):
+    print("checking the sample times of a search that continues its transient")
+    session = FakeSession()
+    run, sampled = fake_run(monkeypatch, session)
+    evaluate = run.search_evaluation()
+    first = evaluate([1.0, 2.0, 3.0])
+    assert first == [[True] * 3] * slice_bench.AMPLIFIERS
+    assert sampled[0] == [169.5, 189.5, 209.5]
+    second = evaluate([2.5, 2.75])
+    assert len(second[0]) == 2
+    assert sampled[-1] == [229.5, 249.5]
+    assert sum(c.startswith("tran") for c in session.commands) == 1
+    assert session.commands.count("resume") == 1
+    assert run.cycles_run == 11 + 2
+    assert session.times[-1] == pytest.approx(251.999e-9)
+
+
+def test_search_every_fourth_cycle_samples_last_cycle_of_each_group(monkeypatch):
+    print("checking the sample times of a search with sae every fourth cycle")
+    run, sampled = fake_run(monkeypatch, FakeSession())
+    evaluate = run.search_evaluation(every=4)
+    evaluate([0.5, 1.0])
+    assert sampled[0] == [229.5, 309.5]
+    evaluate([0.75])
+    assert sampled[-1] == [389.5]
+
+
+def test_search_after_a_new_setting_fails(monkeypatch):
+    print("checking a search that continues after its setting changed")
+    run, _ = fake_run(monkeypatch, FakeSession())
+    evaluate = run.search_evaluation()
+    evaluate([1.0])
+    run.set_trim([(1, 1)] * slice_bench.AMPLIFIERS)
+    with pytest.raises(simulator.SimulationError):
+        evaluate([2.0])
+
+
+def test_search_after_another_transient_fails(monkeypatch):
+    print("checking a search whose transient was replaced")
+    run, _ = fake_run(monkeypatch, FakeSession())
+    evaluate = run.search_evaluation()
+    evaluate([1.0])
+    run.search_evaluation()([3.0])
+    with pytest.raises(simulator.SimulationError):
+        evaluate([2.0])
+
+
+def test_search_round_that_runs_past_its_stop_fails(monkeypatch):
+    print("checking a round that stops late")
+    run, _ = fake_run(monkeypatch, FakeSession(overshoot=0.3e-9))
+    with pytest.raises(simulator.SimulationError):
+        run.search_evaluation()([1.0])
+
+
+def test_search_wave_continues_from_the_held_level():
+    print("checking the tester staircase of a continued round")
+    period, move, stop = slice_bench.PERIOD_NS, slice_bench.INPUT_MOVE_NS, slice_bench.STOP_NS
+    points = slice_bench.search_wave([0.002, 0.002, -0.001], 1.75, 1, 10, held=0.0005)
+    assert points[0] == (pytest.approx(9 * period + stop), pytest.approx(1.7505))
+    assert points[1] == (pytest.approx(9 * period + move), pytest.approx(1.7505))
+    assert points[2] == (pytest.approx(9 * period + move + 4 * slice_bench.EDGE_NS), pytest.approx(1.752))
+    assert points[3] == (pytest.approx(11 * period + move), pytest.approx(1.752))
+    assert points[4][1] == pytest.approx(1.749)
+    assert points[-1] == (pytest.approx(12 * period + stop), pytest.approx(1.749))
+    times = [t for t, _ in points]
+    assert times == sorted(times) and len(set(times)) == len(times)
+
+
+def test_search_wave_of_a_first_round_matches_the_staircase():
+    print("checking that a first round keeps the staircase of a plain run")
+    levels = [0.001, 0.001, -0.002, 0.0005]
+    plain = slice_bench.input_wave(levels, 1.75, every=4)
+    search = slice_bench.search_wave(levels, 1.75, 4, 0)
+    assert search[:-1] == plain[:-1]
+    assert search[-1] == (pytest.approx(15 * slice_bench.PERIOD_NS + slice_bench.STOP_NS), plain[-1][1])
+
+
+def test_search_wave_first_round_must_start_at_zero():
+    print("checking a first round that does not start the transient")
+    with pytest.raises(ValueError):
+        slice_bench.search_wave([0.001], 1.75, 1, 3)

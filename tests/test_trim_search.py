@@ -97,6 +97,76 @@ def test_scan_out_of_range_fails():
         search.trim_scan(model_scan([-50.0], 5.0), 1)
 
 
+def counted(decide):
+    calls = []
+
+    def run(indices):
+        calls.append(list(indices))
+        return decide(indices)
+    return run, calls
+
+
+def test_scan_from_a_later_start_ends_alike():
+    print("checking a scan that starts above the most negative setting")
+    bases = [-10.1, 20.0, 0.5, -1.0]
+    full = search.trim_scan(model_scan(bases, 5.3), 4)
+    decide, calls = counted(model_scan(bases, 5.3))
+    later = search.trim_scan(decide, 4, first=2)
+    assert later == full
+    assert calls[0] == [2] * 4
+    assert len(calls) == max(full) - 2 + 1
+
+
+def test_scan_starts_again_when_an_amplifier_reads_0_at_its_start():
+    print("checking a scan whose start is above one amplifier's flip")
+    bases = [-10.1, 20.0, 0.5, -1.0]
+    full = search.trim_scan(model_scan(bases, 5.3), 4)
+    decide, calls = counted(model_scan(bases, 5.3))
+    assert search.trim_scan(decide, 4, first=5) == full
+    assert calls[0] == [5] * 4 and calls[1] == [0] * 4
+
+
+def test_scan_starts_again_when_an_amplifier_is_undecided_at_its_start():
+    print("checking a scan whose start sits on one amplifier's offset")
+    def decide(indices):
+        return [None if index == 4 and i == 1 else 0.0 > base + (index - 7) * 5.0
+                for i, (base, index) in enumerate(zip([-3.0, 15.0], indices))]
+    run, calls = counted(decide)
+    assert search.trim_scan(run, 2, first=4) == search.trim_scan(decide, 2)
+    assert calls[1] == [0, 0]
+
+
+def test_scan_start_outside_settings_fails():
+    print("checking a scan start beyond the settings")
+    with pytest.raises(search.SearchError):
+        search.trim_scan(model_scan([0.0], 5.0), 1, first=15)
+
+
+def test_scan_start_from_untrimmed_offsets():
+    print("checking the scan start guessed from untrimmed offsets")
+    assert search.scan_start([4.4, 9.2, -3.0], 4.5, 4.0) == 4
+    assert search.scan_start([9.2, 4.4, -3.0], 4.5, 4.0) == 4
+    assert search.scan_start([-20.0, -12.0], 4.5, 4.0) == 8
+    assert search.scan_start([40.0], 4.5, 4.0) == 0
+    assert search.scan_start([-80.0], 4.5, 4.0) == 14
+
+
+def test_scan_start_reads_1_at_the_start():
+    print("checking that every amplifier reads 1 at the guessed start")
+    bases = [-30.0, -17.2, 6.6, 18.0]
+    first = search.scan_start(bases, 4.5, 4.0)
+    assert all(model_scan(bases, 4.5)([first] * 4))
+    assert search.trim_scan(model_scan(bases, 4.5), 4, first) == search.trim_scan(model_scan(bases, 4.5), 4)
+
+
+def test_scan_start_needs_a_positive_step():
+    print("checking a scan start without a step")
+    with pytest.raises(search.SearchError):
+        search.scan_start([1.0], 0.0, 4.0)
+    with pytest.raises(search.SearchError):
+        search.scan_start([1.0], 4.5, -1.0)
+
+
 def test_settings_order():
     print("checking the signed order of the settings")
     assert len(search.SETTINGS) == 15

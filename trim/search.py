@@ -1,5 +1,7 @@
 """Offset and trim searches on latch decisions"""
 
+import math
+
 # Signed order of the 15 distinct settings, from the most negative offset upward.
 # Code 0 appears once, because both wells are grounded whatever the sign.
 SETTINGS = [(1, code) for code in range(7, 0, -1)] + [(0, 0)] + [(0, code) for code in range(1, 8)]
@@ -80,7 +82,7 @@ def find_offsets(evaluate, count, span_mv=64.0, coarse_mv=8.0, resolution_mv=0.2
     raise SearchError("offset search did not converge")
 
 
-def trim_scan(decide, count):
+def trim_scan(decide, count, first=0):
     """Chosen setting index of each amplifier.
 
     decide(indices) returns the decision of every amplifier at zero differential with
@@ -88,13 +90,22 @@ def trim_scan(decide, count):
     setting, where its output reads 1 (True), and steps upward until its output reads 0.
     It keeps that setting. One that reads 0 at the start keeps the start, and one that
     never flips is an error.
+
+    A scan may start at SETTINGS[first] instead. The offset rises with every step, so
+    where all amplifiers read 1 at first they read 1 at every lower setting too, and
+    the scan ends as one from the most negative setting would. Where any amplifier
+    reads 0 at first, the scan starts again from the most negative setting.
     """
-    indices = [0] * count
+    if not 0 <= first < len(SETTINGS):
+        raise SearchError(f"no setting index {first} to start the scan")
+    indices = [first] * count
     done = [False] * count
     while not all(done):
         decisions = decide(list(indices))
         if len(decisions) != count:
             raise SearchError("scan returned the wrong number of decisions")
+        if first > 0 and indices == [first] * count and not all(d is True for d in decisions):
+            return trim_scan(decide, count)
         for i, above in enumerate(decisions):
             # an undecided latch sits on its offset, which counts as the flip
             if done[i] or not above:
@@ -104,6 +115,19 @@ def trim_scan(decide, count):
             else:
                 indices[i] += 1
     return indices
+
+
+def scan_start(offsets_mv, step_mv, margin_mv):
+    """Setting index below which every amplifier should read 1 with margin to spare.
+
+    offsets_mv are the untrimmed offsets, at SETTINGS index 7, and step_mv a trim step
+    no larger than the real one, so the guess errs towards the most negative setting.
+    """
+    if step_mv <= 0 or margin_mv < 0:
+        raise SearchError(f"scan start needs a positive step and margin, not {step_mv} and {margin_mv}")
+    zero = SETTINGS.index((0, 0))
+    steps_down = math.ceil((max(offsets_mv) + margin_mv) / step_mv)
+    return min(max(zero - steps_down, 0), len(SETTINGS) - 1)
 
 
 def vote(decisions):

@@ -77,9 +77,8 @@ class Session:
     def load(self, deck_path):
         self.command(f"source {deck_path}")
 
-    def vector(self, name):
+    def vector(self, name, start=0):
         info = self._lib.ngGet_Vec_Info(name.encode())
-        if not info or not info.contents.real or info.contents.length <= 0:
-            raise SimulationError(f"no vector {name}")
-        length = info.contents.length
-        return [info.contents.real[k] for k in range(length)]
+        if not info or not info.contents.real or info.contents.length <= start:
+            raise SimulationError(f"no vector {name}" + (f" beyond point {start}" if start else ""))
+        return info.contents.real[start:info.contents.length]

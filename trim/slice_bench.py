@@ -16,6 +16,11 @@ MAX_LEVELS = 24
 WARMUP_NS = 160.0
 COMMAND_LIMIT = 1000
 
+# A search's transient stops after sae falls in its last cycle and before the pin moves,
+# and is never run to its nominal end.
+STOP_NS = 12.0
+SEARCH_END_NS = 1e5
+
 
 def kit_cells():
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -86,6 +91,37 @@ def input_wave(levels, common, every=1):
     return points
 
 
+def search_wave(levels, common, every, first_cycle, held=None):
+    """PWL points of one tester pin for a search round that starts at cycle first_cycle.
+
+    levels[k] is held through group k of every cycles, as in input_wave. A round that
+    continues a transient gives the level held before it; the pin then moves in the
+    cycle before the round, at INPUT_MOVE_NS like any other move. The last point lies
+    STOP_NS into the last cycle, where the round stops.
+    """
+    start = first_cycle * PERIOD_NS
+    if held is None:
+        if first_cycle != 0:
+            raise ValueError("a transient's first round starts at cycle 0")
+        points = [(0.0, common + levels[0])]
+        previous = levels[0]
+    else:
+        points = [(start - PERIOD_NS + STOP_NS, common + held)]
+        previous = held
+    for k, level in enumerate(levels):
+        if level == previous:
+            continue
+        move = start + (k * every - 1) * PERIOD_NS + INPUT_MOVE_NS
+        points += [(move, common + previous), (move + 4 * EDGE_NS, common + level)]
+        previous = level
+    points.append((search_stop_ns(first_cycle, len(levels), every), common + levels[-1]))
+    return points
+
+
+def search_stop_ns(first_cycle, count, every):
+    return (first_cycle + count * every - 1) * PERIOD_NS + STOP_NS
+
+
 def vector_text(values):
     return "[ " + " ".join(f"{v:.9g}" for v in values) + " ]"
 
@@ -145,12 +181,15 @@ class SliceRun:
         self.session.load(self.deck)
         self.settings = [(0, 0)] * AMPLIFIERS
         self.cycles_run = 0
+        self.transients = 0
+        self.trim_changes = 0
 
     def set_trim(self, settings):
         for i, (sign, code) in enumerate(settings):
             for bit, level in enumerate(setting_bits(sign, code)):
                 self.session.command(f"alter vtrim{4 * i + bit} dc = {level * self.vdd}")
         self.settings = list(settings)
+        self.trim_changes += 1
 
     def evaluate(self, differentials_mv, every=1):
         """Decisions of all amplifiers for each differential (mV), one evaluation each.
@@ -176,6 +215,7 @@ class SliceRun:
         self._alter("vsae", "pulse", vector_text(sae_pulse(every, self.vdd)))
         # a 1 ns step limit agrees with a 20 ps one to within the search resolution
         self.session.command(f"tran 1n {cycles * PERIOD_NS:.6g}n")
+        self.transients += 1
         self.cycles_run += cycles
         times = self.session.vector("time")
         samples = [((k + 1) * every - 1) * PERIOD_NS + SAMPLE_NS for k in range(len(levels))][warmup:]
@@ -185,6 +225,81 @@ class SliceRun:
             out = self.session.vector(f"out{i}")
             outb = self.session.vector(f"outb{i}")
             result.append(decisions_at(times, out, outb, samples))
+        return result
+
+    def search_evaluation(self, every=1, continued=True):
+        """evaluate(probes) for the rounds of one offset search at the present setting.
+
+        The first round runs like evaluate, from the operating point and after the
+        warm-up, but stops STOP_NS into its last cycle. Each later round continues the
+        same transient from where the last one stopped, without a warm-up, because
+        neither the setting nor the rate of sae has changed. A new setting or another
+        transient in between ends the search. With continued False every round starts
+        afresh like the first, which gives each decision the history it has in evaluate.
+        """
+        search = {"transient": None}
+
+        def run(differentials_mv):
+            result = [[] for _ in range(AMPLIFIERS)]
+            for first in range(0, len(differentials_mv), MAX_LEVELS):
+                chunk = list(differentials_mv[first:first + MAX_LEVELS])
+                if search["transient"] is None or not continued:
+                    part = self._start_search(search, chunk, every)
+                else:
+                    part = self._continue_search(search, chunk, every)
+                for row, decisions in zip(result, part):
+                    row.extend(decisions)
+            return result
+        return run
+
+    def _start_search(self, search, differentials_mv, every):
+        warmup = warmup_evaluations(every)
+        levels = [d * 1e-3 / 2 for d in [differentials_mv[0]] * warmup + differentials_mv]
+        self._alter("vtest_p", "pwl", pwl_text(search_wave(levels, self.common, every, 0)))
+        self._alter("vtest_n", "pwl", pwl_text(search_wave([-h for h in levels], self.common, every, 0)))
+        self._alter("vsae", "pulse", vector_text(sae_pulse(every, self.vdd)))
+        self._stop_at(search_stop_ns(0, len(levels), every))
+        self.session.command(f"tran 1n {SEARCH_END_NS:.6g}n 0 1n")
+        self.transients += 1
+        search.update(transient=self.transients, trim_changes=self.trim_changes, point=0, cycle=0)
+        return self._search_decisions(search, levels, every, warmup)
+
+    def _continue_search(self, search, differentials_mv, every):
+        if search["transient"] != self.transients or search["trim_changes"] != self.trim_changes:
+            raise SimulationError("an offset search continued after its transient or setting changed")
+        levels = [d * 1e-3 / 2 for d in differentials_mv]
+        first = search["cycle"]
+        self._alter("vtest_p", "pwl", pwl_text(search_wave(levels, self.common, every, first, search["held"])))
+        self._alter("vtest_n", "pwl", pwl_text(search_wave([-h for h in levels], self.common, every, first,
+                                                           -search["held"])))
+        self._stop_at(search_stop_ns(first, len(levels), every))
+        self.session.command("resume")
+        return self._search_decisions(search, levels, every, 0)
+
+    def _stop_at(self, when_ns):
+        self.session.command("delete all")
+        self.session.command(f"stop when time >= {(when_ns - 1e-3) * 1e-9:.12g}")
+
+    def _search_decisions(self, search, levels, every, warmup):
+        first = search["cycle"]
+        cycles = len(levels) * every
+        stop = search_stop_ns(first, len(levels), every) * 1e-9
+        times = self.session.vector("time", search["point"])
+
+        # The round stops on the last corner of the tester waveform, or on the breakpoint
+        # that ngspice puts 1 ps before it for the stop. A later stop means the transient
+        # ran on, and the next round would start in the wrong place.
+        if abs(times[-1] - stop) > 2e-12:
+            raise SimulationError(f"search round stopped at {times[-1] * 1e9:.4f} ns, not {stop * 1e9:.4f} ns")
+        samples = [(first + (k + 1) * every - 1) * PERIOD_NS + SAMPLE_NS for k in range(len(levels))][warmup:]
+        samples = [when * 1e-9 for when in samples]
+        result = []
+        for i in range(AMPLIFIERS):
+            out = self.session.vector(f"out{i}", search["point"])
+            outb = self.session.vector(f"outb{i}", search["point"])
+            result.append(decisions_at(times, out, outb, samples))
+        search.update(point=search["point"] + len(times) - 1, cycle=first + cycles, held=levels[-1])
+        self.cycles_run += cycles
         return result
 
     def _alter(self, source, kind, text):

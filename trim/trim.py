@@ -4,11 +4,16 @@ import argparse
 import time
 
 from bench_env import bench_paths, progress, report, run_bench, setting
-from search import SETTINGS, find_offsets, nearer_settings, trim_scan, voted
+from search import SETTINGS, find_offsets, nearer_settings, scan_start, trim_scan, voted
 from slice_bench import AMPLIFIERS, SliceRun
 
 RATE_WINDOW_MV = 2.0
 STEP_WINDOW_MV = 8.0
+
+# The scan starts where every untrimmed offset, with SCAN_MARGIN_MV added, would still
+# read 1 with steps of SCAN_STEP_MV. The steps at tt are 5.0 to 5.4 mV.
+SCAN_STEP_MV = 5.0
+SCAN_MARGIN_MV = 0.5
 
 
 def listed(values):
@@ -27,22 +32,28 @@ def main():
     sample = setting("SIGNOFF_SEED")
     start = time.process_time()
     run = SliceRun(folder, header, netlist, vdd)
-    evaluate = voted(run.evaluate, options.votes)
 
-    def offsets_at(indices, windows=None):
+    # Start every round of these searches from the operating point. A round that
+    # continued the last one's transient moved the trimmed offsets by a search step,
+    # because the wells keep some memory of the differentials before them.
+    def offsets_at(indices, windows=None, every=1):
         run.set_trim([SETTINGS[k] for k in indices])
-        return find_offsets(evaluate, AMPLIFIERS, start=windows)
+        evaluate = run.search_evaluation(every, continued=False)
+        return find_offsets(voted(evaluate, options.votes), AMPLIFIERS, start=windows)
 
-    # Measure the untrimmed offsets
-    before = offsets_at([SETTINGS.index((0, 0))] * AMPLIFIERS)
+    # Measure the untrimmed offsets, in one transient
+    run.set_trim([(0, 0)] * AMPLIFIERS)
+    before = find_offsets(voted(run.search_evaluation(), options.votes), AMPLIFIERS)
     progress(f"sample {sample}: untrimmed {listed(before)} mV")
 
-    # Step every amplifier up from the most negative setting at zero differential
+    # Step every amplifier up at zero differential, from a setting where all read 1
     def decide(indices):
         run.set_trim([SETTINGS[k] for k in indices])
-        return [row[0] for row in evaluate([0.0])]
+        return [row[0] for row in voted(run.search_evaluation(continued=False), options.votes)([0.0])]
 
-    flipped = trim_scan(decide, AMPLIFIERS)
+    first = scan_start(before, SCAN_STEP_MV, SCAN_MARGIN_MV)
+    progress(f"sample {sample}: scan from {SETTINGS[first]}")
+    flipped = trim_scan(decide, AMPLIFIERS, first)
     progress(f"sample {sample}: outputs flip at {[SETTINGS[k] for k in flipped]}")
 
     # Measure the flipping setting and the one below it, and keep the nearer
@@ -61,8 +72,7 @@ def main():
     after = offsets_at(chosen, windows)
     progress(f"sample {sample}: trimmed {listed(after)} mV")
     windows = [(v - RATE_WINDOW_MV, v + RATE_WINDOW_MV) for v in after]
-    slow = find_offsets(voted(lambda probes: run.evaluate(probes, every=4), options.votes), AMPLIFIERS,
-                        start=windows)
+    slow = offsets_at(chosen, windows, every=4)
     progress(f"sample {sample}: trimmed, sae every fourth cycle {listed(slow)} mV")
 
     for value in before:
