@@ -112,10 +112,19 @@ class FakeSession:
         self.commands.append(text)
         if text.startswith("stop when time >= "):
             self.stop = float(text.split()[-1])
+        elif text == "status":
+            return ["1    save out0"] + ([f"2    stop when time >= {self.stop}"] if self.stop is not None else [])
+        elif text == "delete 2":
+            self.stop = None
+        elif text.startswith("delete"):
+            raise AssertionError(f"{text} would drop a save")
         elif text.startswith("tran") or text == "resume":
             if text.startswith("tran"):
                 self.times = [0.0]
-            end = self.stop + self.overshoot
+                end = float(text.split()[2].rstrip("n")) * 1e-9
+            if self.stop is not None:
+                end = self.stop
+            end += self.overshoot
             while self.times[-1] + 0.5e-9 < end:
                 self.times.append(self.times[-1] + 0.5e-9)
             self.times.append(end)
@@ -159,6 +168,7 @@ def test_search_rounds_continue_one_transient(monkeypatch):
     assert sampled[-1] == [229.5, 249.5]
     assert sum(c.startswith("tran") for c in session.commands) == 1
     assert session.commands.count("resume") == 1
+    assert session.commands.count("delete 2") == 2 and session.stop is None
     assert run.cycles_run == 11 + 2
     assert session.times[-1] == pytest.approx(251.999e-9)
 
@@ -171,6 +181,20 @@ def test_search_every_fourth_cycle_samples_last_cycle_of_each_group(monkeypatch)
     assert sampled[0] == [229.5, 309.5]
     evaluate([0.75])
     assert sampled[-1] == [389.5]
+
+
+def test_search_rounds_that_start_afresh(monkeypatch):
+    print("checking a search whose rounds each start from the operating point")
+    session = FakeSession()
+    run, sampled = fake_run(monkeypatch, session)
+    evaluate = run.search_evaluation(continued=False)
+    evaluate([1.0, 2.0, 3.0])
+    evaluate([2.5, 2.75])
+    assert sampled[0] == [169.5, 189.5, 209.5]
+    assert sampled[-1] == [169.5, 189.5]
+    assert [c for c in session.commands if c.startswith("tran")] == ["tran 1n 212n", "tran 1n 192n"]
+    assert not any(c.startswith("stop") or c == "resume" for c in session.commands)
+    assert run.cycles_run == 11 + 10
 
 
 def test_search_after_a_new_setting_fails(monkeypatch):

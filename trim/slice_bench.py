@@ -1,6 +1,7 @@
 """Sense slice runs through one ngspice session"""
 
 import os
+import re
 
 from simulator import Session, SimulationError
 
@@ -16,10 +17,10 @@ MAX_LEVELS = 24
 WARMUP_NS = 160.0
 COMMAND_LIMIT = 1000
 
-# A search's transient stops after sae falls in its last cycle and before the pin moves,
-# and is never run to its nominal end.
+# A search round stops after sae falls in its last cycle and before the pin moves. A
+# search that continues its transient gets an end of 200 cycles, which it never reaches.
 STOP_NS = 12.0
-SEARCH_END_NS = 1e5
+SEARCH_END_NS = 4000.0
 
 
 def kit_cells():
@@ -244,7 +245,7 @@ class SliceRun:
             for first in range(0, len(differentials_mv), MAX_LEVELS):
                 chunk = list(differentials_mv[first:first + MAX_LEVELS])
                 if search["transient"] is None or not continued:
-                    part = self._start_search(search, chunk, every)
+                    part = self._start_search(search, chunk, every, continued)
                 else:
                     part = self._continue_search(search, chunk, every)
                 for row, decisions in zip(result, part):
@@ -252,14 +253,20 @@ class SliceRun:
             return result
         return run
 
-    def _start_search(self, search, differentials_mv, every):
+    def _start_search(self, search, differentials_mv, every, continued):
         warmup = warmup_evaluations(every)
         levels = [d * 1e-3 / 2 for d in [differentials_mv[0]] * warmup + differentials_mv]
         self._alter("vtest_p", "pwl", pwl_text(search_wave(levels, self.common, every, 0)))
         self._alter("vtest_n", "pwl", pwl_text(search_wave([-h for h in levels], self.common, every, 0)))
         self._alter("vsae", "pulse", vector_text(sae_pulse(every, self.vdd)))
-        self._stop_at(search_stop_ns(0, len(levels), every))
-        self.session.command(f"tran 1n {SEARCH_END_NS:.6g}n 0 1n")
+        stop = search_stop_ns(0, len(levels), every)
+
+        # A round that will not be continued simply ends at its stop
+        if continued:
+            self._stop_at(stop)
+            self.session.command(f"tran 1n {SEARCH_END_NS:.6g}n 0 1n")
+        else:
+            self.session.command(f"tran 1n {stop:.6g}n")
         self.transients += 1
         search.update(transient=self.transients, trim_changes=self.trim_changes, point=0, cycle=0)
         return self._search_decisions(search, levels, every, warmup)
@@ -277,13 +284,21 @@ class SliceRun:
         return self._search_decisions(search, levels, every, 0)
 
     def _stop_at(self, when_ns):
-        self.session.command("delete all")
         self.session.command(f"stop when time >= {(when_ns - 1e-3) * 1e-9:.12g}")
+
+    def _clear_stops(self):
+        # ngspice keeps the deck's .save in the same list as the stops, and without it
+        # saves every node, so delete the stops alone
+        for line in self.session.command("status"):
+            number = re.match(r"\s*(\d+)\s+stop\b", line)
+            if number:
+                self.session.command(f"delete {number[1]}")
 
     def _search_decisions(self, search, levels, every, warmup):
         first = search["cycle"]
         cycles = len(levels) * every
         stop = search_stop_ns(first, len(levels), every) * 1e-9
+        self._clear_stops()
         times = self.session.vector("time", search["point"])
 
         # The round stops on the last corner of the tester waveform, or on the breakpoint
