@@ -97,6 +97,76 @@ def test_scan_out_of_range_fails():
         search.trim_scan(model_scan([-50.0], 5.0), 1)
 
 
+def counted(decide):
+    calls = []
+
+    def run(indices):
+        calls.append(list(indices))
+        return decide(indices)
+    return run, calls
+
+
+def test_scan_from_a_later_start_ends_alike():
+    print("checking a scan that starts above the most negative setting")
+    bases = [-10.1, 20.0, 0.5, -1.0]
+    full = search.trim_scan(model_scan(bases, 5.3), 4)
+    decide, calls = counted(model_scan(bases, 5.3))
+    later = search.trim_scan(decide, 4, first=2)
+    assert later == full
+    assert calls[0] == [2] * 4
+    assert len(calls) == max(full) - 2 + 1
+
+
+def test_scan_starts_again_when_an_amplifier_reads_0_at_its_start():
+    print("checking a scan whose start is above one amplifier's flip")
+    bases = [-10.1, 20.0, 0.5, -1.0]
+    full = search.trim_scan(model_scan(bases, 5.3), 4)
+    decide, calls = counted(model_scan(bases, 5.3))
+    assert search.trim_scan(decide, 4, first=5) == full
+    assert calls[0] == [5] * 4 and calls[1] == [0] * 4
+
+
+def test_scan_starts_again_when_an_amplifier_is_undecided_at_its_start():
+    print("checking a scan whose start sits on one amplifier's offset")
+    def decide(indices):
+        return [None if index == 4 and i == 1 else 0.0 > base + (index - 7) * 5.0
+                for i, (base, index) in enumerate(zip([-3.0, 15.0], indices))]
+    run, calls = counted(decide)
+    assert search.trim_scan(run, 2, first=4) == search.trim_scan(decide, 2)
+    assert calls[1] == [0, 0]
+
+
+def test_scan_start_outside_settings_fails():
+    print("checking a scan start beyond the settings")
+    with pytest.raises(search.SearchError):
+        search.trim_scan(model_scan([0.0], 5.0), 1, first=15)
+
+
+def test_scan_start_from_untrimmed_offsets():
+    print("checking the scan start guessed from untrimmed offsets")
+    assert search.scan_start([4.4, 9.2, -3.0], 4.5, 4.0) == 4
+    assert search.scan_start([9.2, 4.4, -3.0], 4.5, 4.0) == 4
+    assert search.scan_start([-20.0, -12.0], 4.5, 4.0) == 8
+    assert search.scan_start([40.0], 4.5, 4.0) == 0
+    assert search.scan_start([-80.0], 4.5, 4.0) == 14
+
+
+def test_scan_start_reads_1_at_the_start():
+    print("checking that every amplifier reads 1 at the guessed start")
+    bases = [-30.0, -17.2, 6.6, 18.0]
+    first = search.scan_start(bases, 4.5, 4.0)
+    assert all(model_scan(bases, 4.5)([first] * 4))
+    assert search.trim_scan(model_scan(bases, 4.5), 4, first) == search.trim_scan(model_scan(bases, 4.5), 4)
+
+
+def test_scan_start_needs_a_positive_step():
+    print("checking a scan start without a step")
+    with pytest.raises(search.SearchError):
+        search.scan_start([1.0], 0.0, 4.0)
+    with pytest.raises(search.SearchError):
+        search.scan_start([1.0], 4.5, -1.0)
+
+
 def test_settings_order():
     print("checking the signed order of the settings")
     assert len(search.SETTINGS) == 15
@@ -121,6 +191,25 @@ def test_range_figures_known_answer():
     assert figures["shift_positive_mv"] == pytest.approx(35.0)
     assert figures["shift_negative_mv"] == pytest.approx(-35.0)
     assert figures["step_max_mv"] == pytest.approx(5.0)
+    assert figures["step_min_mv"] == pytest.approx(5.0)
+
+
+def test_smallest_step_in_both_orders():
+    print("checking the smallest signed step at either end")
+    first = search.range_figures(linear_offsets([3.5] + [5.0] * 13))
+    last = search.range_figures(linear_offsets([5.0] * 13 + [3.5]))
+    assert first["step_min_mv"] == pytest.approx(3.5)
+    assert last["step_min_mv"] == pytest.approx(3.5)
+    assert first["step_max_mv"] == pytest.approx(5.0)
+
+
+def test_smallest_step_of_a_reversed_trim_is_negative():
+    print("checking a trim whose sign runs backwards")
+    backwards = {setting: -value for setting, value in linear_offsets([5.0] * 14).items()}
+    figures = search.range_figures(backwards)
+    assert figures["step_min_mv"] == pytest.approx(-5.0)
+    assert figures["step_max_mv"] == pytest.approx(5.0)
+    assert figures["shift_positive_mv"] == pytest.approx(-35.0)
 
 
 def test_largest_step_in_both_orders():
@@ -135,6 +224,7 @@ def test_largest_step_counts_a_reversal():
     print("checking a step that goes the wrong way")
     figures = search.range_figures(linear_offsets([5.0] * 6 + [-9.0] + [5.0] * 7))
     assert figures["step_max_mv"] == pytest.approx(9.0)
+    assert figures["step_min_mv"] == pytest.approx(-9.0)
 
 
 def test_range_figures_missing_setting_fails():
