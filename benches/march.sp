@@ -27,6 +27,11 @@ cload3 q3 0 20f
 * CI budget)
 .option bypass=1
 
+* Allow twice the default truncation error, which cuts the time points by a quarter and
+* moves no q edge by more than 40 ps at tt (design notes, Benches too slow for the CI
+* budget)
+.option trtol=14
+
 .save v(q0) v(q1) v(q2) v(q3) v(vdd)
 .tran 1n 5140n
 
