@@ -24,6 +24,10 @@ cload3 q3 0 20f
 
 * Integrate with gear, because the trapezoidal rule rings on the clock nets
 .option method=gear
+* Bypass the evaluation of devices whose terminal voltages moved less than the tolerances,
+* which most of the array's cells do in any cycle (design notes, Benches too slow for the
+* CI budget)
+.option bypass=1
 
 .save v(xdut.sae) v(xdut.dl0) v(xdut.dl1) v(xdut.dl2) v(xdut.dl3) v(xdut.dlb0) v(xdut.dlb1) v(xdut.dlb2) v(xdut.dlb3)
 .tran 0.1n 200n

@@ -24,6 +24,10 @@ cload3 q3 0 20f
 
 * Integrate with gear, because the trapezoidal rule rings on the clock nets
 .option method=gear
+* Bypass the evaluation of devices whose terminal voltages moved less than the tolerances,
+* which most of the array's cells do in any cycle (design notes, Benches too slow for the
+* CI budget)
+.option bypass=1
 
 .save i(vvdd)
 .tran 1n 680n

@@ -46,6 +46,11 @@ xarray array_wl array_wl array_wl array_wl array_wl array_wl array_wl array_wl
 * so the figure does not rest on the state that the operating point happens to pick.
 .ic v(xdut.xlatch0.held)=0 v(xdut.xlatch1.held)=0 v(xdut.xlatch2.held)=0 v(xdut.xlatch3.held)=0
 
+* Bypass the evaluation of devices whose terminal voltages moved less than the tolerances,
+* which every cell of both arrays does with the clock stopped (design notes, Benches too
+* slow for the CI budget)
+.option bypass=1
+
 .save i(vvdd) i(varray) i(v_array_bl)
 
 .control

@@ -25,6 +25,10 @@ xslice ta_p ta_n tm sae_in trim_en
 + out0 out1 out2 out3 outb0 outb1 outb2 outb3 vdd vss sense_slice
 
 .options reltol=1e-4
+* Bypass the evaluation of devices whose terminal voltages moved less than the tolerances,
+* which the slice's idle devices do between decisions (design notes, Benches too slow for
+* the CI budget)
+.option bypass=1
 .control
 tran 0.1n 1000n
 meas tran average0 avg i(v.xslice.vwell_a0) from=500n to=1000n
