@@ -55,9 +55,19 @@ xbuffer_din source_din 0 0 vio vio din0 sky130_fd_sc_hd__buf_2
 * metastable at fs. The first write overwrites it.
 .ic v(xcell.q)={vdd} v(xcell.qb)=0
 
+* Bypass the evaluation of devices whose terminal voltages moved less than the tolerances,
+* as the idle precharge and mux columns do through the whole run
+.option bypass=1
+
+* Let the step grow to 1 ns while the cell is idle, and tighten the truncation error
+* sevenfold so that the wordline and data edges still take short steps. The wordline
+* widths then land within 10 ps of a 0.02 ns step on the samples checked, where a fixed
+* 0.1 ns step was up to 80 ps off (design notes, Benches too slow for the CI budget).
+.option trtol=1
+
 .control
 save v(xcell.q) v(xcell.qb) v(wl0)
-tran 0.1n 85n
+tran 0.1n 85n 0 1n
 wrdata cell_cycles.txt v(xcell.q) v(xcell.qb) v(wl0)
 print @m.xcell.xpd_q.msky130_fd_pr__nfet_01v8[delvto] @m.xcell.xpd_qb.msky130_fd_pr__nfet_01v8[delvto] @m.xcell.xpa_q.msky130_fd_pr__nfet_01v8[delvto] @m.xcell.xpa_qb.msky130_fd_pr__nfet_01v8[delvto] @m.xcell.xpu_q.msky130_fd_pr__pfet_01v8[delvto] @m.xcell.xpu_qb.msky130_fd_pr__pfet_01v8[delvto] > cell_draw_cycles.txt
 .endc

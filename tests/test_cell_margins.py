@@ -268,7 +268,7 @@ def test_cycle_deck_matches_operations():
     assert rises("vrclk") == pytest.approx(reads)
     data_rise = rises("vdin")
     assert len(data_rise) == 1 and writes[0] < data_rise[0] < writes[1]
-    stop = float(re.search(r"^tran \S+ (\S+)n$", deck, re.M).group(1))
+    stop = float(re.search(r"^tran \S+ (\S+)n( 0 \S+n)?$", deck, re.M).group(1))
     assert stop >= cell_margins.OPERATIONS[-1][2] + cell_margins.PERIOD_NS - cell_margins.SETTLE_NS
 
 
