@@ -28,6 +28,10 @@ cload3 q3 0 20f
 * which most of the array's cells do in any cycle (design notes, Benches too slow for the
 * CI budget)
 .option bypass=1
+* Allow twice the default truncation error, which moved the smallest differential at ss
+* by 0.02 mV, each read's by at most 5.5 mV, and cut the CPU time by a fifth (design notes,
+* Benches too slow for the CI budget)
+.option trtol=14
 
 .save v(xdut.sae) v(xdut.dl0) v(xdut.dl1) v(xdut.dl2) v(xdut.dl3) v(xdut.dlb0) v(xdut.dlb1) v(xdut.dlb2) v(xdut.dlb3)
 .tran 0.1n 200n

@@ -28,6 +28,10 @@ cload3 q3 0 20f
 * which most of the array's cells do in any cycle (design notes, Benches too slow for the
 * CI budget)
 .option bypass=1
+* Allow twice the default truncation error, which moved the supply current at tt by
+* 0.16 uA and cut the CPU time by a quarter (design notes, Benches too slow for the CI
+* budget)
+.option trtol=14
 
 .save i(vvdd)
 .tran 1n 680n
