@@ -28,6 +28,9 @@ cload3 q3 0 20f
 * which most of the array's cells do in any cycle (design notes, Benches too slow for the
 * CI budget)
 .option bypass=1
+* Allow twice the default truncation error, as the march does, which kept the errors at
+* 0 on every corner and cut the CPU time by about a seventh at tt
+.option trtol=14
 
 .save v(q0) v(q1) v(q2) v(q3) v(vdd)
 .tran 1n 220n
