@@ -95,6 +95,7 @@ def test_trimrange_known_log():
     assert corner["offsets"][0] == pytest.approx(-32.688)
     assert corner["offsets"][-1] == pytest.approx(33.438)
     assert corner["figures"]["step_max_mv"] == pytest.approx(5.0)
+    assert corner["figures"]["step_min_mv"] == pytest.approx(4.5)
     positions = [runlogs.signed_code(*s) for s in corner["settings"]]
     assert positions == list(range(-7, 8))
 
@@ -105,6 +106,8 @@ def test_trimrange_known_log():
     ("ss: sign 0 code 7 offset 33.438 mV", "ss: sign 0 code 7 offset 36.438 mV"),
     ("ss: sign 1 code 7 offset -32.688 mV", "ss: sign 0 code 7 offset -32.688 mV"),
     ("step_max_mv = 5.0000\n", ""),
+    ("step_min_mv = 4.5000\n", ""),
+    ("step_min_mv = 4.5000", "step_min_mv = -4.5000"),
     ("ss: sign 0 code 3", "tt: sign 0 code 3"),
 ])
 def test_trimrange_garbled_log_fails(tmp_path, old, new):

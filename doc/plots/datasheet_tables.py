@@ -352,6 +352,7 @@ def range_table(run, label):
     for k, (sign, code) in enumerate(settings):
         rows.append([f"{sign}, {code}"] + [f"{corner['offsets'][k]:.2f}" for corner in corners])
     rows.append(["largest step"] + [f"{corner['figures']['step_max_mv']:.2f}" for corner in corners])
+    rows.append(["smallest signed step"] + [f"{corner['figures']['step_min_mv']:.2f}" for corner in corners])
     lines += list_table(["Setting (sign, code)"] + [f"{corner['corner']} (mV)" for corner in corners], rows,
                         title=f"Offset at each setting, trimrange bench ({netlist_text(run, 'trimrange')}), "
                               f"{escaped(label)}")

@@ -171,29 +171,30 @@ def read_trimrange_corner(path):
                 raise LogError(f"{path}: setting {setting} printed twice")
             offsets[setting] = number(match[4], f"{path}: offset at {setting}")
             continue
-        figure = re.fullmatch(r"\s*(shift_positive_mv|shift_negative_mv|step_max_mv)\s*=\s*(\S+)\s*", line)
+        figure = re.fullmatch(r"\s*(shift_positive_mv|shift_negative_mv|step_max_mv|step_min_mv)\s*=\s*(\S+)\s*", line)
         if figure:
             if figure[1] in figures:
                 raise LogError(f"{path}: {figure[1]} printed twice")
             figures[figure[1]] = number(figure[2], f"{path}: {figure[1]}")
 
-    # Check all 15 settings and the three figures
+    # Check all 15 settings and the four figures
     expected = [(1, code) for code in range(7, 0, -1)] + [(0, code) for code in range(8)]
     missing = [s for s in expected if s not in offsets]
     if missing or len(offsets) != len(expected):
         raise LogError(f"{path}: offsets missing at {missing or 'no setting'}, or at settings beyond the 15")
-    if len(figures) != 3:
-        raise LogError(f"{path}: figures {sorted(figures)}, three expected")
+    if len(figures) != 4:
+        raise LogError(f"{path}: figures {sorted(figures)}, four expected")
     if len(corners) != 1:
         raise LogError(f"{path}: lines of corners {sorted(corners)}, one expected")
 
-    # Check the printed shifts against the offsets
+    # Check the printed shifts and smallest step against the offsets
+    ordered = [offsets[s] for s in expected]
     checks = {"shift_positive_mv": offsets[(0, 7)] - offsets[(0, 0)],
-              "shift_negative_mv": offsets[(1, 7)] - offsets[(0, 0)]}
+              "shift_negative_mv": offsets[(1, 7)] - offsets[(0, 0)],
+              "step_min_mv": min(b - a for a, b in zip(ordered, ordered[1:]))}
     for name, value in checks.items():
         if abs(value - figures[name]) > 0.0021:
             raise LogError(f"{path}: {name} = {figures[name]} but the offsets give {value:.4f}")
-    ordered = [offsets[s] for s in expected]
     return {"corner": corners.pop(), "settings": expected, "offsets": ordered, "figures": figures}
 
 
