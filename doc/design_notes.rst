@@ -641,3 +641,379 @@ the faults stage is set by the model bench's fault, which runs the bench at
 five corners on two cores, three rounds of runs that took 4.6 to 5.2
 minutes each.
 
+
+A second round of speed settings was checked on each row's own corners and
+every sample, at commit 1ab0bf1 (sense_columns extracted, the sequencer as
+routed). The first 600 ns of the march at tt, run with ngspice alone on its
+deck with signoff's start-up file and ``rusage all``, took 2824 time points,
+500 of them rejected, and 16746 Newton iterations, 122 s of its 165 s of
+transient in loading the devices. About a third of the points come from the
+1 ns maximum step, and the rest from the truncation error and the stimulus
+edges. Doubling the truncation tolerance (trtol 14) took 2161 points, 141
+rejected, and 12808 iterations. On the first 1700 ns (64 writes and 20 reads)
+it moved no q edge by more than 39 ps, the wordline by at most 11 ps and q at
+the sampling instant by at most 0.17 mV. A tolerance of 30 moved q edges by
+245 ps and was left out. A 10 ns maximum step saved 4 to 8 % and an abstol of
+1e-10 changed no count.
+
+The cell's cycle run held a 0.1 ns step over all 85 ns. With the step allowed
+to grow to 1 ns, a truncation tolerance of 1 and the bypass, it takes 616
+points in place of 965, and the wordline widths land within 10 ps of a
+0.02 ns step on the four samples checked, where the fixed step was up to 79 ps
+off. A 0.5 ns maximum step at the default tolerance saved more but put the
+write wordline at ss sample 2 at 2.004 ns against 1.768 ns at 0.02 ns, so it
+was left out. The cell bench's two ngspice starts a sample stay, because both
+decks must draw the same mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (corners, samples)
+     - Before
+     - After
+     - Setting
+   * - function, function_typical (five corners)
+     - 0 errors
+     - 0 errors
+     - march trtol 14
+   * - supply_current (tt), uA
+     - 108.060
+     - 107.896
+     - power bypass and trtol 14
+   * - bitline_differential (ss), mV
+     - 569.897 (reads 569.90 to 576.20)
+     - 569.913 (reads 569.91 to 570.75)
+     - bitline bypass and trtol 14
+   * - standby_current (ff), uA
+     - 8.45325
+     - 8.45333
+     - standby bypass
+   * - well_current (ff), uA
+     - 0.0010978
+     - 0.0010824
+     - wellcurrent bypass
+   * - write_disturb (five corners)
+     - 0 errors
+     - 0 errors
+     - disturb trtol 14
+   * - cell rows (five corners and sf at 1.62 V, -40 C, 30 samples each)
+     - SNM sigma/mean 0.05921, floor 285.736 mV, write margin
+       sigma/mean 0.10999, sf cold 0.05974, no flip or failure
+     - the same on every sample
+     - cell cycle run: bypass, trtol 1, 1 ns maximum step
+   * - test_mode_tester_current (five corners), uA, left out
+     - 0.4440 to 0.4787
+     - 0.4336 to 0.4691
+     - testmode trtol 14, 3 % less CPU
+
+Every move is under a tenth of its row's margin. The testmode setting passed
+that test too, but saved too little to keep. The read was not tried, because
+its check needs all six runs with and without.
+
+CPU time (user and system, ``/usr/bin/time -v``, on a loaded eight-core
+machine, with up to three runs side by side):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before (s)
+     - After (s)
+   * - march tt / ss
+     - 1232 / 1429
+     - 889 / 1108
+   * - march ff / sf / fs
+     - not measured
+     - 931 / 951 / 1067
+   * - cell, 180 runs
+     - 1041
+     - 877
+   * - power tt
+     - 295
+     - 174
+   * - bitline ss
+     - 143
+     - 91
+   * - disturb tt
+     - 73
+     - 63
+   * - standby ff
+     - 95
+     - 85
+   * - wellcurrent ff
+     - 27
+     - 22
+
+The march's slowest corner (ss) took 19.3 minutes of wall time in place of
+23.8, so its time limit is now 30 minutes. A whole-macro run peaks at 2.38 GB,
+the standby deck at 3.60 GB (it holds a second array), and a cell run at
+0.49 GB.
+
+The runs were ``signoff sim signoff/sram64x4.toml march --corner C -j 1`` at
+commit 257d027 for each corner, ``signoff sim signoff/sram64x4.toml cell`` at
+1ab0bf1 and at 2034cbf, ``signoff sim signoff/sram64x4.toml testmode
+disturb`` at c8f1c6e, and ``signoff sim`` of power (tt), bitline (ss), standby
+(ff), wellcurrent (ff) and disturb (tt) at 012b73a. The runs before each
+change were the same commands at 1ab0bf1, or ngspice alone on those decks with
+the option line taken out or added.
+
+Trim bench cost
+---------------
+
+A profile of sample 1 of the trim bench at tt (commit 1ab0bf1, extracted
+sense_columns, the rest schematic, the bench's process time around each
+transient and ngspice's ``rusage``) spent 165 s of CPU in 22 transients of
+386 cycles. Each operating point took 0.016 s, so a restart costs its warm-up
+and not its operating point. The 160 ns warm-ups made up 176 of the cycles at
+about 0.40 s a cycle, and the cycles near balance at the end of a search took
+0.6 to 0.75 s. The search with sae on every fourth cycle took 20 s, because
+its quiet cycles cost 0.17 s. The scan took eight steps of nine cycles.
+
+Three changes cut the bench without changing the stimulus before any decision
+of the trimmed and rate searches. The scan starts at the setting where every
+untrimmed offset, with 0.5 mV added, would still read 1 at steps of 5.0 mV
+(the steps at tt are 5.0 to 5.4 mV). Each scan step starts from the operating
+point, and the offset rises with every step (trim_step_rising), so where all
+amplifiers read 1 at the start they read 1 at every lower setting. If any
+amplifier reads 0 there, the scan starts again from the most negative setting.
+Every search round now stops 12 ns into its last cycle, after sae falls, and
+its time points up to the stop are those of a round run to the end of the
+cycle. The rounds of the untrimmed search continue one transient through
+ngspice's stop and resume, with the tester waveform altered between rounds,
+so that search is warmed up once. Its row has no limit, and it only sets
+where the scan starts.
+
+The searches at the flipping setting, the setting below it and the chosen
+settings still start every round from the operating point. Continuing their
+rounds moved the offset one setting below the flip by a search step, because
+the wells keep some memory of the preceding differentials, and that moved the
+windows of the trimmed and rate searches.
+
+While a stop is set, ngspice keeps every node voltage, and ``delete all``
+also deletes the deck's ``.save``. The bench therefore deletes its stops by
+number, and a round that is not continued ends its transient at the stop.
+
+.. list-table:: Trim bench at tt, 30 samples, ``signoff sim signoff/sram64x4.toml trim --corner tt -j 3`` under ``/usr/bin/time -v``
+   :header-rows: 1
+
+   * - Figure
+     - Commit 1ab0bf1
+     - Commit b081528
+   * - offset_trimmed (mV)
+     - -2.5703 to 2.5469
+     - the same, every value
+   * - offset_rate (mV)
+     - -0.2803 to 0.4463
+     - the same, every value
+   * - offset_untrimmed (mV)
+     - -17.4375 to 18.6875
+     - the same range, 4 of 120 values 0.125 mV away
+   * - Settings
+     -
+     - the same in all 30 samples
+   * - Scan steps
+     - 296
+     - 152
+   * - CPU, user and system (s)
+     - 5490.5
+     - 4483.7
+   * - Peak resident memory (MB)
+     - 267
+     - 266
+
+Two cuts were tried and left out. Continuing the rounds of every trim search
+(samples 1 to 6 at tt, one run at a time) cut the CPU from 171.2 s to 113.2 s
+a sample, but moved offset_rate by up to 0.177 mV (15 of 24 values), against
+0.045 mV, a tenth of its margin, and offset_trimmed by up to 0.070 mV.
+Continuing the rounds of each trimrange pass at tt cut its CPU from 161.5 s to
+110.7 s, but moved shift_negative_mv from -36.375 mV to -36.750 mV, against
+0.30 mV, shift_positive_mv from 36.375 mV to 36.625 mV and step_max_mv from
+5.375 mV to 5.5 mV. The offset_rate figure comes from two searches with a
+0.25 mV resolution, about five times the move that its margin allows, so any
+change of the stimulus ahead of those searches moves it by a search step.
+
+The trimrange bench also prints step_min_mv, the smallest offset step between
+adjacent settings in signed order. It was 5.000 mV at tt on commit c87a0eb and
+-5.500 mV with ``tests/faults/trim_sign_swapped.patch`` applied to a copy
+(``signoff sim signoff/sram64x4.toml trimrange --corner tt``, 163 s and 157 s
+of CPU). The project row trim_step_rising holds it at 1 mV or more at tt, and
+the sign-swap fault now aims at that row, so it reruns trimrange at one corner
+in place of five.
+
+Model bench cut for the CI budget
+---------------------------------
+
+The model bench cost 252 s to 285 s of CPU a corner at commit 1ab0bf1, 21.8
+CPU minutes over its five corners, against the 8 minutes that the CI budget
+gives it (sram64x4 architecture, Beyond the specification). Its path run and
+its transistor read took four fifths of that, and both are bound by their
+largest step rather than by activity. The path run took 8146 time points in
+160 ns at its 20 ps step, and the transistor read 2427 points in 180 ns at
+0.1 ns, so a quiet nanosecond costs as much as a busy one. The cut therefore
+comes from simulated time, with every step, solver and bypass setting left as
+it was.
+
+The path run now makes three reads in place of six. Their splits hold each of
+the six sizes once with each sign (12 decisions in place of 24), and every q
+still toggles in every read. Its cycles start 10 ns earlier after the same
+reset, and it stops 2 ns after clk falls in the last read, so it covers 82 ns
+in place of 160 ns. The transistor read keeps the read bench's two timed
+reads, each right after a write of the opposite value to word 16, and leaves
+out the read bench's first three cycles, which write the far word and word 0
+and read word 0 only to set q. Initial conditions on the array and the output
+latches put the far word and q where those cycles leave them, the bench checks
+q before the first timed read, and the run stops when clk falls in the second
+timed read (110 ns in place of 180 ns). The bench now prints the CPU time of
+each part.
+
+Every figure that the bench prints was compared at the five corners of its
+rows, which have no mismatch samples. The line run, offset run, taps,
+body-effect terms, timer delays and write pulse are unchanged (rclk to sae
+moved by at most 0.2 ps, the latch delays by at most 0.3 ps). The resolution
+law moved, because the first read after the write decides 14 ps to 31 ps
+slower than the later reads at the same split (0.843 ns against 0.818 ns at
+40 mV and tt) and now carries a third of the decisions in place of a sixth. It
+puts the model's access 4 ps to 6 ps later. In the transistor read, sae moved
+by at most 1.5 ps, but the access rose by 3 ps to 12 ps, because its timed
+reads come 60 ns earlier and after one read fewer than in the read bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (before at 1ab0bf1, after at 7d4e34a)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - model access (ns)
+     - 2.0542, 2.0596
+     - 3.0350, 3.0406
+     - 1.5973, 1.6019
+     - 1.8396, 1.8437
+     - 2.5008, 2.5057
+   * - model against transistors (%)
+     - -0.596, -0.886
+     - -1.339, -1.261
+     - -0.714, -0.738
+     - +0.909, +0.719
+     - -1.308, -1.572
+   * - transistor access (ns)
+     - 2.0665, 2.0780
+     - 3.0762, 3.0794
+     - 1.6087, 1.6138
+     - 1.8230, 1.8305
+     - 2.5339, 2.5457
+   * - read bench's access, CI run of 52458b2 (ns)
+     - 2.066
+     - 3.076
+     - 1.609
+     - 1.823
+     - 2.534
+   * - resolve_t0_ns
+     - 0.4808, 0.4869
+     - 0.5187, 0.5268
+     - 0.4537, 0.4583
+     - 0.4649, 0.4692
+     - 0.5144, 0.5204
+   * - resolve_tau_ns
+     - 0.2099, 0.2067
+     - 0.1730, 0.1748
+     - 0.1443, 0.1403
+     - 0.1594, 0.1552
+     - 0.2102, 0.2055
+   * - resolve_v1_mv
+     - 164.1, 162.2
+     - 231.7, 213.8
+     - 291.7, 298.5
+     - 251.2, 257.0
+     - 166.0, 166.0
+   * - CPU, user and system (s)
+     - 258.6, 159.3
+     - 284.6, 166.8
+     - 258.1, 160.8
+     - 256.0, 162.7
+     - 252.3, 181.4
+   * - CPU of the path run (s)
+     - 104.9, 49.0
+     - 126.2, 50.5
+     - 102.7, 45.9
+     - 105.6, 46.0
+     - 98.5, 45.8
+   * - CPU of the transistor read (s)
+     - 102.2, 61.4
+     - 106.4, 65.2
+     - 104.1, 64.6
+     - 101.9, 65.5
+     - 100.3, 83.9
+
+The line run took 6 s to 8 s and the offset run 41 s to 45 s at every corner,
+before and after. Peak memory stayed at 2.38 GB, in the transistor read.
+
+model_access_time (at most 6 ns) had its worst figure at 3.035 ns, so a tenth
+of its margin is 0.297 ns. The largest move was 5.6 ps at ss, and the worst
+figure moved from 3.035 ns to 3.041 ns. model_agreement (within 10 %) had its
+worst at -1.34 %, so a tenth of its margin is 0.87 points. The largest move
+was 0.29 points at tt, and the worst figure moved from -1.34 % (ss) to -1.57 %
+(fs), by 0.23 points. Both rows stay inside a tenth of their margins.
+
+A first version of the transistor read (commit 7f71d9f) kept the read bench's
+write of the far word and started 20 ns later. It raised the transistor access
+by 3 ps to 13 ps and moved model_agreement at ff by 0.50 points, from -0.71 %
+to -1.21 %, and was replaced.
+
+The whole bench now costs 13.9 CPU minutes over five corners, 5.9 more than
+its budget. The offset run, the trim benches' search on the sense slice, takes
+42 s of each corner. The path run's step and the line run's bypass stay as
+they are (Benches too slow for the CI budget).
+
+The planted fault replica_load_long now runs only on the model bench
+(replica_load_long_model), and its transistor read gives the faulted
+transistor access beside the model's. The entry that reran the read bench at
+five corners for access_time was dropped. On a copy of commit 7d4e34a with
+``tests/faults/replica_load_long.patch`` applied, model_access_time failed at
+ss and fs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rclk to sae, unfaulted and faulted (ns)
+     - Model access, unfaulted and faulted (ns)
+     - Transistor access, unfaulted and faulted (ns)
+   * - tt
+     - 0.952, 4.609
+     - 2.060, 5.717
+     - 2.078, 5.740
+   * - ss
+     - 1.403, 7.191
+     - 3.041, 8.829
+     - 3.079, 8.893
+   * - ff
+     - 0.722, 3.613
+     - 1.602, 4.494
+     - 1.614, 4.492
+   * - sf
+     - 0.834, 4.193
+     - 1.844, 5.204
+     - 1.830, 5.199
+   * - fs
+     - 1.205, 5.925
+     - 2.506, 7.227
+     - 2.546, 7.275
+
+The faulted run took 840 s of CPU over the five corners (14.0 CPU minutes),
+and 8.6 minutes of wall time two runs at a time. On a copy of commit 1ab0bf1
+with the same patch, the model bench took 1294 s over the five corners, with
+the faulted model access at 8.817 ns and the transistor access at 8.874 ns at
+ss, and the read bench took 1489 s over its ten points, of which the dropped
+entry reran the five at the corners' own temperatures.
+
+The runs were ``signoff sim signoff/sram64x4.toml model --corner C`` at each
+corner on a copy of commit 1ab0bf1 with the CPU of each part printed, the same
+on a copy of commit 7d4e34a, and ``signoff sim signoff/sram64x4.toml model
+--corner tt,ss,ff,sf,fs -j 2`` on copies of 1ab0bf1 and 7d4e34a with the
+patch applied (and ``read`` in place of ``model`` on the copy of 1ab0bf1),
+each under ``/usr/bin/time -v`` for the CPU and peak memory. Every run
+simulated sense_columns extracted, the sequencer as routed, and the rest as
+schematic.
