@@ -707,8 +707,12 @@ decks must draw the same mismatch.
      - testmode trtol 14, 3 % less CPU
 
 Every move is under a tenth of its row's margin. The testmode setting passed
-that test too, but saved too little to keep. The read was not tried, because
-its check needs all six runs with and without.
+that test too, but saved too little to keep. The read deck with trtol 14
+(``signoff sim signoff/sram64x4.toml read --corner tt,ss,ff,sf,fs`` on a
+copy of commit f82c08d, against the read runs of that commit's two-core CI
+run) moved well_skew by up to 0.125 mV (4.995 mV to 4.870 mV at sf), against
+0.096 mV, a tenth of its margin, and the access by up to 60 ps (fs), for about
+a twentieth less CPU, so it was left out.
 
 CPU time (user and system, ``/usr/bin/time -v``, on a loaded eight-core
 machine, with up to three runs side by side):
@@ -1017,3 +1021,100 @@ patch applied (and ``read`` in place of ``model`` on the copy of 1ab0bf1),
 each under ``/usr/bin/time -v`` for the CPU and peak memory. Every run
 simulated sense_columns extracted, the sequencer as routed, and the rest as
 schematic.
+
+CPU of one CI run
+-----------------
+
+``.ci/run`` ran on a clean clone of commit f82c08d with an empty HOME, under
+``taskset -c 0,1`` so that signoff ran two runs at a time as on a two-core
+machine, and under ``/usr/bin/time -v``. It ended with rc 0, SIGNOFF PASS on
+both configurations, and took 133.9 minutes of wall time and 255.4 CPU
+minutes (15219 s user, 107 s system). The spec stage of ``signoff/sram64x4.toml``
+took 118.9 minutes and its faults stage 14.0 minutes. The peak resident
+memory of one process was 3.60 GB (the standby deck). Cores 2 to 7 ran a read
+bench of nine runs and a plot rerun beside it, so the figure is, if anything,
+slightly long.
+
+The CPU of each run was taken by putting ``ngspice`` and ``python3`` wrappers
+ahead of the PATH for that run alone, each calling ``/usr/bin/time`` on the
+real command and appending its user and system time, peak memory and working
+folder to a log. A command bench's figure includes the ngspice runs that it
+starts. signoff's own work (extraction, DRC, LVS) is not in the table. The
+table adds up to 255.1 of the 255.4 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU (min)
+     - CPU a run (s)
+     - Peak memory (GB)
+   * - march
+     - 5 corners
+     - 83.6
+     - 927 (tt) to 1165 (ss)
+     - 2.38
+   * - trim
+     - 30 samples
+     - 76.2
+     - 131 to 177
+     - 0.27
+   * - cell
+     - 180 (5 corners and sf cold, 30 samples)
+     - 14.1
+     - 4.4 to 5.4
+     - 0.49
+   * - read
+     - 6
+     - 14.2
+     - 136 to 148
+     - 2.38
+   * - model
+     - 5 corners
+     - 13.9
+     - 160 to 186
+     - 2.38
+   * - trimrange
+     - 5 corners
+     - 13.5
+     - 151 to 172
+     - 0.26
+   * - testmode
+     - 5 corners
+     - 9.1
+     - 106 to 114
+     - 2.38
+   * - disturb
+     - 5 corners
+     - 5.9
+     - 64 to 88
+     - 2.38
+   * - power, bitline, standby, wellcurrent
+     - 4
+     - 5.9
+     - 22 to 160
+     - 3.60
+   * - flow (build and bench), seqbench, seqreset, pytest, sense_columns
+     -
+     - 2.1
+     -
+     - 0.60
+   * - faults: replica_load_long_model
+     - 5 corners
+     - 14.0
+     - 158 to 200
+     - 2.38
+   * - faults: trim_sign_swapped, write_gate_we_inverted
+     - 2
+     - 2.6
+     -
+     - 0.26
+
+The march and the trim take 160 of the 255 CPU minutes. Against the CI budget
+of about 225 CPU minutes the run is 30 minutes over, and on two cores it is
+14 minutes over CI's limit of 120 minutes, so a two-core machine cannot land
+it yet. The march is 26 minutes inside its 110, the trim 26 over its 50, and
+the faults 7 over their 10. The trim cannot come down further without moving
+offset_rate, whose margin allows 0.045 mV, under a fifth of its search's
+resolution (Trim bench cost).

@@ -359,3 +359,43 @@ from the 52458b2 run.
   at tt and 0.58 ns at ss. The flow's slacks were 0.884 ns setup and
   0.484 ns hold with the slow Liberty, and 1.617 ns setup and 0.177 ns hold
   with the fast one, with no routing violation.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+A reviewer with no part in the plan's section on work beyond the
+specification read it against the specification and the design as built.
+Finding D5 is the one that the CI budget covers. D1 to D4 concern the
+power-up trim search, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D5
+     - On two cores CI has 240 CPU minutes in its 120 minutes, while one run
+       took 346. The first budget cut the trim through a tolerance and a
+       warm-up that had already moved its figures, the planted faults reran
+       five-corner benches, and the search's later cells were left out.
+     - serious
+     - The trim's cut comes from its procedure. Every speed setting is
+       checked on each affected row's own corners and samples, and is left
+       out where a figure moves by more than a tenth of its margin. The
+       faults aim at one-corner benches and at a model bench whose transistor
+       read holds only the timed reads. The two-core figure comes from a run.
+     - ``.ci/run`` under ``taskset -c 0,1`` and ``/usr/bin/time -v`` (README);
+       the design notes' speed tables
+
+Outcome: ``.ci/run`` on a clean clone at commit f82c08d, under ``taskset -c
+0,1`` and ``/usr/bin/time -v`` with an empty HOME, took 133.9 minutes of wall
+time and 255.4 CPU minutes, against 346 CPU minutes at commit 52458b2, and
+both configurations ended in SIGNOFF PASS. Every locked row kept its corners
+and samples. The trim's cut moved no trimmed or rate figure, and the other
+settings moved none by more than a tenth of its margin. The run is still over
+the 225 CPU minutes and the 105 minutes on two cores, so the case stays open
+as ci_wall_time in ``signoff/pending`` (Design notes, CPU of one CI run).

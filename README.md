@@ -43,11 +43,11 @@ procedure for users, with every row below and the trim codes chosen for each
 sample.
 
 Every figure below is from one run: `make test` through `.ci/run` on a clean
-clone of this repository at commit 52458b2, with an empty HOME. Its
-`signoff run` of `signoff/sram64x4.toml` ended in SIGNOFF PASS, with 33 of 33
-rows met and 4 of 4 planted faults caught, and that of
-`signoff/sense_columns.toml` also ended in SIGNOFF PASS. The pending list
-printed at the end held one row of the project, ci_wall_time (below).
+clone of this repository at commit f82c08d, with an empty HOME, on two cores
+(`taskset -c 0,1`). Its `signoff run` of `signoff/sram64x4.toml` ended in
+SIGNOFF PASS, with 34 of 34 rows met and 3 of 3 planted faults caught, and
+that of `signoff/sense_columns.toml` also ended in SIGNOFF PASS. The pending
+list printed at the end held one row of the project, ci_wall_time (below).
 
 The column Netlist says what each bench simulated.
 
@@ -75,22 +75,23 @@ marked "project" are the project's own.
 | trim_range_positive | at least 30 mV | 36.38 tt, 33.06 ss, 39.63 ff, 39.25 sf, 33.75 fs (mV) | trimrange, all five | extracted |
 | trim_range_negative | at most -30 mV | -36.38 tt, -33.00 ss, -39.63 ff, -39.38 sf, -33.88 fs (mV) | trimrange, all five | extracted |
 | trim_step | at most 8 mV | 5.38 tt, 5.00 ss, 6.00 ff, 5.88 sf, 5.06 fs (mV) | trimrange, all five | extracted |
-| well_current | at most 1 uA | 1.10 nA on the biased pwa wells, 0.30 nA on the biased pwb wells | wellcurrent, ff | extracted |
-| supply_current | at most 120 uA | 108.1 uA | power, tt | extracted, routed |
+| well_current | at most 1 uA | 1.08 nA on the biased pwa wells, 0.29 nA on the biased pwb wells | wellcurrent, ff | extracted |
+| supply_current | at most 120 uA | 107.9 uA | power, tt | extracted, routed |
 | standby_current (stretch) | at most 10 uA | 8.45 uA | standby, ff | extracted, routed |
-| model_agreement | within 10 % | -0.60 tt, -1.34 ss, -0.71 ff, +0.91 sf, -1.31 fs (%) | model, all five | model |
+| model_agreement | within 10 % | -0.89 tt, -1.26 ss, -0.74 ff, +0.72 sf, -1.57 fs (%) | model, all five | model |
 | sequencer_bench | 0 failures | 0 failures in 415 checked reads | seqbench | logic |
 | sequencer_reset | 0 unknown outputs | 0 | seqreset | logic |
 | flow_setup_slack_slow, flow_hold_slack_slow | at least 0 ns | 0.884 ns setup, 0.484 ns hold | flow, ss_n40C_1v60 Liberty | logic |
 | flow_setup_slack_fast, flow_hold_slack_fast | at least 0 ns | 1.617 ns setup, 0.177 ns hold | flow, ff_n40C_1v95 Liberty | logic |
 | flow_route_violations | 0 | 0 | flow | logic |
-| model_access_time (project) | at most 6 ns | 2.054 tt, 3.035 ss, 1.597 ff, 1.840 sf, 2.501 fs (ns) | model, all five | model |
+| model_access_time (project) | at most 6 ns | 2.060 tt, 3.041 ss, 1.602 ff, 1.844 sf, 2.506 fs (ns) | model, all five | model |
 | write_disturb (project) | 0 errors | 0 at every corner | disturb, all five | extracted, routed |
 | q_glitch (project) | at most 10 % of vdd | 0.018 to 0.052 % (ff the largest) | read, all five | extracted, routed |
 | well_skew (project) | at most 7 mV | 4.60 tt, 3.14 ss, 6.04 ff, 4.99 sf, 4.04 fs (mV) | read, all five | extracted, routed |
 | access_time_ss_hot (project) | at most 6 ns | 3.235 ns | read, ss at 85 C | extracted, routed |
 | test_mode_decisions, test_mode_readback (project) | 0 errors | 0 at every corner | testmode, all five | extracted, routed |
 | test_mode_tester_current (project) | at most 2 uA | 0.44 to 0.48 uA (sf the largest) | testmode, all five | extracted, routed |
+| trim_step_rising (project) | at least 1 mV | 5.00 mV | trimrange, tt | extracted |
 | offset_rate (project) | within 1 mV | -0.28 to +0.45 mV | trim, tt | extracted |
 | cell_read_snm (project) | sigma/mean at most 0.25 | 0.046 to 0.059 | cell, all five, 30 samples | schematic |
 | cell_read_snm_floor (project) | at least 100 mV | 285.7 mV, worst sample at sf | cell, all five, 30 samples | schematic |
@@ -102,47 +103,60 @@ model_agreement is the specification's row, locked with its limits, while
 model_access_time, which holds the model's own access to 6 ns, is the
 project's.
 
-supply_current meets its limit by 12 uA. The routed sequencer first brought
+supply_current meets its limit by 12.1 uA. The routed sequencer first brought
 it to 118.0 uA, 2 uA under the limit, with a clock tree of clkbuf_8 stages. The
 flow now builds the tree from clkbuf_2 (Design notes, Routed sequencer raised
 the supply current).
 
-The four planted faults of the macro were each applied to a copy of the
+The three planted faults of the macro were each applied to a copy of the
 project in the same run, and each failed its row.
 
 | Fault | Row | Faulted figure |
 |---|---|---|
-| replica_load_long_access | access_time | 8.874 ns at ss from the read, and 5.732 tt, 4.488 ff, 5.202 sf, 7.261 fs (ns), against 3.076 ns at ss unfaulted |
-| replica_load_long_model | model_access_time | 8.817 ns at ss from the model against 8.874 ns from the bench's transistor read (unfaulted 3.035 ns and 3.076 ns), and 7.219 ns at fs |
-| trim_sign_swapped | trim_range_positive | -39.5 mV at ff, and negative at all five corners, from -32.94 mV (ss) to -39.5 mV (ff) |
+| replica_load_long_model | model_access_time | 8.829 ns at ss from the model against 8.893 ns from the bench's transistor read (unfaulted 3.041 ns and 3.079 ns), and 7.227 ns at fs |
+| trim_sign_swapped | trim_step_rising | -5.5 mV at tt, against 5.0 mV unfaulted |
 | write_gate_we_inverted | sequencer_bench | 1794 failures, the first in the write right after reset |
 
-The first two apply the same patch, `tests/faults/replica_load_long.patch`,
-which types all three read replica loads of the sense timer ten times long.
-`signoff run signoff/sense_columns.toml` caught `tap_strap_open` in its lvs
-check. The figures at the six crossings of corner, supply and temperature are
-in Crossings (under `doc/`), from earlier runs named there.
+`tests/faults/replica_load_long.patch` types all three read replica loads of
+the sense timer ten times long, and the model bench's own transistor read
+shows the faulted access beside the model's (5.740 tt, 8.893 ss, 4.492 ff,
+5.199 sf, 7.275 fs, in ns). `signoff run signoff/sense_columns.toml` caught
+`tap_strap_open` in its lvs check. The figures at the seven crossings of
+corner, supply and temperature are in Crossings (under `doc/`), from the runs
+named there.
+
+### CI time
 
 The whole `.ci/run`, which installs the Python packages, runs `make all` and
-then `make test`, took 54.6 minutes of wall time on 8 cores. Of that, the
-spec stage of `signoff/sram64x4.toml` took 39.4 minutes and its faults stage
-14.2 minutes. The four faults ran side by side on two cores each, and
-replica_load_long_model, which reruns the model bench at five corners, set
-the stage's length. The march is the longest bench. Its five corners ran
-side by side with the other benches and took 19.8 to 22.9 minutes of wall
-time each, ss the longest, against the bench's own limit of 45 minutes. The
-model bench took 4.6 to 5.5 minutes a corner. The run is over the 50-minute
-bound that the Design review sets on CI (case C11), and it stands in
-`signoff/pending` as the project's row ci_wall_time. It was 69.2 minutes at
-commit c2e4e31, and the simulator's bypass on the benches where it was checked
-and a smaller clock tree in the sequencer brought it to 54.6 (Design notes,
-Benches too slow for the CI budget).
+then `make test`, took 133.9 minutes of wall time on two cores and 255.4 CPU
+minutes (user and system), with this command in the clean clone at commit
+f82c08d:
+
+```
+HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run
+```
+
+The spec stage of `signoff/sram64x4.toml` took 118.9 minutes and its faults
+stage 14.0 minutes. The march and the trim take 160 of the 255 CPU minutes
+(Design notes, CPU of one CI run). A run of the same `.ci/run` on the
+circuits and benches of commit 52458b2 took 346 CPU minutes, and the run at
+that commit took 54.6 minutes of wall time on 8 cores. The 8-core wall time
+has not been measured at commit f82c08d.
+
+The run is over the bounds that the CI budget sets (about 225 CPU minutes,
+105 minutes on two cores and 30 minutes on 8), and over CI's own limit of
+120 minutes on a two-core machine, so it stands in `signoff/pending` as the
+project's row ci_wall_time, with two recorded attempts. The cuts of the second
+attempt, and those left out because they moved a figure by more than a tenth
+of its row's margin, are in the design notes (Benches too slow for the CI
+budget, Trim bench cost, Model bench cut for the CI budget).
 
 ### Release run
 
-`signoff run --release` was then run on both configurations in the same
-clean clone at commit 52458b2, with `--out build/release/NAME`, and with no
-other simulation on the machine. Their last lines were:
+`signoff run --release` was last run on both configurations in a clean
+clone at commit 52458b2, with `--out build/release/NAME`, and with no other
+simulation on the machine. It was not run at commit f82c08d. Its last lines
+were:
 
 ```
 SIGNOFF PASS sense_columns: 6 passed; not applicable: lef, rebuilt, goals
@@ -225,10 +239,13 @@ vdd - 50 mV, the common mode of a read. Then:
 4. Take an odd number of decisions at every point and keep the majority,
    because a latch near balance decides by its own noise on silicon.
 
-`trim/trim.py` runs this procedure on the sense slice. The bench takes one
-decision a point (`--votes 1`) because the transient is noiseless, and it
-measures the trimmed offset again with sae on every cycle and on every fourth
-cycle. A trim run takes about one CPU minute a sample.
+`trim/trim.py` runs this procedure on the sense slice. It measures the
+untrimmed offsets first and starts the scan at the setting where they predict
+that every amplifier still reads 1, or from the most negative setting if one
+reads 0 there. That saves half the steps and keeps the same settings. The bench takes one decision a point (`--votes 1`) because the
+transient is noiseless, and it measures the trimmed offset again with sae on
+every cycle and on every fourth cycle. A trim run took 131 to 177 CPU seconds
+a sample in the f82c08d run.
 
 ## Layout
 
@@ -282,7 +299,7 @@ without `--schematic`, run before the benches took the routed sequencer.
 | trimrange step_max_mv | 5.38 mV | 5.50 mV |
 
 The well skew rises with the extracted block. The read bench gave 6.04 mV at
-ff and 4.99 mV at sf in the 52458b2 run of the table under Results, against
+ff and 4.99 mV at sf in the f82c08d run of the table under Results, against
 4.6 mV at ff on the schematic (Design notes, Writes kicked the amplifier
 wells) and a limit of 7 mV. Most of the rise comes from the wiring of each
 input over its own well, 0.52 fF in the extraction, which the read's falling
@@ -329,7 +346,7 @@ The constraints are those that a user of the macro would expect.
 
 The flow keeps the RTL's clkbuf_4 on rclk and wclk and buffers only the
 inputs (Design notes, Flow replaced the gated clock buffers). The flow bench
-of the 52458b2 run under Results gave these figures.
+of the f82c08d run under Results gave these figures.
 
 | Figure | Slow | Fast |
 |---|---|---|
@@ -412,11 +429,11 @@ the same bench, the first of them in the write right after reset.
 | Folder | Holds |
 |---|---|
 | spice/ | one block a file, the array generator beside its output, the top level sram64x4.spice |
-| benches/ | ngspice decks, the stimulus generator beside its output, the sense slice |
+| benches/ | the macro's ngspice decks and cell bench, the stimulus generator beside its output, the sense slice |
 | rtl/ | the sequencer, its Yosys script and its netlist writer |
 | flow/ | the OpenROAD flow configuration, constraints and script |
 | tb/ | the sequencer's reset test, its testbench around the model, and their runner |
-| model/ | the real-number model, its stimulus bench, its typical parameters and the sweep configuration and script |
+| model/ | the real-number model, its stimulus bench, its command bench with the block runs that set its parameters, its typical parameters and the sweep configuration and script |
 | trim/ | the trim procedure and the sense-slice command benches |
 | signoff/ | the specification's limits, the configurations and the pending list |
 | layout/ | the sense_columns layout script and its plot script |
