@@ -50,14 +50,15 @@ def test_decision_unequal_waveforms_fail():
         slice_bench.decisions_at([0.0, 1e-9], [1.8, 0.0, 0.0], [1.8, 1.8], [0.5e-9])
 
 
-def test_input_wave_levels_and_edges():
-    print("checking the tester staircase")
-    points = slice_bench.input_wave([0.001, 0.001, -0.002], 1.75)
+def test_search_wave_levels_and_edges():
+    print("checking the tester staircase of a first round")
+    period, move, stop = slice_bench.PERIOD_NS, slice_bench.INPUT_MOVE_NS, slice_bench.STOP_NS
+    points = slice_bench.search_wave([0.001, 0.001, -0.002], 1.75, 1, 0)
     assert points[0] == (0.0, pytest.approx(1.751))
-    move = slice_bench.PERIOD_NS + slice_bench.INPUT_MOVE_NS
-    assert points[1] == (pytest.approx(move), pytest.approx(1.751))
-    assert points[2][1] == pytest.approx(1.748)
-    assert points[-1] == (pytest.approx(3 * slice_bench.PERIOD_NS), pytest.approx(1.748))
+    assert points[1] == (pytest.approx(period + move), pytest.approx(1.751))
+    assert points[2] == (pytest.approx(period + move + 4 * slice_bench.EDGE_NS), pytest.approx(1.748))
+    assert points[-1] == (pytest.approx(2 * period + stop), pytest.approx(1.748))
+    assert len(points) == 4
 
 
 def test_input_moves_after_sample_and_before_next_sense():
@@ -238,13 +239,15 @@ def test_search_wave_continues_from_the_held_level():
     assert times == sorted(times) and len(set(times)) == len(times)
 
 
-def test_search_wave_of_a_first_round_matches_the_staircase():
-    print("checking that a first round keeps the staircase of a plain run")
-    levels = [0.001, 0.001, -0.002, 0.0005]
-    plain = slice_bench.input_wave(levels, 1.75, every=4)
-    search = slice_bench.search_wave(levels, 1.75, 4, 0)
-    assert search[:-1] == plain[:-1]
-    assert search[-1] == (pytest.approx(15 * slice_bench.PERIOD_NS + slice_bench.STOP_NS), plain[-1][1])
+def test_search_wave_moves_in_the_last_cycle_of_each_group():
+    print("checking the tester staircase of a first round with sae every fourth cycle")
+    period, move = slice_bench.PERIOD_NS, slice_bench.INPUT_MOVE_NS
+    points = slice_bench.search_wave([0.001, 0.001, -0.002, 0.0005], 1.75, 4, 0)
+    assert [t for t, _ in points[1:-1]] == [pytest.approx(t) for t in
+                                            (7 * period + move, 7 * period + move + 4 * slice_bench.EDGE_NS,
+                                             11 * period + move, 11 * period + move + 4 * slice_bench.EDGE_NS)]
+    assert [v for _, v in points] == [pytest.approx(v) for v in (1.751, 1.751, 1.748, 1.748, 1.7505, 1.7505)]
+    assert points[-1][0] == pytest.approx(15 * period + slice_bench.STOP_NS)
 
 
 def test_search_wave_first_round_must_start_at_zero():

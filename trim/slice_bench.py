@@ -80,25 +80,14 @@ def sae_pulse(every, vdd):
     return [0.0, vdd, delay * 1e-9, EDGE_NS * 1e-9, EDGE_NS * 1e-9, width * 1e-9, every * PERIOD_NS * 1e-9]
 
 
-def input_wave(levels, common, every=1):
-    """PWL points of one tester pin, with levels[k] held through group k of every cycles."""
-    points = [(0.0, common + levels[0])]
-    for k in range(1, len(levels)):
-        if levels[k] == levels[k - 1]:
-            continue
-        move = ((k - 1) * every + every - 1) * PERIOD_NS + INPUT_MOVE_NS
-        points += [(move, common + levels[k - 1]), (move + 4 * EDGE_NS, common + levels[k])]
-    points.append((len(levels) * every * PERIOD_NS, common + levels[-1]))
-    return points
-
-
 def search_wave(levels, common, every, first_cycle, held=None):
     """PWL points of one tester pin for a search round that starts at cycle first_cycle.
 
-    levels[k] is held through group k of every cycles, as in input_wave. A round that
+    levels[k] is held through group k of every cycles, and the pin moves to the next
+    level INPUT_MOVE_NS into the last cycle of a group, after its decision. A round that
     continues a transient gives the level held before it; the pin then moves in the
-    cycle before the round, at INPUT_MOVE_NS like any other move. The last point lies
-    STOP_NS into the last cycle, where the round stops.
+    cycle before the round, like any other move. The last point lies STOP_NS into the
+    last cycle, where the round stops.
     """
     start = first_cycle * PERIOD_NS
     if held is None:
@@ -192,51 +181,16 @@ class SliceRun:
         self.settings = list(settings)
         self.trim_changes += 1
 
-    def evaluate(self, differentials_mv, every=1):
-        """Decisions of all amplifiers for each differential (mV), one evaluation each.
-
-        sae fires on every cycle or on every fourth one. Each run starts from the
-        operating point and evaluates its first level for at least WARMUP_NS, so the
-        wells reach their periodic state before the first decision.
-        """
-        warmup = warmup_evaluations(every)
-        result = [[] for _ in range(AMPLIFIERS)]
-        for first in range(0, len(differentials_mv), MAX_LEVELS):
-            chunk = differentials_mv[first:first + MAX_LEVELS]
-            for row, part in zip(result, self._evaluate_run(chunk, warmup, every)):
-                row.extend(part)
-        return result
-
-    def _evaluate_run(self, differentials_mv, warmup, every):
-        levels = [differentials_mv[0]] * warmup + list(differentials_mv)
-        cycles = len(levels) * every
-        half = [d * 1e-3 / 2 for d in levels]
-        self._alter("vtest_p", "pwl", pwl_text(input_wave(half, self.common, every)))
-        self._alter("vtest_n", "pwl", pwl_text(input_wave([-h for h in half], self.common, every)))
-        self._alter("vsae", "pulse", vector_text(sae_pulse(every, self.vdd)))
-        # a 1 ns step limit agrees with a 20 ps one to within the search resolution
-        self.session.command(f"tran 1n {cycles * PERIOD_NS:.6g}n")
-        self.transients += 1
-        self.cycles_run += cycles
-        times = self.session.vector("time")
-        samples = [((k + 1) * every - 1) * PERIOD_NS + SAMPLE_NS for k in range(len(levels))][warmup:]
-        samples = [when * 1e-9 for when in samples]
-        result = []
-        for i in range(AMPLIFIERS):
-            out = self.session.vector(f"out{i}")
-            outb = self.session.vector(f"outb{i}")
-            result.append(decisions_at(times, out, outb, samples))
-        return result
-
     def search_evaluation(self, every=1, continued=True):
         """evaluate(probes) for the rounds of one offset search at the present setting.
 
-        The first round runs like evaluate, from the operating point and after the
-        warm-up, but stops STOP_NS into its last cycle. Each later round continues the
+        The first round starts from the operating point and evaluates its first level
+        for at least WARMUP_NS, so the wells reach their periodic state before the first
+        decision, and it stops STOP_NS into its last cycle. Each later round continues the
         same transient from where the last one stopped, without a warm-up, because
         neither the setting nor the rate of sae has changed. A new setting or another
         transient in between ends the search. With continued False every round starts
-        afresh like the first, which gives each decision the history it has in evaluate.
+        afresh like the first, so each decision has only its own round's history.
         """
         search = {"transient": None}
 

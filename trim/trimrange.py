@@ -21,7 +21,8 @@ def main():
         group = [SETTINGS[min(first + i, len(SETTINGS) - 1)] for i in range(AMPLIFIERS)]
         progress(f"{corner}: settings {group}")
         run.set_trim(group)
-        for setting_used, offset in zip(group, find_offsets(run.evaluate, AMPLIFIERS)):
+        evaluate = run.search_evaluation(continued=False)
+        for setting_used, offset in zip(group, find_offsets(evaluate, AMPLIFIERS)):
             offsets[setting_used] = offset
 
     for sign, code in SETTINGS:
