@@ -34,7 +34,9 @@ cload3 q3 0 20f
 .option trtol=14
 
 .save v(xdut.sae) v(xdut.dl0) v(xdut.dl1) v(xdut.dl2) v(xdut.dl3) v(xdut.dlb0) v(xdut.dlb1) v(xdut.dlb2) v(xdut.dlb3)
-.tran 0.1n 200n
+* Print at 0.1 ns but let the step grow to 1 ns between the clock edges, as the read deck
+* does (design notes, Third cut of the CI time)
+.tran 0.1n 200n 0 1n
 
 * dl - dlb at the rising sae of the reads at cycles 4 (data 0101) and 7 (data 1010), signed so a correct read is positive
 .meas tran dv_a0 find par('v(xdut.dlb0) - v(xdut.dl0)') when v(xdut.sae)={vdd/2} rise=2

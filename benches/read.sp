@@ -32,7 +32,10 @@ cload3 q3 0 20f
 
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.wl7) v(xdut.sae)
 + v(xdut.pwa0) v(xdut.pwa1) v(xdut.pwa2) v(xdut.pwa3) v(xdut.pwb0) v(xdut.pwb1) v(xdut.pwb2) v(xdut.pwb3)
-.tran 0.1n 280n
+* Print at 0.1 ns but let the step grow to 1 ns between the clock edges, which cut the
+* CPU time by 29 % at tt and moved the access by at most 14 ps and well_skew by at most
+* 0.082 mV (design notes, Third cut of the CI time)
+.tran 0.1n 280n 0 1n
 
 * access, 50 % of clk to 50 % of q: reads at cycles 4 and 7, every bit toggles
 .meas tran access_a0 trig v(clk) val={vdd/2} td=99n rise=1 targ v(q0) val={vdd/2} td=99n cross=1

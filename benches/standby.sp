@@ -55,7 +55,9 @@ xarray array_wl array_wl array_wl array_wl array_wl array_wl array_wl array_wl
 
 .control
 * run with the trim string enabled, averaged once the wells have settled
-tran 1n 400n
+* With the clock stopped the step may grow to 10 ns, which takes 93 points in place of
+* 444 and moved the figure by 0.1 nA (design notes, Third cut of the CI time)
+tran 1n 400n 0 10n
 meas tran idd avg i(vvdd) from=300n to=400n
 meas tran array_cells avg i(varray) from=300n to=400n
 meas tran array_bitlines avg i(v_array_bl) from=300n to=400n
@@ -69,7 +71,7 @@ set array_share = $&array_ua
 * rerun with trim_en low
 * Both runs start from the same .ic state, so the difference is the string's share.
 alter @v_trim_en[pwl] = [ 0 0 ]
-tran 1n 400n
+tran 1n 400n 0 10n
 meas tran idd_off avg i(vvdd) from=300n to=400n
 let string_ua = $idd_on + 1e6 * idd_off
 let periphery_ua = $idd_on - string_ua - $array_share

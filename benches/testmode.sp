@@ -29,7 +29,9 @@ cload3 q3 0 20f
 .option bypass=1
 
 .save v(q0) v(q1) v(q2) v(q3) v(vdd) i(v_ta_p_meter)
-.tran 0.1n 220n
+* Print at 0.1 ns but let the step grow to 1 ns between the clock edges, as the read deck
+* does (design notes, Third cut of the CI time)
+.tran 0.1n 220n 0 1n
 
 .control
 run

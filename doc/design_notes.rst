@@ -1118,3 +1118,120 @@ it yet. The march is 26 minutes inside its 110, the trim 26 over its 50, and
 the faults 7 over their 10. The trim cannot come down further without moving
 offset_rate, whose margin allows 0.045 mV, under a fifth of its search's
 resolution (Trim bench cost).
+
+Third cut of the CI time
+------------------------
+
+The benches that hold a fixed 0.1 ns step over a whole-macro run spend most
+of their points where nothing moves: the read deck takes at least 2800
+points in its 280 ns, although its clock edges need only a few nanoseconds
+of each 20 ns cycle. The read, testmode and bitline decks and the model
+bench's transistor read now print at 0.1 ns but let the step grow to 1 ns
+(``.tran 0.1n T 0 1n``), so the truncation error, and not the step limit,
+sets the step at the edges. The standby deck, whose clock is stopped, lets
+its step grow to 10 ns and takes 93 points in each 400 ns run in place of
+444. The model bench's offset run continues the rounds of its search in one
+transient, warmed up once, as the untrimmed search of the trim bench does.
+
+Every figure that these changes touch was compared at every corner of its
+rows, with ``signoff sim`` on two copies of commit 1388774 (one with the
+change, one without), except tt of the read deck, whose figures before come
+from ``signoff sim signoff/sram64x4.toml read --corner tt`` on the
+repository itself at that commit. All runs are on the schematic netlists
+that signoff gives a bench here (sense_columns extracted, the sequencer as
+routed).
+
+.. list-table:: Figures before and after, and a tenth of each row's margin
+   :header-rows: 1
+
+   * - Row, corner
+     - Before
+     - After
+     - A tenth of the margin
+   * - access_time (ns): tt, ss, ff, sf, fs
+     - 2.06646, 3.07621, 1.60872, 1.82304, 2.53393
+     - 2.08035, 3.06885, 1.60667, 1.82505, 2.53883
+     - 0.277
+   * - access_time_ss_hot (ns): ss, 85 C
+     - 3.23461
+     - 3.23056
+     - 0.277
+   * - q_glitch (%): tt, ss, ff, sf, fs
+     - 0.0183, 0.0241, 0.0516, 0.0343, 0.0232
+     - 0.0284, 0.0167, 0.0505, 0.0344, 0.0249
+     - 0.995
+   * - well_skew (mV): tt, ss, ff, sf, fs
+     - 4.6023, 3.1446, 6.0407, 4.9946, 4.0413
+     - 4.6145, 3.1387, 5.9587, 4.9910, 4.0662
+     - 0.096
+   * - test_mode_decisions, test_mode_readback: five corners
+     - 0 errors
+     - 0 errors
+     -
+   * - test_mode_tester_current (uA): tt, ss, ff, sf, fs
+     - 0.4751, 0.4440, 0.4622, 0.4787, 0.4600
+     - 0.4880, 0.4682, 0.4607, 0.4652, 0.4635
+     - 0.152
+   * - bitline_differential (mV): ss
+     - 569.91 (reads 569.91 to 570.75)
+     - 573.81 (reads 573.81 to 580.59)
+     - 52
+   * - standby_current (uA): ff
+     - 8.45333
+     - 8.45340
+     - 0.155
+   * - model_access_time (ns): tt, ss, ff, sf, fs
+     - 2.05956, 3.04060, 1.60191, 1.84365, 2.50569
+     - 2.05957, 3.04061, 1.60191, 1.84365, 2.50570
+     - 0.296
+   * - model_agreement (%): tt, ss, ff, sf, fs
+     - -0.886, -1.261, -0.738, +0.719, -1.572
+     - -1.183, -1.538, -0.767, +0.806, -1.985
+     - 0.843
+
+The largest move against its tenth is well_skew at ff, 0.082 mV against
+0.096 mV, and it moves the row's worst figure down. The access moves by at
+most 14 ps (tt), and the model bench's transistor access by 6 to 11 ps at
+tt, ss and fs, which moves model_agreement by at most 0.41 points (fs). The
+offsets of the model bench's offset run at full code moved by 0.12 to
+0.37 mV (for example -36.19 to -36.44 mV at tt for sign 1, code 7), which
+changes the model's body-effect slopes by under 1 % and its access by
+0.01 ps.
+
+CPU, each pair run side by side with ngspice alone on signoff's deck and
+start-up file under ``/usr/bin/time`` (user and system): the read at tt
+151.7 s before and 108.1 s after, the testmode deck at ss 105.9 s and
+81.2 s, the bitline deck at ss 91.1 s and 68.7 s. The model bench (``signoff sim signoff/sram64x4.toml model --corner
+tt,ss,ff,sf,fs``, the bench's own CPU report) took 916 s before and 762 s
+after over five corners: its offset run fell from 42.7 to 45.2 s to 31.6 to
+33.6 s a corner, and its transistor read from 64.7 to 92.4 s to 48.9 to
+71.5 s. The model bench runs twice in CI, once for its rows and once under
+the planted fault replica_load_long_model.
+
+The trimrange bench now runs its passes through the same search rounds as
+the trim bench (each round from the operating point, stopping 12 ns into its
+last cycle), and the slice's separate plain evaluation is gone. Its offsets
+at all 15 settings came out the same, to the last digit, at all five
+corners, and so did its CPU.
+
+Four more cuts were tried and left out:
+
+- A 2 ns largest step in the march (``.tran 1n 5140n 0 2n``) took 5 to 8 %
+  fewer points at every corner, with 0 errors, but moved q edges by up to
+  94 ps at ss and 104 ps at fs (after the first read), against at most
+  18 ps at tt, ff and sf. The march's clock edges need the 1 ns limit more than
+  its CPU needs the cut.
+- A 1 ns largest step with a truncation tolerance of 1 in the read deck,
+  the cell deck's setting, took 203 s at tt in place of 152 s.
+- A 0.1 ns largest step with a truncation tolerance of 1 in the model
+  bench's path run, in place of its fixed 20 ps step, cut the run by a
+  quarter but moved the model's access by 15 ps at tt and rclk to sae by
+  4 ps, so that with the transistor read's own move model_agreement would
+  have moved by about 1.4 points, against 0.84.
+- A 1e12 Ohm shunt on every node (``.option rshunt``) left the march's
+  Newton iterations at 8448 in place of 8454 over its first 400 ns.
+
+Including only the two cells that the cell deck uses from the kit's cell
+library, in place of the whole library, gave the same waveform to the last
+digit but saved only 0.2 s of its 3.9 s, because the kit's device models,
+not its cells, make up most of the deck's 118,575 lines. It was not taken.

@@ -107,7 +107,8 @@ turns the waveforms into parameters with ``model/model_params.py``.
        below vdd), line floor, cell current, tap voltages
    * - offset
      - The sense slice of the trim benches, one setting an amplifier:
-       sign 1 code 7, code 0, sign 0 code 4 and sign 0 code 7
+       sign 1 code 7, code 0, sign 0 code 4 and sign 0 code 7, with the
+       rounds of the offset search in one transient
      - own offset, the slopes of each sign and the curvature
 
 The model then runs the read bench's pattern in Icarus, and the bench runs the
@@ -126,7 +127,10 @@ clk to 50 % of q. The bench prints ``access_ns`` (the model's),
 ``transistor_access_ns`` and ``access_error_pct``, and reports the CPU time of
 each part as it goes. At one corner it takes 2.7 to 3 minutes of CPU in all,
 and the transistor read takes about 2.4 GB. These are the parts at tt in the
-run at commit 7d4e34a.
+run at commit 7d4e34a. Since then the offset run continues its rounds in one
+transient and the transistor read lets its step grow to 1 ns, which took the
+offset run to 31.6 to 33.6 s and the transistor read to 48.9 to 71.5 s over
+the five corners (design notes, Third cut of the CI time).
 
 .. list-table::
    :header-rows: 1

@@ -227,10 +227,16 @@ def line_run(folder, header, netlist, vdd):
 # Offset run
 
 def offset_run(folder, header, netlist, vdd):
-    """Offsets (V) at OFFSET_SETTINGS, one an amplifier."""
+    """Offsets (V) at OFFSET_SETTINGS, one an amplifier.
+
+    The rounds of the search continue one transient, warmed up once. The wells keep some
+    memory of the differentials before each round, which puts the offsets at full code
+    up to 0.37 mV further out than rounds that each start from the operating point, and
+    moved the model's access by 0.01 ps (design notes, Third cut of the CI time).
+    """
     run = SliceRun(folder, header, netlist, vdd, log_name="model_slice.log")
     run.set_trim(OFFSET_SETTINGS)
-    found = find_offsets(run.evaluate, AMPLIFIERS)
+    found = find_offsets(run.search_evaluation(), AMPLIFIERS)
     return {setting: 1e-3 * offset for setting, offset in zip(OFFSET_SETTINGS, found)}, run.cycles_run
 
 
@@ -410,10 +416,11 @@ def transistor_read(folder, header, netlist, vdd):
     names = ["clk", "q0", "q1", "q2", "q3", "xdut.sae"] + [f"xdut.{line}{k}" for line in ("dl", "dlb")
                                                           for k in range(AMPLIFIERS)]
     deck = os.path.join(folder, "model_read.sp")
+    # The read deck's options come with its body, and the step limit matches its .tran
     lines = (["* sram64x4 read access for the model bench", ".options klu"]
              + [f".include {path}" for path in includes] + read_body()
              + ["", ".control", "save " + " ".join(f"v({name})" for name in names),
-                f"tran 0.1n {transistor_stop_ns():g}n",
+                f"tran 0.1n {transistor_stop_ns():g}n 0 1n",
                 "wrdata model_read.txt " + " ".join(f"v({name})" for name in names), ".endc", ".end", ""])
     with open(deck, "w") as handle:
         handle.write("\n".join(lines))
