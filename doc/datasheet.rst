@@ -12,7 +12,7 @@ production, to cancel each amplifier's offset.
 
 Each table, plot and figure below names the run that made it and the netlist
 that the run simulated. Unless it names another, the run is ``make test`` on
-a clean clone of the repository at commit f82c08d, through ``.ci/run`` with
+a clean clone of the repository at commit f23c7e0, through ``.ci/run`` with
 an empty HOME on two cores. In that run every transistor bench of the macro but the
 bitcell bench simulated ``sense_columns`` as Magic extracts it from its
 drawn layout (capacitance only) and every other block as its schematic. The
@@ -143,7 +143,7 @@ another word, and every bit toggles. The specification's limit on the access
 is 6 ns at every corner. At 1.62 V the read is slower at 85 C than at -40 C,
 so the slow corner's access is taken at both temperatures, and the slower of
 the two is the macro's worst case. The read bench gave these figures in the
-f82c08d run.
+f23c7e0 run.
 
 .. list-table::
    :header-rows: 1
@@ -154,22 +154,22 @@ f82c08d run.
      - Access (ns)
    * - tt
      - 1.8 V, 27 C
-     - 2.066
+     - 2.080
    * - ss
      - 1.62 V, -40 C
-     - 3.076
+     - 3.069
    * - ss
      - 1.62 V, 85 C
-     - 3.235
+     - 3.231
    * - ff
      - 1.98 V, 85 C
-     - 1.609
+     - 1.607
    * - sf
      - 1.98 V, 85 C
-     - 1.823
+     - 1.825
    * - fs
      - 1.62 V, -40 C
-     - 2.534
+     - 2.539
 
 Of each access, the routed sequencer's clock tree and read clock gate take
 0.36 ns at tt and 0.58 ns at ss, from clk to rclk in the model bench's path
@@ -197,8 +197,8 @@ blocks at each point and then runs the read bench's pattern in Icarus, so
 you can read the access at any supply and temperature without a transistor
 run of the whole macro. The model bench also runs the transistor read at
 each corner, and the row model_agreement holds the two within 10 %. In the
-f82c08d run the model's access was 2.060 ns at tt and 3.041 ns at ss, and it
-lay between 1.57 % under the transistor read (fs) and 0.72 % over it (sf) at
+f23c7e0 run the model's access was 2.060 ns at tt and 3.041 ns at ss, and it
+lay between 1.98 % under the transistor read (fs) and 0.81 % over it (sf) at
 the five corners. The model bench's rows, model_agreement and
 model_access_time, are in the Results table, and the model's equations,
 limits and parameters are in Real-number model.
@@ -222,7 +222,7 @@ early and late derates on every cell and net.
 Supply current
 --------------
 
-These figures come from the f82c08d run. The well current comes from a
+These figures come from the f23c7e0 run. The well current comes from a
 bench of the sense slice, and the rest from benches of the whole macro.
 
 .. list-table::
@@ -244,8 +244,8 @@ bench of the sense slice, and the rest from benches of the whole macro.
      - ff at 1.98 V and 85 C, code 7, clocked, on a biased pwa (0.29 nA
        on a biased pwb)
    * - Tester pin ta_p
-     - 0.48 uA
-     - largest mean at the five corners (sf), data lines on the tester
+     - 0.49 uA
+     - largest mean at the five corners (tt), data lines on the tester
 
 Of the standby current, the trim string draws 2.48 uA, the array 0.96 uA and
 the periphery 5.01 uA (standby bench at ff).
@@ -259,7 +259,7 @@ its decision changes. Above the offset the amplifier reads 1 on q, below it
 sign. Code 1 to 7 connects tap 1 to 7 of the string to one well, and the sign
 picks which. Sign 0 raises the offset and sign 1 lowers it, so the fifteen
 distinct settings step the offset about zero in this order: (1, 7), (1, 6)
-and so on to (1, 1), then (0, 0), then (0, 1) to (0, 7). In the f82c08d run
+and so on to (1, 1), then (0, 0), then (0, 1) to (0, 7). In the f23c7e0 run
 the largest step was 5.38 mV at tt and 6.0 mV at ff, against the
 specification's 8 mV, and the range reached at least 33.0 mV each way at
 every corner (ss the narrowest, at +33.06 mV and -33.0 mV).

@@ -1235,3 +1235,105 @@ Including only the two cells that the cell deck uses from the kit's cell
 library, in place of the whole library, gave the same waveform to the last
 digit but saved only 0.2 s of its 3.9 s, because the kit's device models,
 not its cells, make up most of the deck's 118,575 lines. It was not taken.
+
+``.ci/run`` then ran once on a clean clone of commit f23c7e0, as the
+previous attempt did (empty HOME, ``taskset -c 0,1``, ``/usr/bin/time -v``,
+``ngspice`` and ``python3`` wrappers on the PATH logging each run's CPU and
+peak memory), but with nothing else simulating on the machine. It ended with
+rc 0 and SIGNOFF PASS on both configurations (34 of 34 rows and 3 of 3
+faults for the macro), and took 131.3 minutes of wall time and 251.3 CPU
+minutes (14969 s user, 108 s system). The spec stage took 117.5 minutes
+and the faults stage 12.9. The table gives the CPU of each bench in that run
+beside the run at commit f82c08d (CPU of one CI run).
+
+.. list-table:: CPU by bench, ``.ci/run`` on two cores
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - f82c08d (min)
+     - f23c7e0 (min)
+     - CPU a run at f23c7e0 (s)
+   * - march
+     - 5 corners
+     - 83.6
+     - 85.4
+     - 946 (tt) to 1214 (ss)
+   * - trim
+     - 30 samples
+     - 76.2
+     - 76.2
+     - 129 to 180
+   * - cell
+     - 180
+     - 14.1
+     - 14.9
+     - 4.5 to 5.6
+   * - read
+     - 6
+     - 14.2
+     - 10.8
+     - 100 to 114
+   * - model
+     - 5 corners
+     - 13.9
+     - 13.1
+     - 144 to 189
+   * - trimrange
+     - 5 corners
+     - 13.5
+     - 14.0
+     - 154 to 178
+   * - testmode
+     - 5 corners
+     - 9.1
+     - 6.9
+     - 80 to 86
+   * - disturb
+     - 5 corners
+     - 5.9
+     - 6.6
+     - 68 to 102
+   * - power, bitline, standby, wellcurrent
+     - 4
+     - 5.9
+     - 5.7
+     - 24 to 191
+   * - flow, seqbench, seqreset, pytest, sense_columns
+     -
+     - 2.1
+     - 1.8
+     -
+   * - faults: replica_load_long_model
+     - 5 corners
+     - 14.0
+     - 12.9
+     - 143 to 181
+   * - faults: trim_sign_swapped, write_gate_we_inverted
+     - 2
+     - 2.6
+     - 2.9
+     -
+
+The changed benches gave back 7.7 CPU minutes (read 3.4, testmode 2.2,
+model 0.8 and its fault 1.1, and 0.2 for power, bitline, standby and
+wellcurrent together, where the standby deck took 63 s against up to 160 s
+for one deck of that group before), but the benches whose decks did not
+change ran 2 to 12 % slower than in the f82c08d run (march 1.8 minutes, cell
+0.8, trimrange 0.5, disturb 0.7), so the whole run fell by only 4.1 CPU
+minutes and 2.6 minutes of wall time. The earlier run had a
+read bench and a plot on the machine's other six cores; this one had none,
+so that load did not make the earlier figure long.
+
+The run is still over the budget's 225 CPU minutes, the 105 minutes on two
+cores and CI's own 120 minutes, and this is the third recorded attempt. The
+march and the trim take 161.6 of the 251.3 CPU minutes. The trim's figures
+are fixed by its procedure: offset_rate's tenth of margin (about 0.05 mV) is
+under a fifth of its search's 0.25 mV resolution, so any change of the
+stimulus ahead of its searches moves it by a search step (Trim bench cost),
+and its tolerance and warm-up failed the same test before. The march's one
+untried lever, a larger step, moved q edges by up to 104 ps. The other
+benches together take about 90 CPU minutes, so even with all of them halved
+CI would stay near 205 CPU minutes and about 107 minutes on two cores.
+ci_wall_time therefore stays in ``signoff/pending`` as unmet, with its best
+figures from this run.

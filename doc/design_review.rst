@@ -399,3 +399,11 @@ and samples. The trim's cut moved no trimmed or rate figure, and the other
 settings moved none by more than a tenth of its margin. The run is still over
 the 225 CPU minutes and the 105 minutes on two cores, so the case stays open
 as ci_wall_time in ``signoff/pending`` (Design notes, CPU of one CI run).
+
+A third attempt let the read, testmode and bitline decks, the model bench's
+transistor read and the standby deck grow their step, and continued the
+model bench's offset rounds in one transient. ``.ci/run`` at commit f23c7e0,
+run the same way with nothing else simulating on the machine, took 131.3
+minutes and 251.3 CPU minutes, with SIGNOFF PASS on both configurations. The
+case stays open after three recorded attempts, with these as its best
+figures (Design notes, Third cut of the CI time).

@@ -43,7 +43,7 @@ procedure for users, with every row below and the trim codes chosen for each
 sample.
 
 Every figure below is from one run: `make test` through `.ci/run` on a clean
-clone of this repository at commit f82c08d, with an empty HOME, on two cores
+clone of this repository at commit f23c7e0, with an empty HOME, on two cores
 (`taskset -c 0,1`). Its `signoff run` of `signoff/sram64x4.toml` ended in
 SIGNOFF PASS, with 34 of 34 rows met and 3 of 3 planted faults caught, and
 that of `signoff/sense_columns.toml` also ended in SIGNOFF PASS. The pending
@@ -68,8 +68,8 @@ marked "project" are the project's own.
 | Row | Limit | Result | Bench, corners | Netlist |
 |---|---|---|---|---|
 | function_typical, function | 0 errors | 0 errors at every corner | march, all five | extracted, routed |
-| access_time | at most 6 ns | 2.066 tt, 3.076 ss, 1.609 ff, 1.823 sf, 2.534 fs (ns) | read, all five | extracted, routed |
-| bitline_differential | at least 50 mV | 569.9 mV | bitline, ss | extracted, routed |
+| access_time | at most 6 ns | 2.080 tt, 3.069 ss, 1.607 ff, 1.825 sf, 2.539 fs (ns) | read, all five | extracted, routed |
+| bitline_differential | at least 50 mV | 573.8 mV | bitline, ss | extracted, routed |
 | offset_trimmed | within 6 mV | -2.57 to +2.55 mV over 30 samples of four amplifiers | trim, tt | extracted |
 | offset_untrimmed (stretch) | reported | -17.44 to +18.69 mV over the same samples | trim, tt | extracted |
 | trim_range_positive | at least 30 mV | 36.38 tt, 33.06 ss, 39.63 ff, 39.25 sf, 33.75 fs (mV) | trimrange, all five | extracted |
@@ -78,7 +78,7 @@ marked "project" are the project's own.
 | well_current | at most 1 uA | 1.08 nA on the biased pwa wells, 0.29 nA on the biased pwb wells | wellcurrent, ff | extracted |
 | supply_current | at most 120 uA | 107.9 uA | power, tt | extracted, routed |
 | standby_current (stretch) | at most 10 uA | 8.45 uA | standby, ff | extracted, routed |
-| model_agreement | within 10 % | -0.89 tt, -1.26 ss, -0.74 ff, +0.72 sf, -1.57 fs (%) | model, all five | model |
+| model_agreement | within 10 % | -1.18 tt, -1.54 ss, -0.77 ff, +0.81 sf, -1.98 fs (%) | model, all five | model |
 | sequencer_bench | 0 failures | 0 failures in 415 checked reads | seqbench | logic |
 | sequencer_reset | 0 unknown outputs | 0 | seqreset | logic |
 | flow_setup_slack_slow, flow_hold_slack_slow | at least 0 ns | 0.884 ns setup, 0.484 ns hold | flow, ss_n40C_1v60 Liberty | logic |
@@ -86,11 +86,11 @@ marked "project" are the project's own.
 | flow_route_violations | 0 | 0 | flow | logic |
 | model_access_time (project) | at most 6 ns | 2.060 tt, 3.041 ss, 1.602 ff, 1.844 sf, 2.506 fs (ns) | model, all five | model |
 | write_disturb (project) | 0 errors | 0 at every corner | disturb, all five | extracted, routed |
-| q_glitch (project) | at most 10 % of vdd | 0.018 to 0.052 % (ff the largest) | read, all five | extracted, routed |
-| well_skew (project) | at most 7 mV | 4.60 tt, 3.14 ss, 6.04 ff, 4.99 sf, 4.04 fs (mV) | read, all five | extracted, routed |
-| access_time_ss_hot (project) | at most 6 ns | 3.235 ns | read, ss at 85 C | extracted, routed |
+| q_glitch (project) | at most 10 % of vdd | 0.017 to 0.050 % (ff the largest) | read, all five | extracted, routed |
+| well_skew (project) | at most 7 mV | 4.61 tt, 3.14 ss, 5.96 ff, 4.99 sf, 4.07 fs (mV) | read, all five | extracted, routed |
+| access_time_ss_hot (project) | at most 6 ns | 3.231 ns | read, ss at 85 C | extracted, routed |
 | test_mode_decisions, test_mode_readback (project) | 0 errors | 0 at every corner | testmode, all five | extracted, routed |
-| test_mode_tester_current (project) | at most 2 uA | 0.44 to 0.48 uA (sf the largest) | testmode, all five | extracted, routed |
+| test_mode_tester_current (project) | at most 2 uA | 0.46 to 0.49 uA (tt the largest) | testmode, all five | extracted, routed |
 | trim_step_rising (project) | at least 1 mV | 5.00 mV | trimrange, tt | extracted |
 | offset_rate (project) | within 1 mV | -0.28 to +0.45 mV | trim, tt | extracted |
 | cell_read_snm (project) | sigma/mean at most 0.25 | 0.046 to 0.059 | cell, all five, 30 samples | schematic |
@@ -113,14 +113,14 @@ project in the same run, and each failed its row.
 
 | Fault | Row | Faulted figure |
 |---|---|---|
-| replica_load_long_model | model_access_time | 8.829 ns at ss from the model against 8.893 ns from the bench's transistor read (unfaulted 3.041 ns and 3.079 ns), and 7.227 ns at fs |
+| replica_load_long_model | model_access_time | 8.829 ns at ss from the model against 8.763 ns from the bench's transistor read (unfaulted 3.041 ns and 3.088 ns), and 7.227 ns at fs |
 | trim_sign_swapped | trim_step_rising | -5.5 mV at tt, against 5.0 mV unfaulted |
 | write_gate_we_inverted | sequencer_bench | 1794 failures, the first in the write right after reset |
 
 `tests/faults/replica_load_long.patch` types all three read replica loads of
 the sense timer ten times long, and the model bench's own transistor read
-shows the faulted access beside the model's (5.740 tt, 8.893 ss, 4.492 ff,
-5.199 sf, 7.275 fs, in ns). `signoff run signoff/sense_columns.toml` caught
+shows the faulted access beside the model's (5.754 tt, 8.763 ss, 4.498 ff,
+5.236 sf, 7.365 fs, in ns). `signoff run signoff/sense_columns.toml` caught
 `tap_strap_open` in its lvs check. The figures at the seven crossings of
 corner, supply and temperature are in Crossings (under `doc/`), from the runs
 named there.
@@ -128,34 +128,40 @@ named there.
 ### CI time
 
 The whole `.ci/run`, which installs the Python packages, runs `make all` and
-then `make test`, took 133.9 minutes of wall time on two cores and 255.4 CPU
-minutes (user and system), with this command in the clean clone at commit
-f82c08d:
+then `make test`, took 131.3 minutes of wall time on two cores and 251.3 CPU
+minutes (14969 s user and 108 s system), with this command in a clean clone
+at commit f23c7e0 and nothing else simulating on the machine:
 
 ```
 HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run
 ```
 
-The spec stage of `signoff/sram64x4.toml` took 118.9 minutes and its faults
-stage 14.0 minutes. The march and the trim take 160 of the 255 CPU minutes
-(Design notes, CPU of one CI run). A run of the same `.ci/run` on the
-circuits and benches of commit 52458b2 took 346 CPU minutes, and the run at
-that commit took 54.6 minutes of wall time on 8 cores. The 8-core wall time
-has not been measured at commit f82c08d.
+The spec stage of `signoff/sram64x4.toml` took 117.5 minutes and its faults
+stage 12.9 minutes. The march and the trim took 161.6 of the 251.3 CPU
+minutes (Design notes, Third cut of the CI time). The run at commit f82c08d
+took 133.9 minutes on two cores and 255.4 CPU minutes. On 8 cores, the CI
+that landed commit 1388774 (the circuits and benches of f82c08d) reported
+2620 s, 43.7 minutes; the 8-core wall time has not been measured here at
+commit f23c7e0.
 
 The run is over the bounds that the CI budget sets (about 225 CPU minutes,
 105 minutes on two cores and 30 minutes on 8), and over CI's own limit of
 120 minutes on a two-core machine, so it stands in `signoff/pending` as the
-project's row ci_wall_time, with two recorded attempts. The cuts of the second
+project's row ci_wall_time, with three recorded attempts and its best
+figures. The trim bench's procedure cannot change without moving offset_rate
+by more than a tenth of its margin, and the march cannot grow its step
+without moving q edges by up to 0.1 ns, so the 160 CPU minutes of those two
+benches stay; the rest of CI is about 90 CPU minutes. The cuts of each
 attempt, and those left out because they moved a figure by more than a tenth
 of its row's margin, are in the design notes (Benches too slow for the CI
-budget, Trim bench cost, Model bench cut for the CI budget).
+budget, Trim bench cost, Model bench cut for the CI budget, Third cut of the
+CI time).
 
 ### Release run
 
 `signoff run --release` was last run on both configurations in a clean
 clone at commit 52458b2, with `--out build/release/NAME`, and with no other
-simulation on the machine. It was not run at commit f82c08d. Its last lines
+simulation on the machine. It was not run at commits f82c08d or f23c7e0. Its last lines
 were:
 
 ```
@@ -165,8 +171,8 @@ SIGNOFF PASS sram64x4: 4 passed; not applicable: logic, liberty, arcs, reference
 
 The macro's run met 33 of 33 rows in 42.9 minutes and caught 4 of 4 faults
 in 14.7 minutes. No release is cut from it, because the project's own row
-ci_wall_time still stands in `signoff/pending` with one recorded attempt,
-and signoff does not judge that row. The release run at commit c2e4e31
+ci_wall_time stood in `signoff/pending` then, with one recorded attempt, and
+stands there still, with three, and signoff does not judge that row. The release run at commit c2e4e31
 before it ended in SIGNOFF FAIL for sram64x4, because the kernel's
 out-of-memory handler killed four of its ngspice runs while other
 whole-macro simulations ran beside it. A whole-macro ngspice run takes about
@@ -244,8 +250,8 @@ untrimmed offsets first and starts the scan at the setting where they predict
 that every amplifier still reads 1, or from the most negative setting if one
 reads 0 there. That saves half the steps and keeps the same settings. The bench takes one decision a point (`--votes 1`) because the
 transient is noiseless, and it measures the trimmed offset again with sae on
-every cycle and on every fourth cycle. A trim run took 131 to 177 CPU seconds
-a sample in the f82c08d run.
+every cycle and on every fourth cycle. A trim run took 129 to 180 CPU seconds
+a sample in the f23c7e0 run.
 
 ## Layout
 
@@ -298,8 +304,8 @@ without `--schematic`, run before the benches took the routed sequencer.
 | trimrange shift_negative_mv | -35.8 mV | -36.4 mV |
 | trimrange step_max_mv | 5.38 mV | 5.50 mV |
 
-The well skew rises with the extracted block. The read bench gave 6.04 mV at
-ff and 4.99 mV at sf in the f82c08d run of the table under Results, against
+The well skew rises with the extracted block. The read bench gave 5.96 mV at
+ff and 4.99 mV at sf in the f23c7e0 run of the table under Results, against
 4.6 mV at ff on the schematic (Design notes, Writes kicked the amplifier
 wells) and a limit of 7 mV. Most of the rise comes from the wiring of each
 input over its own well, 0.52 fF in the extraction, which the read's falling
@@ -346,7 +352,7 @@ The constraints are those that a user of the macro would expect.
 
 The flow keeps the RTL's clkbuf_4 on rclk and wclk and buffers only the
 inputs (Design notes, Flow replaced the gated clock buffers). The flow bench
-of the f82c08d run under Results gave these figures.
+of the f23c7e0 run under Results gave these figures.
 
 | Figure | Slow | Fast |
 |---|---|---|
