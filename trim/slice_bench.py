@@ -215,7 +215,8 @@ class SliceRun:
         self._alter("vsae", "pulse", vector_text(sae_pulse(every, self.vdd)))
         stop = search_stop_ns(0, len(levels), every)
 
-        # A round that will not be continued simply ends at its stop
+        # A round that will not be continued simply ends at its stop. Either way the
+        # step limit is 1 ns, which agrees with a 20 ps one to within the search resolution.
         if continued:
             self._stop_at(stop)
             self.session.command(f"tran 1n {SEARCH_END_NS:.6g}n 0 1n")
