@@ -13,19 +13,34 @@ export TMPDIR := /tmp
 
 all: sequencer generated layout
 
-sequencer: $(BUILD)/sequencer.spice
+sequencer: $(BUILD)/sequencer.spice $(BUILD)/sequencer_search.spice
 
-# Place and route the sequencer, then write the routed netlist with its wire loads
+# Place and route the sequencer, then write the routed netlist with its wire loads. The
+# whole-macro benches take the sequencer built without the power-up search, whose cells
+# more than double their CPU time (design notes, Search cells in the whole-macro benches).
+# The search's own bench takes the full sequencer.
 ROUTED := $(BUILD)/routed/results/sky130hd/sequencer/base
+ROUTED_SEARCH := $(BUILD)/routed_search/results/sky130hd/sequencer/base
+FLOW_SOURCES := rtl/sequencer.sv flow/flow.py flow/config.mk flow/constraint.sdc flow/preserve.tcl
 
-$(ROUTED)/6_final.v: rtl/sequencer.sv flow/flow.py flow/config.mk flow/constraint.sdc flow/preserve.tcl
+$(ROUTED)/6_final.v: $(FLOW_SOURCES)
 	@mkdir -p $(BUILD)
-	@echo "flow: placing and routing rtl/sequencer.sv for the transistor netlist (log in $(BUILD)/routed.log)"
-	$(PYTHON) flow/flow.py --work $(BUILD)/routed > $(BUILD)/routed.log
+	@echo "flow: placing and routing rtl/sequencer.sv without the search (log in $(BUILD)/routed.log)"
+	$(PYTHON) flow/flow.py --work $(BUILD)/routed --param POWER_UP_SEARCH=0 > $(BUILD)/routed.log
+
+$(ROUTED_SEARCH)/6_final.v: $(FLOW_SOURCES)
+	@mkdir -p $(BUILD)
+	@echo "flow: placing and routing rtl/sequencer.sv with the search (log in $(BUILD)/routed_search.log)"
+	$(PYTHON) flow/flow.py --work $(BUILD)/routed_search > $(BUILD)/routed_search.log
 
 $(BUILD)/sequencer.spice: $(ROUTED)/6_final.v rtl/netlist.tcl rtl/sequencer_spice.py
 	BUILD_DIR=$(BUILD) ROUTED_NETLIST=$< $(YOSYS) -q -l $(BUILD)/sequencer_yosys.log -c rtl/netlist.tcl
 	$(PYTHON) rtl/sequencer_spice.py $(BUILD)/sequencer.json $@ --spef $(ROUTED)/6_final.spef
+
+$(BUILD)/sequencer_search.spice: $(ROUTED_SEARCH)/6_final.v rtl/netlist.tcl rtl/sequencer_spice.py
+	@mkdir -p $(BUILD)/search
+	BUILD_DIR=$(BUILD)/search ROUTED_NETLIST=$< $(YOSYS) -q -l $(BUILD)/search/sequencer_yosys.log -c rtl/netlist.tcl
+	$(PYTHON) rtl/sequencer_spice.py $(BUILD)/search/sequencer.json $@ --spef $(ROUTED_SEARCH)/6_final.spef
 
 # Regenerate the array and the stimulus beside the committed copies, for the rebuilt check
 generated:
@@ -102,6 +117,33 @@ model-sweep: all
 	signoff sim model/sweep.toml model --corner tt_low_cold,tt_low_hot,tt_high_hot -j $(JOBS) --out $(BUILD)/model_points
 	$(PYTHON) model/sweep.py $(BUILD)/model_sweep $(BUILD)/model_points doc/tables
 
+# Trim search in the model over random offsets at each corner, beside the tester procedure, outside CI
+SEARCH_CORNERS := tt,ss,ff,sf,fs
+SEARCH_COUNT ?= 2000
+
+.PHONY: model-search
+model-search: all
+	signoff sim signoff/sram64x4.toml model --corner $(SEARCH_CORNERS) -j 2 --out $(BUILD)/model_search/params
+	$(PYTHON) model/search_sweep.py --run $(BUILD)/model_search/params --corners $(SEARCH_CORNERS) \
+	    --count $(SEARCH_COUNT) --work $(BUILD)/model_search --tables $(MODEL_TABLES)
+	$(PYTHON) doc/plots/plot_search_residual.py $(MODEL_TABLES)/model_search_residual.csv doc/search_residual.png \
+	    --corners $(SEARCH_CORNERS)
+	@echo "model-search: tables in $(MODEL_TABLES)/model_search_residual.csv and $(MODEL_TABLES)/model_search_summary.csv, plot in doc/search_residual.png, runs in $(BUILD)/model_search"
+
+# Offsets at the tester's common mode and at vdd, on the trim bench's 30 samples at tt, outside CI
+.PHONY: trim-common-mode
+trim-common-mode: $(BUILD)/gds/sense_columns.gds
+	signoff sim trim/common_mode.toml common_mode --corner tt -j 3 --out $(BUILD)/trim_common_mode
+	$(PYTHON) trim/common_mode.py --summary $(BUILD)/trim_common_mode --samples 30
+	@echo "trim-common-mode: figures in $(BUILD)/trim_common_mode/spec/table.md and values.csv, each sample's log in $(BUILD)/trim_common_mode/spec/common_mode"
+
+# Cycles that the wells need after each probe change of the trim search, outside CI
+SETTLE_CORNERS ?= tt,ss
+
+.PHONY: settle
+settle: $(BUILD)/gds/sense_columns.gds
+	signoff sim trim/settle.toml settle --corner $(SETTLE_CORNERS) -j 2 --out $(BUILD)/settle
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -123,3 +165,14 @@ test: pytest
 
 clean:
 	rm -rf $(BUILD)
+
+# Power-up search on transistors, outside CI: two samples at tt, about two CPU hours each,
+# then eight samples at tt and two at ss and ff. signoff takes at least two samples.
+.PHONY: trimsearch trimsearch-samples
+trimsearch: all
+	signoff sim trim/trimsearch.toml trimsearch --corner tt --samples 2 -j 2 --out $(BUILD)/trimsearch
+	@echo "trimsearch: figures in $(BUILD)/trimsearch/spec/table.md, each sample's log in $(BUILD)/trimsearch/spec/trimsearch"
+
+trimsearch-samples: all
+	signoff sim trim/trimsearch.toml trimsearch --corner tt -j $(JOBS) --out $(BUILD)/trimsearch_tt
+	signoff sim trim/trimsearch.toml trimsearch --corner ss,ff --samples 2 -j $(JOBS) --out $(BUILD)/trimsearch_corners

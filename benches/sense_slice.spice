@@ -6,13 +6,13 @@
 .subckt sense_slice ta_p ta_n tm sae_in trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 out0 out1 out2 out3 outb0 outb1 outb2 outb3 vdd vss
 
 * shared tap string
-xstring trim_en t1 t2 t3 t4 t5 t6 t7 vdd vss trim_string
+xstring trim_en t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 vdd vss trim_string
 
 * well bias, one per amplifier
-xbias0 t1 t2 t3 t4 t5 t6 t7 trim0 trim1 trim2 trim3 bias_a0 bias_b0 vdd vss well_bias
-xbias1 t1 t2 t3 t4 t5 t6 t7 trim4 trim5 trim6 trim7 bias_a1 bias_b1 vdd vss well_bias
-xbias2 t1 t2 t3 t4 t5 t6 t7 trim8 trim9 trim10 trim11 bias_a2 bias_b2 vdd vss well_bias
-xbias3 t1 t2 t3 t4 t5 t6 t7 trim12 trim13 trim14 trim15 bias_a3 bias_b3 vdd vss well_bias
+xbias0 t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 trim0 trim1 trim2 trim3 vss bias_a0 bias_b0 vdd vss well_bias
+xbias1 t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 trim4 trim5 trim6 trim7 vss bias_a1 bias_b1 vdd vss well_bias
+xbias2 t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 trim8 trim9 trim10 trim11 vss bias_a2 bias_b2 vdd vss well_bias
+xbias3 t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 trim12 trim13 trim14 trim15 vss bias_a3 bias_b3 vdd vss well_bias
 
 * well current probes
 vwell_a0 bias_a0 pwa0 0
@@ -24,8 +24,8 @@ vwell_b2 bias_b2 pwb2 0
 vwell_a3 bias_a3 pwa3 0
 vwell_b3 bias_b3 pwb3 0
 
-* test inputs onto the data lines
-xswitch ta_p ta_n tm dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3 vdd vss test_switch
+* test inputs onto the data lines, calibration off
+xswitch ta_p ta_n tm vss vdd dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3 vdd vss test_switch
 
 * estimated column mux junctions and wire, 8 fF a data line
 cdl0 dl0 vss 8f

@@ -9,7 +9,9 @@ vvio vio 0 {vdd}
 * macro
 xdut clk rst_n ce we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3
 + q0 q1 q2 q3 trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11
-+ trim12 trim13 trim14 trim15 test_en ta_p ta_n vdd 0 sram64x4
++ trim12 trim13 trim14 trim15 trim_auto trim_done trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
++ trim_q6 trim_q7 trim_q8 trim_q9 trim_q10 trim_q11 trim_q12 trim_q13 trim_q14 trim_q15
++ test_en ta_p ta_n vdd 0 sram64x4
 
 * output loads
 xload0 q0 0 0 vio vio qn0 sky130_fd_sc_hd__inv_1

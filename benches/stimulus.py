@@ -97,7 +97,8 @@ def pins(operations, trim, clocked=True):
         for name in names:
             waves[name].append((time, level(values[name])))
 
-    # Static trim pins
+    # Static trim pins, with the power-up search off
+    waves["trim_auto"] = [(0, "0")]
     waves["trim_en"] = [(0, "{vdd}")]
     for amplifier, (sign, code) in enumerate(trim):
         for bit in range(3):

@@ -63,6 +63,18 @@ Pins
      - input
      - Static trim. trim[4i+3] is the sign and trim[4i+2:4i] the code of
        amplifier i, which serves bit i.
+   * - trim_auto
+     - input
+     - Power-up search. When it and trim_en are high at the first rising
+       edge after rst_n rises, the macro searches its own codes (Power-up
+       trim search). When low, trim[15:0] sets the codes.
+   * - trim_done
+     - output
+     - High when the codes in use are final and settled. In static mode it
+       follows rst_n.
+   * - trim_q[15:0]
+     - output
+     - The codes in use, laid out like trim[15:0].
    * - test_en
      - input
      - Test mode. The tester pins replace the data lines at every amplifier.
@@ -327,6 +339,94 @@ with sae on every fourth cycle.
    run of the Results table.
 
 .. include:: trim_codes.rst
+
+Power-up trim search
+~~~~~~~~~~~~~~~~~~~~
+
+The macro can also trim itself, without a tester, at the supply and
+temperature where it works. You hold trim_auto and trim_en high and release
+rst_n. At the first rising edge after rst_n rises the sequencer takes the
+mode, and if both pins were high it searches the four amplifiers' settings
+while you keep clocking. trim_done rises when the chosen settings are
+applied and settled, and from then on the macro reads and writes as in
+static mode, with the chosen codes on trim_q[15:0]. You can repeat the
+search at any time by pulsing rst_n, for example after the temperature has
+moved.
+
+.. list-table:: Modes, taken at the first rising edge after rst_n rises
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - trim_auto, trim_en
+     - Mode
+     - Codes in use and trim_done
+   * - 0, any
+     - static
+     - trim[15:0]. trim_done follows rst_n, so the first cycle after reset
+       can be a read or a write.
+   * - 1, 0
+     - static
+     - trim[15:0], with the string off
+   * - 1, 1
+     - search
+     - The search's probes, then its chosen codes. trim_done is low from the
+       rise of rst_n until the chosen codes have settled.
+
+A change of trim_auto after that edge takes effect at the next reset. While
+a search runs the macro ignores ce and test_en, so no read or write reaches
+the array, and q carries the amplifiers' decisions. If trim_en falls during
+a search, the search ends at once with every code at 0 and raises
+trim_done, because the string is off.
+
+Each calibration cycle is a read cycle with the wordlines off, in which the
+test switch holds both inputs of every amplifier at a level 50 mV below vdd
+from an on-chip divider, the common mode at which the tester trims. Between
+any two neighbouring settings there is a half-way voltage on the string,
+half a segment below the upper tap. An amplifier that reads 0 there has its
+offset crossing zero below that point, so the lower setting is the nearer.
+Each amplifier runs its own successive approximation over the 14 half-way
+voltages in four probes, and takes the majority of three decisions at each.
+One that reads 1 at every half-way voltage keeps (0, 7) and one that reads 0
+at every one keeps (1, 7).
+
+.. list-table:: Schedule at 50 MHz, from the first rising edge after rst_n rises
+   :header-rows: 1
+   :widths: 46 14 40
+
+   * - Phase
+     - Cycles
+     - Why
+   * - warm-up at the first probe
+     - 256
+     - the taps and their reservoirs settle after trim_en
+   * - four probes, each a settle and three decisions
+     - 4 x 153
+     - every change moves the wells through the string
+   * - chosen settings applied
+     - 150
+     - trim_done means settled
+   * - total
+     - 1,018
+     - 20.4 us
+
+The settle counts leave margin over the settling bench's longest case, 95
+cycles at ss (Design notes, Settling of the wells in the search).
+
+In the real-number model the search leaves the same residual as the tester
+procedure, at most half a step, because the model has no noise, no settling
+error, no coupling between neighbours and no common-mode difference. On
+2000 offsets drawn uniformly over the trim range at each corner, the largest
+residual was 2.69 mV at tt, 2.45 mV at ss and 2.93 mV at ff, against the
+project's 4 mV for the search, and the search kept another setting than the
+tester procedure for 29 of the 20,000 offsets, each time by less than
+0.013 mV (``make model-search``, tables in ``doc/tables/``).
+
+.. figure:: search_residual.png
+   :alt: Residual of the power-up search and of the tester procedure
+
+   Residual offset after the power-up search and after the tester procedure,
+   real-number model at each corner, offsets drawn uniformly over the trim
+   range (``make model-search``).
 
 Results
 -------

@@ -1337,3 +1337,185 @@ benches together take about 90 CPU minutes, so even with all of them halved
 CI would stay near 205 CPU minutes and about 107 minutes on two cores.
 ci_wall_time therefore stays in ``signoff/pending`` as unmet, with its best
 figures from this run.
+
+Offset at the search's common mode
+----------------------------------
+
+The first plan of the power-up search held the data lines at vdd through
+the precharge during its decisions, while the trim bench and the residual
+row hold the tester pins at vdd - 50 mV through 50 Ohm. ``make
+trim-common-mode`` runs the trim bench's offset search (0.25 mV resolution,
+one decision a point) at both common modes on the bench's 30 samples at tt,
+with the trim at code 0 and at the nearer of the two settings on either side
+of the trim's scan. That setting matched the trim bench's choice on 118 of
+the 120 amplifiers, and the offsets there at vdd - 50 mV lay within 0.23 mV
+of the trim bench's trimmed offsets. The figures come from the schematic
+slice with ``sense_columns`` extracted (``signoff sim trim/common_mode.toml
+common_mode --corner tt -j 3`` on commit dfdc42d with the bench added).
+
+.. list-table:: Offset at vdd less offset at vdd - 50 mV, 30 samples at tt
+   :header-rows: 1
+
+   * - Figure
+     - Trim at code 0
+     - Near the trimmed setting
+   * - Largest magnitude (mV)
+     - -3.625 (sample 7)
+     - -4.000 (sample 7)
+   * - Mean (mV)
+     - +0.153
+     - +0.133
+   * - Mean magnitude (mV)
+     - 1.101
+     - 1.158
+   * - Positive, negative, zero (of 120)
+     - 68, 51, 1
+     - 64, 49, 7
+
+The difference follows the amplifier's own mismatch, about 0.16 mV for each
+mV of untrimmed offset (correlation 0.78), and its sign changes from one
+amplifier to the next. With half a step (2.69 mV), the curvature over half a
+segment (taken as 0.3 mV), the neighbours' pull (0.25 mV) and the settling
+error (0.3 mV), a search that decides at vdd would need 7.5 mV against the
+4 mV row. A shift of the half-way points cannot help, because it moves every
+amplifier by the same amount. The decision point was therefore moved to the
+tester's common mode. During a search the sequencer holds tm high, so the
+read mux and the data-line precharge stay off and the wordlines stay low, and
+the test switch puts a calibration level on both inputs of every amplifier
+in place of the tester pins. The level comes from ``cal_level``, a divider
+of one 7.3 um unit of res_high_po over 35 times its resistance, enabled by
+cal, which gives vdd - 50.4 mV at 1.8 V and vdd - 45.3 mV at 1.62 V (DC
+operating point at tt) and draws about 6 uA only during a search. Its 2 pF
+reservoir holds the level against the decisions' kick, which both lines of
+an amplifier take through equal switches as common mode. Between the two
+measured common modes the worst amplifier moves by 0.08 mV for each mV, so
+the divider's few mV of error over supply cost a few tenths of a mV. The
+sense timer's calibration input that the plan named is not needed and was
+not kept.
+
+Settling of the wells in the search
+-----------------------------------
+
+``make settle`` runs ``trim_string``, four ``well_bias`` and the extracted
+``sense_columns`` with sae every cycle and the data lines at vdd through
+50 Ohm, and moves the four amplifiers through the probe changes that a
+successive approximation makes. Each count is the number of cycles until
+every well, sampled just before sae, stays within 2 mV of the voltage that
+it reaches 300 cycles after the change (schematic slice, ``sense_columns``
+extracted).
+
+.. list-table:: Cycles to 2 mV after a change of all four amplifiers
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - ss
+     - ff
+   * - trim_en rising, taps and half-way nodes
+     - 80
+     - 95
+     - 66
+   * - point 8 to 12
+     - 81
+     - 95
+     - 67
+   * - point 8 to 4
+     - 66
+     - 77
+     - 55
+   * - point 12 to 14
+     - 78
+     - 91
+     - 64
+   * - point 4 to 2
+     - 72
+     - 83
+     - 60
+   * - half-way point to its tap (last step)
+     - 40
+     - 44
+     - 34
+
+The longest settle is 95 cycles at ss, so the sequencer keeps the plan's
+150 cycles after each change and 256 cycles of warm-up. The extra level of
+``well_bias`` adds about 2.4 kOhm to the 43 kOhm path of a tapped well, so a
+tapped well recovers about 6 % slower than before. With half at 0 the wells
+sit at exactly the old tap voltages, and trimrange at tt gave the same range
+and steps as before to within one search step on one of the 15 settings.
+
+Search cells in the whole-macro benches
+---------------------------------------
+
+The search adds 3,288 transistors to the routed sequencer (55 kit cells and
+554 transistors before, 372 cells and 3,842 transistors with it). On a copy
+of the read deck at tt, the whole macro with the search's sequencer took
+206 s of analysis against 80 s with the old sequencer and the new analog
+blocks, with 14 % more time points, twice the device load time per
+iteration, and 4.4 GB against 2.3 GB of memory (``.option acct``, one run
+each on the same machine). Every whole-macro bench would grow about as much,
+so the march alone would need about 220 CPU minutes, more than CI's whole
+limit on two cores, and eight whole-macro runs side by side would not fit
+in the memory of an 8-core machine with 24 GB.
+
+The sequencer therefore has a parameter POWER_UP_SEARCH. ``make sequencer``
+routes it twice: ``build/sequencer.spice`` without the search, which the
+whole-macro benches simulate, and ``build/sequencer_search.spice`` with it,
+which the search's own bench simulates. Without the search, synthesis
+removes the search's registers, trim_auto has no effect, trim_q follows
+trim[15:0] and trim_done follows rst_n. The search's cost on the march and
+on standby is not measured inside CI, and this stays open in
+``signoff/pending``.
+
+Search on transistors
+---------------------
+
+``trim/trimsearch.py`` runs the search from the rise of rst_n on the sense
+path with the sequencer as routed with its search, the sense timer, the
+column mux with the precharge and the 16 cells of the read group's columns,
+the test switch with the calibration level, the string, the four well
+switches, the extracted ``sense_columns`` and the output latches. It reads
+trim_q at trim_done, checks every well at the first decision after each
+change against the string node's voltage at the operating point, and then
+measures each amplifier's offset at the chosen codes through the tester
+pins at vdd - 50 mV, continuing the same transient so that the mismatch draw
+is the same. At the trim bench's reltol of 1e-5 this deck ran two cycles a
+CPU minute, and at the default 1e-3 about ten, so a search of 1,018 cycles
+takes close to two CPU hours. The bench runs the search at 1e-3 and the
+offset search at 1e-4, and it is a make target (``make trimsearch``) outside
+CI, against the plan's 15 CPU minutes. Its rows stay in
+``signoff/pending``.
+
+Net name read as a simulator failure
+------------------------------------
+
+The first routed search kept a register named ``aborted``. ngspice prints
+every node of the operating point, and the trim benches and the deck runner
+count a line with "aborted" as a failed simulation, so any deck that holds
+the sequencer would have failed. The register was renamed ``cut_short``.
+
+Sequencer flow with a gated search clock
+----------------------------------------
+
+Clock-tree synthesis first balanced the latches' clock against the search's
+gated tree, which delayed it by 2.1 ns at the slow corner, put 47 hold
+buffers on the host inputs, gave negative hold slack and moved the addr
+setup time to 6.17 ns. Each tree is now built for its own insertion delay
+(``-no_insertion_delay``). The removal checks of the search's registers
+against the gated clock added 3 ns of hold buffers on rst_n, so the gated
+clock is a generated clock and the hold path from rst_n to it is false,
+because the gate opens a full cycle after reset is released. The search's
+registers also stayed unknown in Icarus when rst_n started at 0, because an
+asynchronous reset needs a falling edge, so the benches take rst_n from x to
+0 at time 0.
+
+Static codes through reset
+--------------------------
+
+The first sequencer with the search forced trim_q to 0 while rst_n was low,
+so that the reset test saw no unknown output with trim[15:0] unknown. In the
+whole-macro benches, which release rst_n at 5 ns, the wells would then start
+grounded and charge to their taps after reset, and the read bench takes the
+settled well difference at 19 ns. trim_q now passes the static code through
+reset in static mode, so the wells hold their taps from power-up as before,
+and the reset test holds trim[15:0] at a code while every other input is
+unknown.

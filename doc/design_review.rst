@@ -366,7 +366,7 @@ Review of the plan beyond the specification
 A reviewer with no part in the plan's section on work beyond the
 specification read it against the specification and the design as built.
 Finding D5 is the one that the CI budget covers. D1 to D4 concern the
-power-up trim search, which is not built yet.
+power-up trim search.
 
 .. list-table::
    :header-rows: 1
@@ -377,6 +377,55 @@ power-up trim search, which is not built yet.
      - Severity
      - Fix
      - Test or run
+   * - D1
+     - At tt, with three or four amplifiers still searching, a search that
+       swept the 14 half-way voltages at 5 cycles a step moved every
+       searching well by 34 mV a step from a half-way node with no
+       reservoir, against the taps' slow mode near 600 ns. The wells lag, so
+       the flip is seen late and the farther setting is kept.
+     - serious
+     - Each amplifier runs its own successive approximation in four probes.
+       Each change is followed by a settle count taken from simulation at tt
+       and ss, every well within 2 mV at the first decision, and three
+       decisions.
+     - ``make settle`` at tt, ss and ff (95 cycles at most, against 150);
+       trim_search_settle in ``make trimsearch``
+   * - D2
+     - With trim_done rising a cycle after rst_n and ce blocked until then,
+       a write in the first cycle after reset in static mode is lost, which
+       brings back the first-write failure of R4. The reset test, holding
+       every input unknown, saw the new outputs unknown.
+     - serious
+     - In static mode trim_done follows rst_n and ce is blocked only while a
+       search runs. The reset test samples trim_done, trim_q, half and cal,
+       and holds trim[15:0] at a code, because the wells follow the static
+       code through reset.
+     - seqbench, write in the first cycle after a static reset; seqreset
+   * - D3
+     - trim_auto falling mid-search stopped the gated clock with trim_done
+       low, so ce was ignored for good. trim_auto rising after a static
+       reset switched the wells to registers never loaded. trim_en falling
+       mid-search let later probes decide on the raw offset. test_en during
+       a search put the tester pins on the inputs.
+     - serious
+     - A mode register takes trim_auto and trim_en at the first edge after
+       rst_n rises, and later changes act at the next reset. trim_en falling
+       ends the search with codes 0 and trim_done. The tester switch stays
+       off while a search runs.
+     - seqbench cases for trim_auto, trim_en, test_en and ce during and after
+       a search, and rst_n in the middle of one
+   * - D4
+     - Deciding with the data lines floating from vdd, or held at vdd, nulls
+       another offset than the row measures at the tester's vdd - 50 mV.
+     - serious
+     - Measured first on the trim bench's 30 samples at tt: the offset at vdd
+       differs from that at vdd - 50 mV by up to 4.0 mV near the trimmed
+       setting, with either sign, which takes the residual budget to 7.5 mV.
+       The decision point was moved: calibration cycles hold both inputs at
+       a level 50 mV below vdd from an on-chip divider, through the test
+       switch, with the read mux and the data-line precharge off.
+     - ``make trim-common-mode`` (Design notes, Offset at the search's common
+       mode); trim_search_residual in ``make trimsearch``
    * - D5
      - On two cores CI has 240 CPU minutes in its 120 minutes, while one run
        took 346. The first budget cut the trim through a tolerance and a
@@ -407,3 +456,12 @@ run the same way with nothing else simulating on the machine, took 131.3
 minutes and 251.3 CPU minutes, with SIGNOFF PASS on both configurations. The
 case stays open after three recorded attempts, with these as its best
 figures (Design notes, Third cut of the CI time).
+
+The search's cells did not fit the budget that D5 set for them. With the
+search in the routed sequencer, a read of the whole macro at tt took 206 s
+of analysis against 80 s and twice the memory, and the search on the sense
+path takes about two CPU hours a sample against 15 CPU minutes. The
+whole-macro benches therefore simulate the sequencer built without the
+search, the search's transistor bench runs outside CI, and both stay open
+in ``signoff/pending`` (Design notes, Search cells in the whole-macro
+benches, and Search on transistors).

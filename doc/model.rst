@@ -66,6 +66,14 @@ slope0 V + c V\ :sup:`2` and sign 1 subtracts slope1 V + c V\ :sup:`2`
 (``body_slope_positive``, ``body_slope_negative``, ``body_curvature_per_v``).
 trim[4i+3] is the sign and trim[4i+2:4i] the code.
 
+With half high, as the power-up search drives it, the well sees the half-way
+voltage ``halfN_mv`` of code N in place of ``tapN_mv``. The testbenches can
+give each amplifier its own offset in place of ``offset_own_mv`` with the
+plusargs ``+offset0_mv`` to ``+offset3_mv``. The search itself is the
+sequencer's RTL, which runs inside the model unchanged. In a calibration
+cycle (cal high) every amplifier decides on zero differential at its offset
+with the present well voltage.
+
 In test mode (tm) the wordlines stay off and every amplifier compares
 ta_p - ta_n. A write opens the wordline ``wclk_wl_en_ns`` plus
 ``wl_en_wordline_ns`` after the gated write clock and stores din_l
@@ -104,7 +112,8 @@ turns the waveforms into parameters with ``model/model_params.py``.
        with both bitlines at vdd. The trim string under four well switches at
        full code.
      - line capacitance (from the fall of each data line from 50 mV to 350 mV
-       below vdd), line floor, cell current, tap voltages
+       below vdd), line floor, cell current, tap voltages and the half-way
+       voltages between them
    * - offset
      - The sense slice of the trim benches, one setting an amplifier:
        sign 1 code 7, code 0, sign 0 code 4 and sign 0 code 7, with the

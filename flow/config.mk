@@ -25,12 +25,26 @@ export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_2
 export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/preserve.tcl
 
 # Floorplan
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 5 5 55 55
+export DIE_AREA = 0 0 80 80
+export CORE_AREA = 5 5 75 75
 export PLACE_DENSITY = 0.5
 
-# Clock tree of clkbuf_2 in clusters of up to 20 sinks: the tree drives 11 latches and
-# two clock gates, so the default clkbuf_8 stages only add switched capacitance
-# (118.01 uA of supply current at tt with them, 108.06 uA on a copy with these)
+# Clock tree of clkbuf_2 in clusters of up to 20 sinks: the tree drives 11 latches,
+# three clock gates and the three mode registers, and the search's 33 registers sit
+# behind their own gate, so the default clkbuf_8 stages only add switched capacitance
+# (118.01 uA of supply current at tt with them, 108.06 uA on a copy with these,
+# both measured before the search was added)
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
 export CTS_CLUSTER_SIZE = 20
+
+# Build each tree for its own insertion delay. Balancing would delay the latches'
+# clock to match the search's gated tree, which runs only during a search, and
+# that cost 47 hold buffers on the host inputs.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+    -buf_list $(CTS_BUF_LIST) -no_insertion_delay
+
+# Place no antenna diodes. The final netlist, which the timing and the transistor netlist
+# read, leaves them out while the wire loads keep them, and the sequencer is routed only
+# for its timing and wire loads, not drawn into the macro.
+export SKIP_ANTENNA_REPAIR = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1

@@ -221,7 +221,15 @@ def main():
     parser.add_argument("--work", default=str(PROJECT / "build/flow"),
                         help="folder for the flow's results (emptied first)")
     parser.add_argument("--cores", default="2", help="NUM_CORES for the flow")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="parameter of the top module, for example POWER_UP_SEARCH=0")
     args = parser.parse_args()
+    params = []
+    for text in args.param:
+        name, equals, value = text.partition("=")
+        if not equals or not re.fullmatch(r"[A-Za-z_]\w*", name) or not value:
+            raise FlowError(f"parameter {text!r} is not NAME=VALUE")
+        params += [name, value]
 
     work = Path(args.work).resolve()
 
@@ -236,6 +244,9 @@ def main():
     make = ["make", "-f", str(FLOW_HOME / "Makefile"),
             f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}", f"WORK_HOME={work}",
             f"NUM_CORES={args.cores}", "finish"]
+    if params:
+        make.insert(-1, "VERILOG_TOP_PARAMS=" + " ".join(params))
+        print(f"flow: top parameters {' '.join(args.param)}", flush=True)
     run(make, work / "flow.log", work, env)
     print("flow: routed", flush=True)
 

@@ -204,8 +204,8 @@ def column_lines():
 
 def line_run(folder, header, netlist, vdd):
     lines = ["dl0", "dl1", "dl2", "dl3", "dlb0", "dlb1", "dlb2", "dlb3"]
-    taps = [f"t{code}" for code in range(1, 8)]
-    names = lines + taps + ["i(vcell_bl)"]
+    string = [f"{kind}{code}" for kind in ("t", "m") for code in range(1, 8)]
+    names = lines + string + ["i(vcell_bl)"]
     extra = [f".param test_current={TEST_CURRENT:g}", ""] + column_lines()
     extra = (extra
              + ["", ".control", f"tran 10p {LINE_WINDOW_NS[1]}n",
@@ -221,7 +221,8 @@ def line_run(folder, header, netlist, vdd):
     current = mp.settled_current(waves["i(vcell_bl)"], CELL_WINDOW_NS[0] * 1e-9, CELL_WINDOW_NS[1] * 1e-9)
     floor = mp.line_floor([waves[name] for name in lines], LINE_WINDOW_NS[1] * 1e-9)
     voltages = {code: mp.value_at(waves[f"t{code}"], 0.0) for code in range(1, 8)}
-    return current, capacitances, floor, voltages
+    halves = {code: mp.value_at(waves[f"m{code}"], 0.0) for code in range(1, 8)}
+    return current, capacitances, floor, voltages, halves
 
 
 # Offset run
@@ -443,12 +444,13 @@ def transistor_read(folder, header, netlist, vdd):
 
 def block_params(folder, header, netlist, vdd, corner):
     start = cpu_seconds()
-    current, capacitances, floor, taps = line_run(folder, header, netlist, vdd)
+    current, capacitances, floor, taps, halves = line_run(folder, header, netlist, vdd)
     progress(f"{corner}: line run {cpu_seconds() - start:.1f} s CPU")
     capacitance = sum(capacitances) / len(capacitances)
     progress(f"{corner}: cell current {1e6 * current:.2f} uA, line capacitance {1e15 * capacitance:.2f} fF "
              f"({1e15 * min(capacitances):.2f} to {1e15 * max(capacitances):.2f}), line floor {1e3 * floor:.1f} mV, taps "
-             + " ".join(f"{1e3 * taps[code]:.1f}" for code in range(1, 8)) + " mV")
+             + " ".join(f"{1e3 * taps[code]:.1f}" for code in range(1, 8)) + " mV, half-way "
+             + " ".join(f"{1e3 * halves[code]:.1f}" for code in range(1, 8)) + " mV")
 
     start = cpu_seconds()
     offsets, cycles = offset_run(folder, header, netlist, vdd)
@@ -474,6 +476,7 @@ def block_params(folder, header, netlist, vdd, corner):
               "body_curvature_per_v": curvature}
     values.update(delays)
     values.update({f"tap{code}_mv": 1e3 * taps[code] for code in range(1, 8)})
+    values.update({f"half{code}_mv": 1e3 * halves[code] for code in range(1, 8)})
     return values
 
 

@@ -14,7 +14,7 @@ xmux vdd vdd vdd bl3 vdd vdd vdd bl7 vdd vdd vdd bl11 vdd vdd vdd bl15
 + a4 a5 rd_en rclk wclk pre_n tm din0 din1 din2 din3 dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3 vdd 0 column_mux
 
 * data-line loads: test switch off and the amplifier inputs in reset
-xtest ta_p ta_n tm dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3 vdd 0 test_switch
+xtest ta_p ta_n tm 0 vdd dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3 vdd 0 test_switch
 vta_p ta_p 0 {vdd - 0.05}
 vta_n ta_n 0 {vdd - 0.05}
 xsense dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3 0 0 0 0 0 0 0 0 0
@@ -45,11 +45,11 @@ iblb15 blb15 0 pwl(0 0 1.5n 0 1.55n {test_current})
 
 * tap string under the four well switches, trim at full code as in the read bench
 vtrim_en trim_en 0 {vdd}
-xstring trim_en t1 t2 t3 t4 t5 t6 t7 vdd 0 trim_string
-xwell0 t1 t2 t3 t4 t5 t6 t7 vdd vdd vdd 0 well_a0 well_b0 vdd 0 well_bias
-xwell1 t1 t2 t3 t4 t5 t6 t7 vdd vdd vdd vdd well_a1 well_b1 vdd 0 well_bias
-xwell2 t1 t2 t3 t4 t5 t6 t7 vdd vdd vdd 0 well_a2 well_b2 vdd 0 well_bias
-xwell3 t1 t2 t3 t4 t5 t6 t7 vdd vdd vdd vdd well_a3 well_b3 vdd 0 well_bias
+xstring trim_en t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 vdd 0 trim_string
+xwell0 t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 vdd vdd vdd 0 0 well_a0 well_b0 vdd 0 well_bias
+xwell1 t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 vdd vdd vdd vdd 0 well_a1 well_b1 vdd 0 well_bias
+xwell2 t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 vdd vdd vdd 0 0 well_a2 well_b2 vdd 0 well_bias
+xwell3 t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 vdd vdd vdd vdd 0 well_a3 well_b3 vdd 0 well_bias
 
 * one cell read with its wordline on and both bitlines held at vdd
 xcell cell_bl cell_blb vdd vdd 0 bitcell

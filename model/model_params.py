@@ -22,7 +22,7 @@ NAMES = [
     "resolve_t0_ns", "resolve_tau_ns", "resolve_v1_mv",
     "latch_rise_ns", "latch_fall_ns",
     "offset_own_mv", "body_slope_positive", "body_slope_negative", "body_curvature_per_v",
-] + [f"tap{code}_mv" for code in range(1, 8)]
+] + [f"tap{code}_mv" for code in range(1, 8)] + [f"half{code}_mv" for code in range(1, 8)]
 
 
 class ModelError(RuntimeError):

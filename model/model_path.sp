@@ -6,7 +6,10 @@ vvio vio 0 {vdd}
 
 * sequencer, its inputs through kit buffers as in the macro benches
 xsequencer clk rst_n ce we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 test_en
-+ rclk wclk tm rd_en a0 a1 a2 a3 a4 a5 din_l0 din_l1 din_l2 din_l3 vdd 0 sequencer
++ rclk wclk tm rd_en a0 a1 a2 a3 a4 a5 din_l0 din_l1 din_l2 din_l3
++ 0 trim_en 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 q0 q1 q2 q3 cal half0 half1 half2 half3
++ trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5 trim_q6 trim_q7 trim_q8 trim_q9 trim_q10 trim_q11
++ trim_q12 trim_q13 trim_q14 trim_q15 trim_done vdd 0 sequencer
 
 * sense timer
 xtimer rclk wclk tm wl_en sae pre_n vdd 0 sense_timer
@@ -72,7 +75,7 @@ xmux vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 
 * amplifier inputs: each split source behind an estimated 5 kOhm of read mux, with 8 fF of
 * mux junction and wire and the test switch on each data line
-xtest ta_p ta_n tm inp0 inp1 inp2 inp3 inn0 inn1 inn2 inn3 vdd 0 test_switch
+xtest ta_p ta_n tm 0 vdd inp0 inp1 inp2 inp3 inn0 inn1 inn2 inn3 vdd 0 test_switch
 vta_p ta_p 0 {vdd - 0.05}
 vta_n ta_n 0 {vdd - 0.05}
 rinp0 source_inp0 inp0 5k
@@ -96,11 +99,11 @@ cinn3 inn3 0 8f
 xsense inp0 inp1 inp2 inp3 inn0 inn1 inn2 inn3 sae pwa0 pwa1 pwa2 pwa3 pwb0 pwb1 pwb2 pwb3
 + out0 out1 out2 out3 outb0 outb1 outb2 outb3 vdd 0 sense_columns
 vtrim_en trim_en 0 {vdd}
-xstring trim_en t1 t2 t3 t4 t5 t6 t7 vdd 0 trim_string
-xwell0 t1 t2 t3 t4 t5 t6 t7 0 0 0 0 pwa0 pwb0 vdd 0 well_bias
-xwell1 t1 t2 t3 t4 t5 t6 t7 0 0 0 0 pwa1 pwb1 vdd 0 well_bias
-xwell2 t1 t2 t3 t4 t5 t6 t7 0 0 0 0 pwa2 pwb2 vdd 0 well_bias
-xwell3 t1 t2 t3 t4 t5 t6 t7 0 0 0 0 pwa3 pwb3 vdd 0 well_bias
+xstring trim_en t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 vdd 0 trim_string
+xwell0 t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 0 0 0 0 0 pwa0 pwb0 vdd 0 well_bias
+xwell1 t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 0 0 0 0 0 pwa1 pwb1 vdd 0 well_bias
+xwell2 t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 0 0 0 0 0 pwa2 pwb2 vdd 0 well_bias
+xwell3 t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 0 0 0 0 0 pwa3 pwb3 vdd 0 well_bias
 
 * output latches with the read bench's q loads
 xlatch0 out0 outb0 q0 vdd 0 output_latch

@@ -14,7 +14,10 @@ module sram64x4 (
     input  logic [15:0] trim,
     input  logic        test_en,
     input  real         ta_p,
-    input  real         ta_n
+    input  real         ta_n,
+    input  logic        trim_auto,
+    output logic        trim_done,
+    output logic [15:0] trim_q
 );
 
     logic       rclk;
@@ -23,6 +26,8 @@ module sram64x4 (
     logic       rd_en;
     logic [5:0] a;
     logic [3:0] din_l;
+    logic       cal;
+    logic [3:0] half;
 
     sequencer u_sequencer (
         .clk     (clk),
@@ -31,13 +36,21 @@ module sram64x4 (
         .we      (we),
         .addr    (addr),
         .din     (din),
-        .test_en (test_en),
-        .rclk    (rclk),
-        .wclk    (wclk),
-        .tm      (tm),
-        .rd_en   (rd_en),
-        .a       (a),
-        .din_l   (din_l)
+        .test_en   (test_en),
+        .trim_auto (trim_auto),
+        .trim_en   (trim_en),
+        .trim      (trim),
+        .q         (q),
+        .rclk      (rclk),
+        .wclk      (wclk),
+        .tm        (tm),
+        .rd_en     (rd_en),
+        .a         (a),
+        .din_l     (din_l),
+        .cal       (cal),
+        .half      (half),
+        .trim_q    (trim_q),
+        .trim_done (trim_done)
     );
 
     sram64x4_analog u_analog (
@@ -47,8 +60,10 @@ module sram64x4 (
         .rd_en   (rd_en),
         .a       (a),
         .din_l   (din_l),
+        .cal     (cal),
         .trim_en (trim_en),
-        .trim    (trim),
+        .trim_q  (trim_q),
+        .half    (half),
         .ta_p    (ta_p),
         .ta_n    (ta_n),
         .q       (q)
@@ -64,8 +79,10 @@ module sram64x4_analog (
     input  logic        rd_en,
     input  logic [5:0]  a,
     input  logic [3:0]  din_l,
+    input  logic        cal,
     input  logic        trim_en,
-    input  logic [15:0] trim,
+    input  logic [15:0] trim_q,
+    input  logic [3:0]  half,
     input  real         ta_p,
     input  real         ta_n,
     output logic [3:0]  q
@@ -96,6 +113,8 @@ module sram64x4_analog (
     real   slope_negative;
     real   curvature;
     real   tap [1:7];
+    real   half_level [1:7];
+    real   offset_amp [BITS];
     logic  loaded = 1'b0;
 
     logic [BITS-1:0] memory [WORDS];
@@ -136,7 +155,8 @@ module sram64x4_analog (
     endfunction
 
     // load parameters
-    initial begin
+    initial begin : load
+        real own_mv;
         if (!$value$plusargs("params=%s", params_file))
             $fatal(1, "model: no +params=FILE given");
         vdd              = param("vdd_v");
@@ -158,34 +178,53 @@ module sram64x4_analog (
         slope_positive   = param("body_slope_positive");
         slope_negative   = param("body_slope_negative");
         curvature        = param("body_curvature_per_v");
-        for (int code = 1; code <= 7; code++)
+        for (int code = 1; code <= 7; code++) begin
             tap[code] = param($sformatf("tap%0d_mv", code)) * 1.0e-3;
+            half_level[code] = param($sformatf("half%0d_mv", code)) * 1.0e-3;
+        end
+
+        // Give an amplifier its own offset with +offsetN_mv=VALUE
+        for (int amplifier = 0; amplifier < BITS; amplifier++) begin
+            if ($value$plusargs($sformatf("offset%0d_mv=%%f", amplifier), own_mv))
+                offset_amp[amplifier] = own_mv * 1.0e-3;
+            else
+                offset_amp[amplifier] = offset_own;
+        end
+
         if (line_capacitance <= 0.0 || resolve_tau <= 0.0 || resolve_v1 <= 0.0)
             $fatal(1, "model: line_capacitance_ff, resolve_tau_ns and resolve_v1_mv must be positive");
         loaded = 1'b1;
     end
 
-    // Offset of an amplifier at its trim setting. The selected tap forward-biases the
-    // well of inp (sign 1, offset down) or of inn (sign 0, offset up). With trim_en low
-    // the string carries no current and every tap sits at vss.
+    // Offset of an amplifier at its trim setting. The selected tap, or with half high the
+    // half-way node below it, forward-biases the well of inp (sign 1, offset down) or of
+    // inn (sign 0, offset up). With trim_en low the string carries no current and every
+    // node sits at vss.
     function automatic real offset(input int amplifier);
         logic       sign;
         logic [2:0] code;
         real        well;
-        sign = trim[4 * amplifier + 3];
-        code = trim[4 * amplifier +: 3];
-        well = (trim_en && code != 0) ? tap[code] : 0.0;
+        sign = trim_q[4 * amplifier + 3];
+        code = trim_q[4 * amplifier +: 3];
+        if (!trim_en || code == 0)
+            well = 0.0;
+        else if (half[amplifier])
+            well = half_level[code];
+        else
+            well = tap[code];
         if (sign)
-            return offset_own - (slope_negative * well + curvature * well * well);
-        return offset_own + slope_positive * well + curvature * well * well;
+            return offset_amp[amplifier] - (slope_negative * well + curvature * well * well);
+        return offset_amp[amplifier] + slope_positive * well + curvature * well * well;
     endfunction
 
     // Check the bits one part at a time, because Icarus misjudges $isunknown of a
     // concatenation that holds an indexed part-select.
     function automatic logic trim_known(input int amplifier);
         logic [3:0] bits;
-        bits = trim[4 * amplifier +: 4];
-        return !$isunknown(bits) && !$isunknown(trim_en);
+        logic       selected;
+        bits = trim_q[4 * amplifier +: 4];
+        selected = half[amplifier];
+        return !$isunknown(bits) && !$isunknown(selected) && !$isunknown(trim_en);
     endfunction
 
     // Data-line split inp - inn after the wordline was open for a time (ns). The cell
@@ -225,6 +264,8 @@ module sram64x4_analog (
 
     // Decide each bit. Wordlines stay off in test mode, where the tester pins reach every
     // amplifier, and with neither the read mux nor the test switch on both inputs sit at vdd.
+    // A calibration cycle keeps the wordlines off and the precharge on, so every amplifier
+    // decides on zero differential.
     for (genvar amplifier = 0; amplifier < BITS; amplifier++) begin : sense_amplifier
         real  split;
         real  difference;
@@ -234,7 +275,10 @@ module sram64x4_analog (
 
         always @(posedge sae) begin : decision
             stored = memory[a][amplifier];
-            if (tm) begin
+            if (cal !== 1'b0) begin
+                split = 0.0;
+                known = cal === 1'b1;
+            end else if (tm) begin
                 split = ta_p - ta_n;
                 known = 1'b1;
             end else if (rd_en) begin

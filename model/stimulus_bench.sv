@@ -5,7 +5,7 @@
 module stimulus_bench;
 
     logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
+    logic        rst_n = 1'bx;
     logic        ce = 1'b0;
     logic        we = 1'b0;
     logic [5:0]  addr = '0;
@@ -16,6 +16,9 @@ module stimulus_bench;
     logic        test_en = 1'b0;
     real         ta_p = 0.0;
     real         ta_n = 0.0;
+    logic        trim_auto = 1'b0;
+    logic        trim_done;
+    logic [15:0] trim_q;
 
     sram64x4 dut (.*);
 
@@ -40,6 +43,8 @@ module stimulus_bench;
             test_en = value != 0.0;
         else if (pin == "trim_en")
             trim_en = value != 0.0;
+        else if (pin == "trim_auto")
+            trim_auto = value != 0.0;
         else if ($sscanf(pin, "addr%d", index) == 1 && index >= 0 && index < 6)
             addr[index] = value != 0.0;
         else if ($sscanf(pin, "din%d", index) == 1 && index >= 0 && index < 4)
@@ -58,6 +63,10 @@ module stimulus_bench;
         int    fields;
         real   time_ns;
         real   value;
+        // Hold reset from power-up. The fall from x reaches the registers'
+        // asynchronous reset, which a variable that starts at 0 would not.
+        #0 rst_n = 1'b0;
+
         if (!$value$plusargs("events=%s", file))
             $fatal(1, "stimulus: no +events=FILE given");
         handle = $fopen(file, "r");

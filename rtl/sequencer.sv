@@ -1,20 +1,36 @@
 // Read and write sequencer
 
-module sequencer (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       ce,
-    input  logic       we,
-    input  logic [5:0] addr,
-    input  logic [3:0] din,
-    input  logic       test_en,
-    output logic       rclk,
-    output logic       wclk,
-    output logic       tm,
-    output logic       rd_en,
-    output logic [5:0] a,
-    output logic [3:0] din_l
+module sequencer #(
+    parameter bit POWER_UP_SEARCH = 1'b1,
+    parameter int SETTLE_CYCLES = 150,
+    parameter int WARMUP_CYCLES = 256
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        ce,
+    input  logic        we,
+    input  logic [5:0]  addr,
+    input  logic [3:0]  din,
+    input  logic        test_en,
+    input  logic        trim_auto,
+    input  logic        trim_en,
+    input  logic [15:0] trim,
+    input  logic [3:0]  q,
+    output logic        rclk,
+    output logic        wclk,
+    output logic        tm,
+    output logic        rd_en,
+    output logic [5:0]  a,
+    output logic [3:0]  din_l,
+    output logic        cal,
+    output logic [3:0]  half,
+    output logic [15:0] trim_q,
+    output logic        trim_done
 );
+
+    localparam int PROBE_CYCLES = SETTLE_CYCLES + 3;
+    localparam int FIRST_CYCLES = WARMUP_CYCLES + PROBE_CYCLES;
+    localparam int COUNT_BITS = $clog2(FIRST_CYCLES);
 
     logic read_enable;
     logic write_enable;
@@ -22,6 +38,20 @@ module sequencer (
     logic write_gated;
     logic [10:0] captured_in;
     logic [10:0] captured_out;
+
+    logic tester;
+    logic search_asked;
+    logic self_trim;
+    logic settled;
+    logic cut_short;
+    logic searching;
+    logic use_search;
+    logic search_clock;
+    logic [COUNT_BITS-1:0] count;
+    logic [3:0] trial;
+    logic tail;
+    logic fire;
+    logic finish;
 
     // Capture inputs while clk is low. Kit reset latches are placed by hand
     // because Yosys does not recover the reset from an inferred latch.
@@ -34,8 +64,12 @@ module sequencer (
         );
     end
 
-    assign captured_in  = {test_en, din, addr};
-    assign {tm, din_l, a} = captured_out;
+    // Hold the tester off until the codes are final. A calibration read
+    // holds tm high as well, so the read mux and the data-line precharge
+    // stay off and the test switch puts the calibration level on the inputs.
+    assign captured_in  = {test_en & trim_done, din, addr};
+    assign {tester, din_l, a} = captured_out;
+    assign tm = tester | cal;
 
     assign rd_en = ~tm;
 
@@ -48,13 +82,13 @@ module sequencer (
     // Gate the clocks
     sky130_fd_sc_hd__dlclkp_1 read_gate (
         .CLK  (clk),
-        .GATE (read_enable),
+        .GATE (read_enable & trim_done | fire),
         .GCLK (read_gated)
     );
 
     sky130_fd_sc_hd__dlclkp_1 write_gate (
         .CLK  (clk),
-        .GATE (write_enable),
+        .GATE (write_enable & trim_done),
         .GCLK (write_gated)
     );
 
@@ -68,5 +102,99 @@ module sequencer (
         .A (write_gated),
         .X (wclk)
     );
+
+    // Take the mode at the first rising edge after reset. Before that edge
+    // neither register is set, and trim_done follows the mode pins so that
+    // a static macro works from the rise of rst_n. trim_en low during the
+    // search ends it with every code at 0.
+    // A macro built without the search ignores trim_auto, and synthesis
+    // removes the search's registers
+    assign search_asked = POWER_UP_SEARCH & trim_auto & trim_en;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            self_trim <= 1'b0;
+            settled <= 1'b0;
+            cut_short <= 1'b0;
+        end else if (!settled) begin
+            self_trim <= self_trim | search_asked;
+            settled <= self_trim ? finish | ~trim_en : ~search_asked;
+            cut_short <= self_trim & ~trim_en;
+        end
+    end
+
+    assign searching = self_trim & ~settled;
+    assign use_search = self_trim & ~cut_short;
+    assign trim_done = settled | rst_n & ~self_trim & ~search_asked;
+    assign cal = searching;
+
+    // Clock the search only while it runs
+    sky130_fd_sc_hd__dlclkp_1 search_gate (
+        .CLK  (clk),
+        .GATE (searching),
+        .GCLK (search_clock)
+    );
+
+    // Schedule. count runs down through each probe, whose last three cycles
+    // are calibration reads, and trial marks the bit under test. The warm-up
+    // is added to the first probe, and the chosen taps settle once trial is
+    // empty.
+    always_ff @(posedge search_clock or negedge rst_n) begin
+        if (!rst_n) begin
+            count <= COUNT_BITS'(FIRST_CYCLES - 1);
+            trial <= 4'b1000;
+        end else if (count == 0) begin
+            count <= COUNT_BITS'(PROBE_CYCLES - 1);
+            trial <= trial >> 1;
+        end else begin
+            count <= count - 1'b1;
+        end
+    end
+
+    assign tail = count < 4;
+    assign fire = searching & |trial & tail & |count[1:0] & trim_en;
+    assign finish = ~|trial & tail & &count[1:0];
+
+    // One successive-approximation register per amplifier
+    for (genvar i = 0; i < 4; i++) begin : amplifier
+        logic [3:0] point;
+        logic [3:0] setting;
+        logic       top;
+        logic       decision;
+        logic       first_vote;
+        logic       agree;
+        logic       step_up;
+        logic [2:0] code;
+
+        // Probe 15 has no half-way point and counts as 0
+        assign setting = point | trial;
+        assign top = trial[0] & &point[3:1];
+        assign decision = q[i] & ~top;
+        assign first_vote = |(point & trial);
+
+        // Keep the first decision in the bit under test, note whether the
+        // second agrees, and let the third decide a split vote
+        always_ff @(posedge search_clock or negedge rst_n) begin
+            if (!rst_n) begin
+                point <= 4'd0;
+                agree <= 1'b0;
+            end else if (|trial & tail) begin
+                if (count[1:0] == 2'd2 || count[1:0] == 2'd0 && !agree)
+                    point <= point & ~trial | trial & {4{decision}};
+                if (count[1:0] == 2'd1)
+                    agree <= decision == first_vote;
+            end
+        end
+
+        // Map the signed index to sign, code and half. A search cut short
+        // grounds both wells. The static code passes through reset, so the
+        // wells hold their taps from power-up.
+        assign half[i] = use_search & |trial & ~top;
+        assign step_up = half[i] | setting[3];
+        assign code = (setting[2:0] ^ {3{~setting[3]}}) + {2'b00, step_up};
+
+        assign trim_q[4 * i +: 4] = use_search ? {~setting[3] & |code, code}
+                                               : trim[4 * i +: 4] & {4{~self_trim}};
+    end
 
 endmodule

@@ -15,7 +15,13 @@ PORTS = (
     + ["test_en", "rclk", "wclk", "tm", "rd_en"]
     + [f"a{i}" for i in range(6)]
     + [f"din_l{i}" for i in range(4)]
-    + ["vdd", "vss"]
+    + ["trim_auto", "trim_en"]
+    + [f"trim{i}" for i in range(16)]
+    + [f"q{i}" for i in range(4)]
+    + ["cal"]
+    + [f"half{i}" for i in range(4)]
+    + [f"trim_q{i}" for i in range(16)]
+    + ["trim_done", "vdd", "vss"]
 )
 
 SUPPLY_PINS = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}

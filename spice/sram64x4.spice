@@ -9,17 +9,24 @@
 .include sense_columns.spice
 .include output_latch.spice
 .include test_switch.spice
+.include cal_level.spice
 .include trim_string.spice
 .include well_bias.spice
 .include ../build/sequencer.spice
 
 .subckt sram64x4 clk rst_n ce we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3
 + q0 q1 q2 q3 trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11
-+ trim12 trim13 trim14 trim15 test_en ta_p ta_n vdd vss
++ trim12 trim13 trim14 trim15 trim_auto trim_done trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
++ trim_q6 trim_q7 trim_q8 trim_q9 trim_q10 trim_q11 trim_q12 trim_q13 trim_q14 trim_q15
++ test_en ta_p ta_n vdd vss
 
-* sequencer
+* sequencer and power-up trim search
 xsequencer clk rst_n ce we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 test_en
-+ rclk wclk tm rd_en a0 a1 a2 a3 a4 a5 din_l0 din_l1 din_l2 din_l3 vdd vss sequencer
++ rclk wclk tm rd_en a0 a1 a2 a3 a4 a5 din_l0 din_l1 din_l2 din_l3
++ trim_auto trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11
++ trim12 trim13 trim14 trim15 q0 q1 q2 q3 cal half0 half1 half2 half3
++ trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5 trim_q6 trim_q7 trim_q8 trim_q9 trim_q10 trim_q11
++ trim_q12 trim_q13 trim_q14 trim_q15 trim_done vdd vss sequencer
 
 * timing
 xtimer rclk wclk tm wl_en sae pre_n vdd vss sense_timer
@@ -58,19 +65,20 @@ xmux bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + a4 a5 rd_en rclk wclk pre_n tm din_l0 din_l1 din_l2 din_l3 dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3
 + vdd vss column_mux
 
-* test access
-xtest ta_p ta_n tm dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3 vdd vss test_switch
+* test access and calibration level
+xtest ta_p ta_n tm cal level dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3 vdd vss test_switch
+xlevel cal level vdd vss cal_level
 
 * sense amplifiers
 xsense dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3 sae pwa0 pwa1 pwa2 pwa3 pwb0 pwb1 pwb2 pwb3
 + out0 out1 out2 out3 outb0 outb1 outb2 outb3 vdd vss sense_columns
 
 * offset trim
-xtrim trim_en t1 t2 t3 t4 t5 t6 t7 vdd vss trim_string
-xwell0 t1 t2 t3 t4 t5 t6 t7 trim0 trim1 trim2 trim3 pwa0 pwb0 vdd vss well_bias
-xwell1 t1 t2 t3 t4 t5 t6 t7 trim4 trim5 trim6 trim7 pwa1 pwb1 vdd vss well_bias
-xwell2 t1 t2 t3 t4 t5 t6 t7 trim8 trim9 trim10 trim11 pwa2 pwb2 vdd vss well_bias
-xwell3 t1 t2 t3 t4 t5 t6 t7 trim12 trim13 trim14 trim15 pwa3 pwb3 vdd vss well_bias
+xtrim trim_en t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 vdd vss trim_string
+xwell0 t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 trim_q0 trim_q1 trim_q2 trim_q3 half0 pwa0 pwb0 vdd vss well_bias
+xwell1 t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 trim_q4 trim_q5 trim_q6 trim_q7 half1 pwa1 pwb1 vdd vss well_bias
+xwell2 t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 trim_q8 trim_q9 trim_q10 trim_q11 half2 pwa2 pwb2 vdd vss well_bias
+xwell3 t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 trim_q12 trim_q13 trim_q14 trim_q15 half3 pwa3 pwb3 vdd vss well_bias
 
 * outputs
 xlatch0 out0 outb0 q0 vdd vss output_latch

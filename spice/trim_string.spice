@@ -1,6 +1,6 @@
 * Trim tap string
 
-.subckt trim_string en t1 t2 t3 t4 t5 t6 t7 vdd vss
+.subckt trim_string en t1 t2 t3 t4 t5 t6 t7 m1 m2 m3 m4 m5 m6 m7 vdd vss
 
 * enable inverter
 xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -20,20 +20,20 @@ xupper_b upper_m t7 vss sky130_fd_pr__res_high_po w=0.35 l=373.4
 * tap segments, about 16 kOhm (34 mV) each
 * The body-effect slope is near 0.15 mV of offset a mV of well bias, so 34 mV a tap
 * gives about 5 mV a step.
-xseg7_a t7 seg7_m vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-xseg7_b seg7_m t6 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-xseg6_a t6 seg6_m vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-xseg6_b seg6_m t5 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-xseg5_a t5 seg5_m vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-xseg5_b seg5_m t4 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-xseg4_a t4 seg4_m vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-xseg4_b seg4_m t3 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-xseg3_a t3 seg3_m vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-xseg3_b seg3_m t2 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-xseg2_a t2 seg2_m vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-xseg2_b seg2_m t1 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-xseg1_a t1 seg1_m vss sky130_fd_pr__res_high_po w=0.35 l=7.3
-xseg1_b seg1_m vss vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg7_a t7 m7 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg7_b m7 t6 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg6_a t6 m6 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg6_b m6 t5 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg5_a t5 m5 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg5_b m5 t4 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg4_a t4 m4 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg4_b m4 t3 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg3_a t3 m3 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg3_b m3 t2 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg2_a t2 m2 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg2_b m2 t1 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg1_a t1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=7.3
+xseg1_b m1 vss vss sky130_fd_pr__res_high_po w=0.35 l=7.3
 
 * tap reservoirs, 1 pF each
 * The top tap is near 95 kOhm. Hold every tap against the evaluation kicks of up to four

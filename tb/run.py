@@ -20,13 +20,13 @@ BENCHES = {
     "reset": {
         "top": "sequencer_reset_tb",
         "sources": ["rtl/sequencer.sv", "tb/sequencer_reset_tb.sv"],
-        "plusargs": [],
+        "params": None,
         "figure": "unknown_outputs",
     },
     "bench": {
         "top": "sequencer_tb",
         "sources": ["model/sram64x4.sv", "rtl/sequencer.sv", "tb/sequencer_tb.sv"],
-        "plusargs": ["+params=model/tt.params"],
+        "params": "model/tt.params",
         "figure": "failures",
     },
 }
@@ -58,13 +58,27 @@ def figure(output, name):
     return int(values[0])
 
 
+def plusargs(bench, params=None):
+    """Return the simulator's plusargs, with the model's parameter file checked."""
+    if bench["params"] is None:
+        if params is not None:
+            raise BenchError("this bench takes no parameter file")
+        return []
+    path = Path(params or bench["params"])
+    if not (PROJECT / path).is_file():
+        raise BenchError(f"missing parameter file {path}")
+    return [f"+params={path}"]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--work", help="folder for the compiled bench and logs")
+    parser.add_argument("--params", help="model parameter file, relative to the project (bench only)")
     args = parser.parse_args()
 
     bench = BENCHES[args.bench]
+    arguments = plusargs(bench, args.params)
     default_work = os.environ.get("SIGNOFF_DIR") or PROJECT / "build/tb" / args.bench
     work = Path(args.work or default_work).resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -88,8 +102,8 @@ def main():
         raise BenchError("the compiler reported an error")
 
     # Simulate from the project root, so that plusargs name project files
-    print(f"seq{args.bench}: simulating" + "".join(f" with {plusarg}" for plusarg in bench["plusargs"]), flush=True)
-    output = run(["vvp", "-n", str(image), *bench["plusargs"]], work / "simulation.log")
+    print(f"seq{args.bench}: simulating" + "".join(f" with {plusarg}" for plusarg in arguments), flush=True)
+    output = run(["vvp", "-n", str(image), *arguments], work / "simulation.log")
     if re.search(r"^(ERROR|FATAL)", output, re.M):
         raise BenchError("the simulation reported an error")
     figure(output, bench["figure"])

@@ -8,30 +8,43 @@ module sequencer_reset_tb;
     localparam real HOST_DELAY = 1.0;
     localparam int RESET_CYCLES = 4;
     localparam int RUN_CYCLES = 32;
-    localparam int OUTPUT_COUNT = 14;
+    localparam int OUTPUT_COUNT = 36;
 
     logic clk = 1'b0;
-    logic rst_n = 1'b0;
+    logic rst_n = 1'bx;
     logic ce = 1'bx;
     logic we = 1'bx;
     logic [5:0] addr = 'x;
     logic [3:0] din = 'x;
     logic test_en = 1'bx;
+    logic trim_auto = 1'bx;
+    logic trim_en = 1'bx;
+    localparam logic [15:0] STATIC_TRIM = 16'hb7f1;
+    logic [15:0] trim = STATIC_TRIM;
+    logic [3:0] q = 'x;
 
-    wire rclk, wclk, tm, rd_en;
+    wire rclk, wclk, tm, rd_en, cal, trim_done;
     wire [5:0] a;
     wire [3:0] din_l;
+    wire [3:0] half;
+    wire [15:0] trim_q;
 
     sequencer dut (
         .clk, .rst_n, .ce, .we, .addr, .din, .test_en,
-        .rclk, .wclk, .tm, .rd_en, .a, .din_l
+        .trim_auto, .trim_en, .trim, .q,
+        .rclk, .wclk, .tm, .rd_en, .a, .din_l,
+        .cal, .half, .trim_q, .trim_done
     );
 
     always #(PERIOD / 2) clk = ~clk;
 
-    wire [OUTPUT_COUNT-1:0] outputs = {rclk, wclk, tm, rd_en, a, din_l};
+    wire [OUTPUT_COUNT-1:0] outputs = {trim_done, cal, half, trim_q, rclk, wclk, tm, rd_en, a, din_l};
 
     function automatic string output_name(int index);
+        if (index == 35) return "trim_done";
+        if (index == 34) return "cal";
+        if (index >= 30) return $sformatf("half[%0d]", index - 30);
+        if (index >= 14) return $sformatf("trim_q[%0d]", index - 14);
         if (index == 13) return "rclk";
         if (index == 12) return "wclk";
         if (index == 11) return "tm";
@@ -70,6 +83,10 @@ module sequencer_reset_tb;
         addr = $random(integer_seed);
         din = $random(integer_seed);
         test_en = (($random(integer_seed) & 7) == 0);
+        trim_auto = $random(integer_seed);
+        trim_en = (($random(integer_seed) & 7) != 0);
+        trim = $random(integer_seed);
+        q = $random(integer_seed);
     endtask
 
     task automatic float_inputs();
@@ -78,9 +95,32 @@ module sequencer_reset_tb;
         addr = 'x;
         din = 'x;
         test_en = 1'bx;
+        trim_auto = 1'bx;
+        trim_en = 1'bx;
+        q = 'x;
+
+        // Hold the static code, because trim_q passes it to the wells through
+        // reset and would carry its unknown bits
+        trim = STATIC_TRIM;
+    endtask
+
+    // Drive the inputs for the release, in search or static mode
+    task automatic settle_inputs(logic automatic_trim);
+        ce = 1'b0;
+        we = 1'b0;
+        addr = '0;
+        din = '0;
+        test_en = 1'b0;
+        trim_auto = automatic_trim;
+        trim_en = 1'b1;
+        trim = '0;
+        q = '0;
     endtask
 
     initial begin
+        // Hold reset from power-up. The fall from x reaches the registers'
+        // asynchronous reset, which a variable that starts at 0 would not.
+        #0 rst_n = 1'b0;
         $display("seqreset: reset held for %0d cycles with unknown inputs", RESET_CYCLES);
 
         // Check from the first rising edge under reset
@@ -91,16 +131,12 @@ module sequencer_reset_tb;
         // Drive the inputs one cycle before release
         #(HOST_DELAY);
         phase = "reset with driven inputs";
-        ce = 1'b0;
-        we = 1'b0;
-        addr = '0;
-        din = '0;
-        test_en = 1'b0;
+        settle_inputs(1'b1);
         @(posedge clk);
         #(HOST_DELAY);
         rst_n = 1'b1;
 
-        $display("seqreset: reset released, %0d cycles of random inputs", RUN_CYCLES);
+        $display("seqreset: reset released into a search, %0d cycles of random inputs", RUN_CYCLES);
         phase = "after the first reset";
         repeat (RUN_CYCLES) begin
             @(posedge clk);
@@ -117,15 +153,12 @@ module sequencer_reset_tb;
         float_inputs();
         repeat (RESET_CYCLES) @(posedge clk);
         #(HOST_DELAY);
-        ce = 1'b0;
-        we = 1'b0;
-        addr = '0;
-        din = '0;
-        test_en = 1'b0;
+        settle_inputs(1'b0);
         @(posedge clk);
         #(HOST_DELAY);
         rst_n = 1'b1;
 
+        $display("seqreset: reset released in static mode, %0d cycles of random inputs", RUN_CYCLES);
         phase = "after the second reset";
         repeat (RUN_CYCLES) begin
             @(posedge clk);

@@ -235,7 +235,8 @@ def test_params_round_trip_and_faults(tmp_path):
     for bad in (text.replace("rclk_sae_ns = ", "rclk_sae = "),
                 text + "vdd_v = 1.8\n",
                 text.replace(f"latch_rise_ns = {values['latch_rise_ns']:g}", "latch_rise_ns = fast"),
-                text.replace("tap3_mv = ", "tap3_mv ")):
+                text.replace("tap3_mv = ", "tap3_mv "),
+                "\n".join(line for line in text.splitlines() if not line.startswith("half4_mv"))):
         path.write_text(bad)
         with pytest.raises(ModelError):
             mp.read_params(str(path))
@@ -273,3 +274,21 @@ def test_line_floor_takes_the_highest_line():
         mp.line_floor([], 10 * NS)
     with pytest.raises(ModelError):
         mp.line_floor([low], 20 * NS)
+
+
+def test_half_way_voltages_follow_the_taps():
+    print("checking that the names give a half-way voltage after the taps for every code")
+    taps = [f"tap{code}_mv" for code in range(1, 8)]
+    halves = [f"half{code}_mv" for code in range(1, 8)]
+    assert mp.NAMES[-14:] == taps + halves
+
+
+def test_committed_half_way_voltages_lie_mid_segment():
+    print("checking model/tt.params: each half-way voltage sits midway between its tap and the one below")
+    values = mp.read_params(str(ROOT / "model" / "tt.params"))
+    below = 0.0
+    for code in range(1, 8):
+        tap, half = values[f"tap{code}_mv"], values[f"half{code}_mv"]
+        assert below < half < tap
+        assert half == pytest.approx((tap + below) / 2, abs=0.5)
+        below = tap

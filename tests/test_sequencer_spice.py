@@ -80,3 +80,29 @@ def test_unconnected_output_takes_its_direction_from_the_cell():
     assert sequencer_spice.direction(design, load, "X") == "output"
     assert sequencer_spice.direction(design, load, "A") == "input"
     assert sequencer_spice.direction(design, load, "Z") is None
+
+
+def port_design(missing=()):
+    """A module with one single-bit port for every sequencer pin but the missing ones, and no cells."""
+    pins = [pin for pin in sequencer_spice.PORTS if pin not in ("vdd", "vss") and pin not in missing]
+    ports = {pin: {"direction": "input", "bits": [bit]} for bit, pin in enumerate(pins, 2)}
+    return {"modules": {"sequencer": {"ports": ports, "netnames": {pin: {"bits": info["bits"]} for pin, info in ports.items()},
+                                      "cells": {}}}}
+
+
+def test_subcircuit_carries_the_search_pins():
+    print("writing a netlist with the search's pins")
+    text = sequencer_spice.write_netlist(port_design(), {}, "sequencer")
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    pins = header.split()[2:]
+    for pin in ["trim_auto", "trim_en", "trim15", "q3", "cal", "half3", "trim_q0", "trim_q15", "trim_done"]:
+        assert pin in pins
+    assert pins[-2:] == ["vdd", "vss"]
+    assert len(pins) == len(set(pins)) == 75
+
+
+@pytest.mark.parametrize("pin", ["trim_done", "half2", "q0"])
+def test_netlist_without_a_search_pin_fails(pin):
+    print(f"writing a netlist that lacks {pin}")
+    with pytest.raises(SystemExit):
+        sequencer_spice.write_netlist(port_design(missing=(pin,)), {}, "sequencer")

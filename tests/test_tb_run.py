@@ -23,3 +23,19 @@ def test_missing_or_garbled_figure_fails(output):
     print(f"checking the output {output!r}")
     with pytest.raises(run.BenchError):
         run.figure(output, "failures")
+
+
+def test_bench_takes_the_model_parameters():
+    print("checking the bench's default parameter file and an override")
+    assert run.plusargs(run.BENCHES["bench"]) == ["+params=model/tt.params"]
+    assert run.plusargs(run.BENCHES["bench"], "tests/cases/model_small.params") == [
+        "+params=tests/cases/model_small.params"]
+    assert run.plusargs(run.BENCHES["reset"]) == []
+
+
+@pytest.mark.parametrize("bench, params", [("bench", "tests/cases/none.params"),
+                                           ("reset", "model/tt.params")])
+def test_missing_or_unused_parameter_file_fails(bench, params):
+    print(f"checking {bench} with {params}")
+    with pytest.raises(run.BenchError):
+        run.plusargs(run.BENCHES[bench], params)

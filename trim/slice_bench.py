@@ -35,7 +35,7 @@ def setting_bits(sign, code):
     return [(code >> 0) & 1, (code >> 1) & 1, (code >> 2) & 1, sign]
 
 
-def write_deck(path, header, netlist, vdd):
+def write_deck(path, header, netlist, vdd, common):
     trims = " ".join(f"trim{k}" for k in range(4 * AMPLIFIERS))
     outs = " ".join(f"out{i}" for i in range(AMPLIFIERS)) + " " + " ".join(f"outb{i}" for i in range(AMPLIFIERS))
     lines = ["* Sense slice trim run",
@@ -50,8 +50,8 @@ def write_deck(path, header, netlist, vdd):
              f"vtm tm 0 {vdd}",
              "",
              "* tester drive, 50 Ohm source and an estimated 1 pF of pin and pad",
-             f"vtest_p source_p 0 {vdd - 0.05}",
-             f"vtest_n source_n 0 {vdd - 0.05}",
+             f"vtest_p source_p 0 {common}",
+             f"vtest_n source_n 0 {common}",
              "rtest_p source_p ta_p 50",
              "rtest_n source_n ta_n 50",
              "cpin_p ta_p 0 1p",
@@ -157,16 +157,16 @@ def warmup_evaluations(every):
 class SliceRun:
     """The sense slice at one corner and mismatch draw."""
 
-    def __init__(self, folder, header, netlist, vdd, log_name="ngspice.log"):
+    def __init__(self, folder, header, netlist, vdd, log_name="ngspice.log", common=None):
         self.vdd = vdd
 
         # Hold the tester pins at the read's common mode, vdd less half the 100 mV
         # design differential, and never at mid-supply. The body-effect slope and the
         # latch share of the offset both change with common mode.
-        self.common = vdd - 0.05
+        self.common = vdd - 0.05 if common is None else common
 
         self.deck = os.path.join(folder, "sense_slice_run.sp")
-        write_deck(self.deck, header, netlist, vdd)
+        write_deck(self.deck, header, netlist, vdd, self.common)
         self.session = Session(os.path.join(folder, log_name))
         self.session.load(self.deck)
         self.settings = [(0, 0)] * AMPLIFIERS
@@ -181,7 +181,7 @@ class SliceRun:
         self.settings = list(settings)
         self.trim_changes += 1
 
-    def search_evaluation(self, every=1, continued=True):
+    def search_evaluation(self, every=1, continued=True, common=None):
         """evaluate(probes) for the rounds of one offset search at the present setting.
 
         The first round starts from the operating point and evaluates its first level
@@ -190,9 +190,10 @@ class SliceRun:
         same transient from where the last one stopped, without a warm-up, because
         neither the setting nor the rate of sae has changed. A new setting or another
         transient in between ends the search. With continued False every round starts
-        afresh like the first, so each decision has only its own round's history.
+        afresh like the first, so each decision has only its own round's history. The
+        tester pins sit at common volts, or at the run's common mode when it is None.
         """
-        search = {"transient": None}
+        search = {"transient": None, "common": self.common if common is None else common}
 
         def run(differentials_mv):
             result = [[] for _ in range(AMPLIFIERS)]
@@ -210,8 +211,9 @@ class SliceRun:
     def _start_search(self, search, differentials_mv, every, continued):
         warmup = warmup_evaluations(every)
         levels = [d * 1e-3 / 2 for d in [differentials_mv[0]] * warmup + differentials_mv]
-        self._alter("vtest_p", "pwl", pwl_text(search_wave(levels, self.common, every, 0)))
-        self._alter("vtest_n", "pwl", pwl_text(search_wave([-h for h in levels], self.common, every, 0)))
+        common = search["common"]
+        self._alter("vtest_p", "pwl", pwl_text(search_wave(levels, common, every, 0)))
+        self._alter("vtest_n", "pwl", pwl_text(search_wave([-h for h in levels], common, every, 0)))
         self._alter("vsae", "pulse", vector_text(sae_pulse(every, self.vdd)))
         stop = search_stop_ns(0, len(levels), every)
 
@@ -230,9 +232,9 @@ class SliceRun:
         if search["transient"] != self.transients or search["trim_changes"] != self.trim_changes:
             raise SimulationError("an offset search continued after its transient or setting changed")
         levels = [d * 1e-3 / 2 for d in differentials_mv]
-        first = search["cycle"]
-        self._alter("vtest_p", "pwl", pwl_text(search_wave(levels, self.common, every, first, search["held"])))
-        self._alter("vtest_n", "pwl", pwl_text(search_wave([-h for h in levels], self.common, every, first,
+        first, common = search["cycle"], search["common"]
+        self._alter("vtest_p", "pwl", pwl_text(search_wave(levels, common, every, first, search["held"])))
+        self._alter("vtest_n", "pwl", pwl_text(search_wave([-h for h in levels], common, every, first,
                                                            -search["held"])))
         self._stop_at(search_stop_ns(first, len(levels), every))
         self.session.command("resume")

@@ -217,6 +217,9 @@ the model's tables under `doc/tables/` (Real-number model, under `doc/`).
 | q[3:0] | output | read data, held until the next read |
 | trim_en | input | connects the trim string to vdd |
 | trim[15:0] | input | static trim, trim[4i+3] sign and trim[4i+2:4i] code of amplifier i |
+| trim_auto | input | power-up search: with trim_en high at the first rising edge after rst_n rises, the macro searches its own codes |
+| trim_done | output | codes final and settled; follows rst_n in static mode |
+| trim_q[15:0] | output | the codes in use, laid out like trim[15:0] |
 | test_en | input | test mode |
 | ta_p, ta_n | analog | tester inputs onto every amplifier in test mode, held at vdd - 50 mV (the read common mode) while trimming |
 | vdd, vss | supply | 1.8 V and ground |
@@ -252,6 +255,32 @@ reads 0 there. That saves half the steps and keeps the same settings. The bench 
 transient is noiseless, and it measures the trimmed offset again with sae on
 every cycle and on every fourth cycle. A trim run took 129 to 180 CPU seconds
 a sample in the f23c7e0 run.
+
+## Power-up trim search
+
+With trim_auto and trim_en high when rst_n rises, the macro trims itself in
+1,018 clock cycles and raises trim_done (Datasheet, Power-up trim search). Each
+amplifier runs its own successive approximation over the 14 half-way
+voltages between neighbouring taps, deciding with both inputs held at
+vdd - 50 mV by the calibration level (`spice/cal_level.spice`) through the
+test switch. These parts are built and checked:
+
+| Part | Where | Check |
+|---|---|---|
+| search, mode register, trim_q and trim_done | `rtl/sequencer.sv` | seqbench and seqreset around the model, the flow at both corners, the planted fault `search_keeps_far_setting` |
+| half-way voltages m1 to m7 | `spice/trim_string.spice` | model bench (half1_mv to half7_mv in `model/tt.params`) |
+| fifth select level, half | `spice/well_bias.spice` | trimrange, wellcurrent and the read at tt with half low; `make settle` |
+| calibration level | `spice/cal_level.spice`, `spice/test_switch.spice` | testmode and the read at tt with cal low |
+| residual over random offsets | `model/search_sweep.py` | `make model-search` |
+| the search on transistors | `trim/trimsearch.py` | `make trimsearch`, outside CI |
+
+The whole-macro benches simulate the sequencer routed without the search,
+because its cells more than doubled their CPU time and memory, and the
+transistor search takes about two CPU hours a sample. Both stand in
+`signoff/pending` (Design notes, Search cells in the whole-macro benches and
+Search on transistors). `make trim-common-mode` measures the offset at both
+common modes and `make settle` the wells' settling, which set the decision
+point and the settle counts (Design notes).
 
 ## Layout
 
