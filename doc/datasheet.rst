@@ -12,12 +12,13 @@ production, to cancel each amplifier's offset.
 
 Each table, plot and figure below names the run that made it and the netlist
 that the run simulated. Unless it names another, the run is ``make test`` on
-a clean clone of the repository at commit f23c7e0, through ``.ci/run`` with
-an empty HOME on two cores. In that run every transistor bench of the macro but the
+a clean clone of the repository at commit 1d7a3d7, through ``.ci/run`` with
+an empty HOME on five cores (``taskset -c 0-4``). In that run every transistor bench of the macro but the
 bitcell bench simulated ``sense_columns`` as Magic extracts it from its
 drawn layout (capacitance only) and every other block as its schematic. The
 benches of the whole macro simulated the sequencer as routed, with its clock
-tree, hold buffers and each net's routed capacitance. The bitcell bench
+tree, hold buffers and each net's routed capacitance, built without the
+power-up search (Power-up trim search). The bitcell bench
 holds no drawn block and so is schematic only. Figures marked as the model's
 come from the real-number model of the macro, whose parameters are taken
 from ngspice runs of the blocks (Real-number model).
@@ -155,7 +156,7 @@ another word, and every bit toggles. The specification's limit on the access
 is 6 ns at every corner. At 1.62 V the read is slower at 85 C than at -40 C,
 so the slow corner's access is taken at both temperatures, and the slower of
 the two is the macro's worst case. The read bench gave these figures in the
-f23c7e0 run.
+1d7a3d7 run.
 
 .. list-table::
    :header-rows: 1
@@ -166,25 +167,25 @@ f23c7e0 run.
      - Access (ns)
    * - tt
      - 1.8 V, 27 C
-     - 2.080
+     - 2.134
    * - ss
      - 1.62 V, -40 C
-     - 3.069
+     - 3.181
    * - ss
      - 1.62 V, 85 C
-     - 3.231
+     - 3.330
    * - ff
      - 1.98 V, 85 C
-     - 1.607
+     - 1.656
    * - sf
      - 1.98 V, 85 C
-     - 1.825
+     - 1.901
    * - fs
      - 1.62 V, -40 C
-     - 2.539
+     - 2.624
 
 Of each access, the routed sequencer's clock tree and read clock gate take
-0.36 ns at tt and 0.58 ns at ss, from clk to rclk in the model bench's path
+0.42 ns at tt and 0.68 ns at ss, from clk to rclk in the model bench's path
 runs of the same run (Design notes, Clock tree missing from the transistor
 benches).
 
@@ -209,9 +210,9 @@ blocks at each point and then runs the read bench's pattern in Icarus, so
 you can read the access at any supply and temperature without a transistor
 run of the whole macro. The model bench also runs the transistor read at
 each corner, and the row model_agreement holds the two within 10 %. In the
-f23c7e0 run the model's access was 2.060 ns at tt and 3.041 ns at ss, and it
-lay between 1.98 % under the transistor read (fs) and 0.81 % over it (sf) at
-the five corners. The model bench's rows, model_agreement and
+1d7a3d7 run the model's access was 2.120 ns at tt and 3.148 ns at ss, and it
+lay between 2.31 % (fs) and 0.58 % (sf) under the transistor read at the
+five corners. The model bench's rows, model_agreement and
 model_access_time, are in the Results table, and the model's equations,
 limits and parameters are in Real-number model.
 
@@ -234,7 +235,7 @@ early and late derates on every cell and net.
 Supply current
 --------------
 
-These figures come from the f23c7e0 run. The well current comes from a
+These figures come from the 1d7a3d7 run. The well current comes from a
 bench of the sense slice, and the rest from benches of the whole macro.
 
 .. list-table::
@@ -245,22 +246,22 @@ bench of the sense slice, and the rest from benches of the whole macro.
      - Figure
      - Condition
    * - Supply, active
-     - 107.9 uA
+     - 106.4 uA
      - tt, alternating writes and reads at 50 MHz over the whole array
    * - Supply, standby
      - 8.45 uA
      - ff at 1.98 V and 85 C, clock stopped, trim_en high and every
        amplifier at code 7
    * - Well, each amplifier
-     - 1.08 nA
+     - 1.09 nA
      - ff at 1.98 V and 85 C, code 7, clocked, on a biased pwa (0.29 nA
        on a biased pwb)
    * - Tester pin ta_p
-     - 0.49 uA
-     - largest mean at the five corners (tt), data lines on the tester
+     - 0.50 uA
+     - largest mean at the five corners (sf), data lines on the tester
 
 Of the standby current, the trim string draws 2.48 uA, the array 0.96 uA and
-the periphery 5.01 uA (standby bench at ff).
+the periphery 5.02 uA (standby bench at ff).
 
 Offset trim
 -----------
@@ -271,10 +272,10 @@ its decision changes. Above the offset the amplifier reads 1 on q, below it
 sign. Code 1 to 7 connects tap 1 to 7 of the string to one well, and the sign
 picks which. Sign 0 raises the offset and sign 1 lowers it, so the fifteen
 distinct settings step the offset about zero in this order: (1, 7), (1, 6)
-and so on to (1, 1), then (0, 0), then (0, 1) to (0, 7). In the f23c7e0 run
-the largest step was 5.38 mV at tt and 6.0 mV at ff, against the
+and so on to (1, 1), then (0, 0), then (0, 1) to (0, 7). In the 1d7a3d7 run
+the largest step was 5.50 mV at tt and 6.0 mV at ff, against the
 specification's 8 mV, and the range reached at least 33.0 mV each way at
-every corner (ss the narrowest, at +33.06 mV and -33.0 mV).
+every corner (ss the narrowest, at +33.06 mV and -33.19 mV).
 
 .. figure:: trim_range.png
    :alt: Offset against trim setting at five corners
@@ -326,9 +327,9 @@ The trim bench runs the procedure on 30 mismatch samples of the sense slice
 at tt (1.8 V, 27 C), with the fixed seeds of CI. The table gives the
 settings that it kept, with the offsets before trim and after, measured
 again with all four amplifiers at their kept settings. Before trim the
-offsets spread from -17.44 mV to +18.69 mV, and after trim from -2.57 mV to
-+2.55 mV, within the specification's 6 mV on every sample. With sae on every
-cycle the trimmed offsets lay between 0.28 mV below and 0.45 mV above those
+offsets spread from -22.19 mV to +20.31 mV, and after trim from -2.57 mV to
++2.66 mV, within the specification's 6 mV on every sample. With sae on every
+cycle the trimmed offsets lay between 0.46 mV below and 0.57 mV above those
 with sae on every fourth cycle.
 
 .. figure:: trim_offsets.png
@@ -420,6 +421,16 @@ residual was 2.69 mV at tt, 2.45 mV at ss and 2.93 mV at ff, against the
 project's 4 mV for the search, and the search kept another setting than the
 tester procedure for 29 of the 20,000 offsets, each time by less than
 0.013 mV (``make model-search``, tables in ``doc/tables/``).
+
+On transistors, two mismatch samples of the sense path at tt, with the
+sequencer as routed with its search and ``sense_columns`` extracted, raised
+trim_done 1,018.8 cycles after rst_n. The offsets at the codes that the
+search chose, measured afterwards through the tester pins at vdd - 50 mV,
+lay between -3.19 mV and +2.56 mV on the eight amplifiers. One amplifier,
+whose offset crossed zero about 0.7 mV from a half-way voltage, kept the
+farther of the two settings (Design notes, Search on transistors). These
+runs are outside CI, and the whole-macro benches of the Results table
+simulate the sequencer without the search.
 
 .. figure:: search_residual.png
    :alt: Residual of the power-up search and of the tester procedure

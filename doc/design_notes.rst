@@ -1466,6 +1466,14 @@ trim[15:0] and trim_done follows rst_n. The search's cost on the march and
 on standby is not measured inside CI, and this stays open in
 ``signoff/pending``.
 
+The standby deck of the 1d7a3d7 CI run at ff (1.98 V, 85 C) was run again
+by hand in ngspice with ``build/sequencer_search.spice`` in place of the
+sequencer without the search. The supply current rose from 8.457 uA to
+8.499 uA, so the search's cells leak 0.042 uA, well inside the 1.5 uA of
+room under the standby stretch row. The same deck took 1,358 s of user time
+against 489 s and 7.6 GB against 4.9 GB, side by side on the same machine.
+The march was not run with the search's sequencer.
+
 Search on transistors
 ---------------------
 
@@ -1479,11 +1487,41 @@ change against the string node's voltage at the operating point, and then
 measures each amplifier's offset at the chosen codes through the tester
 pins at vdd - 50 mV, continuing the same transient so that the mismatch draw
 is the same. At the trim bench's reltol of 1e-5 this deck ran two cycles a
-CPU minute, and at the default 1e-3 about ten, so a search of 1,018 cycles
+CPU minute, and at the default 1e-3 about nine (6.9 CPU seconds a cycle
+through the first 236 cycles of the run below), so a search of 1,018 cycles
 takes close to two CPU hours. The bench runs the search at 1e-3 and the
 offset search at 1e-4, and it is a make target (``make trimsearch``) outside
 CI, against the plan's 15 CPU minutes. Its rows stay in
 ``signoff/pending``.
+
+``make trimsearch`` at commit 1d7a3d7 ran two samples at tt. In both,
+trim_done rose 1,018.8 cycles after rst_n (20.381 us), against the row's
+1,069. Sample 1 kept (0, 0) on amplifiers 0 to 2 and (1, 1) on amplifier 3,
+and sample 2 kept (0, 1), (1, 3), (0, 1) and (1, 4). Both runs then stopped
+with an error before the settle figure and the offsets: the check of the
+wells sampled the cycle of trim_done at the transient's last time point,
+which the interpolation refused. The interpolation now accepts the last
+point, but the two-hour runs were not repeated in this session, so
+trim_search_settle has no figure yet.
+
+The offsets at the chosen codes were then measured with ``trim/trimsearch.py
+--codes``, which writes the same deck with trim_auto low and the codes on
+trim[15:0] (every source and device in place, so the same seed draws the
+same mismatch) and runs the same test-mode offset search. On sample 1 the
+untrimmed offsets were 0.56, 0.44, 2.56 and 1.81 mV, and the offsets at the
+chosen codes 0.56, 0.44, 2.56 and -3.19 mV. The three amplifiers at (0, 0)
+were right, and amplifier 3 kept (1, 1) where (0, 0) was nearer: its offset
+at the half-way voltage between them, about -0.7 mV by the two measured
+ends, read as positive. Its residual of -3.19 mV is inside the 4 mV row but
+0.5 mV over half a step. The search decides at reltol 1e-3, where decisions
+near balance can move by more than the 0.6 mV measured between 1e-4 and
+1e-5 on the slice, and the calibration level, the settling and the
+neighbours' pull add their few tenths, so a flip within about 1 mV of a
+half-way voltage can go either way. On sample 2 the untrimmed offsets were
+-5.44, 13.75, -3.44 and 19.94 mV, and the offsets at the chosen codes -0.44,
+-1.94, 1.69 and 0.19 mV, each the nearer setting. Over the eight amplifiers
+the residual lay between -3.19 mV and +2.56 mV. Each measurement at given
+codes took 470 to 550 CPU seconds (runs in ``build/trimsearch_codes``).
 
 Net name read as a simulator failure
 ------------------------------------
@@ -1519,3 +1557,23 @@ settled well difference at 19 ns. trim_q now passes the static code through
 reset in static mode, so the wells hold their taps from power-up as before,
 and the reset test holds trim[15:0] at a code while every other input is
 unknown.
+
+CI run with the search's parts
+------------------------------
+
+``.ci/run`` on a clean clone at commit 1d7a3d7, under ``taskset -c 0-4`` and
+``/usr/bin/time -v`` with an empty HOME, ended in SIGNOFF PASS on both
+configurations (34 of 34 rows, 4 of 4 faults) in 77.3 minutes and 317.0 CPU
+minutes, with two transistor runs of the search on the machine's other three
+cores. The trim bench took 102.2 CPU minutes against 76.2 at commit
+f23c7e0. On sample 1 it ran 347 cycles in 209 s against 317 cycles in
+135 s, so each cycle of the slice costs about 37 % more with the well
+switches' fifth level (18 more devices an amplifier) and the test switch's
+calibration path. The larger deck also draws other mismatch values for the
+same seeds, so the untrimmed offsets of the 30 samples spread from
+-22.19 mV to +20.31 mV against -17.44 mV to +18.69 mV before, and the scan
+took more cycles. The access rose by 54 ps at tt and 112 ps at ss. Of that,
+clk to rclk rose from 0.36 ns to 0.42 ns at tt, because the routed sequencer
+now buffers the trim inputs and gates the read clock with trim_done, and the
+calibration switches add a junction to every data line (the model bench's
+line capacitance rose from 27.7 fF to 28.3 fF at tt).

@@ -95,3 +95,28 @@ def test_sequencer_ports(tmp_path):
         trimsearch.sequencer_ports(str(netlist))
     with pytest.raises(simulator.SimulationError):
         trimsearch.sequencer_ports(str(tmp_path / "missing.spice"))
+
+
+def test_level_at_interpolates_and_ends():
+    print("checking waveform levels between and at the time points")
+    times, values = [0.0, 1e-9, 2e-9], [0.0, 1.0, 3.0]
+    assert trimsearch.level_at(times, values, 1.5e-9) == pytest.approx(2.0)
+    assert trimsearch.level_at(times, values, 2e-9) == pytest.approx(3.0)
+    with pytest.raises(simulator.SimulationError):
+        trimsearch.level_at(times, values, 2.5e-9)
+    with pytest.raises(simulator.SimulationError):
+        trimsearch.level_at(times, values, -1e-9)
+
+
+def test_static_codes_on_the_pins():
+    print("checking the static pins for measurement at given codes")
+    search = trimsearch.pin_lines(VDD)
+    static = trimsearch.pin_lines(VDD, codes=0x9001)
+    assert [line.split()[0] for line in search] == [line.split()[0] for line in static]
+    assert "v_trim_auto source_trim_auto 0 pwl(0 1.8)" in search
+    assert "v_trim_auto source_trim_auto 0 pwl(0 0)" in static
+    assert "v_trim0 source_trim0 0 pwl(0 1.8)" in static
+    assert "v_trim1 source_trim1 0 pwl(0 0)" in static
+    assert "v_trim12 source_trim12 0 pwl(0 1.8)" in static
+    assert "v_trim15 source_trim15 0 pwl(0 1.8)" in static
+    assert "v_trim0 source_trim0 0 pwl(0 0)" in search

@@ -1,5 +1,7 @@
 """Power-up trim search on the sense path at one corner and mismatch draw"""
 
+import argparse
+import bisect
 import os
 import re
 import sys
@@ -27,6 +29,10 @@ SEARCH_LIMIT_CYCLES = 1400
 TEST_ENTRY_CYCLES = 3
 
 MEASURE_RELTOL = 1e-4
+
+# Static cycles ahead of the test-mode reads at given codes. The wells hold their taps
+# through reset, so the offset search's own warm-up covers them.
+STATIC_CYCLES = 4
 
 # Read group 3, the columns that the model's line run also uses
 GROUP = 3
@@ -78,14 +84,22 @@ def column_lines():
     return lines
 
 
-def pin_lines(vdd):
-    """Pins through kit buffers, as the whole-macro stimulus drives them."""
+def pin_lines(vdd, codes=None):
+    """Pins through kit buffers, as the whole-macro stimulus drives them.
+
+    With codes given, trim_auto is low and trim[15:0] holds the codes, and every
+    source stays in place, so the deck draws the same mismatch as the search's.
+    """
+    levels = {name: vdd for name in PINS_HIGH}
+    levels.update({name: 0.0 for name in PINS_LOW})
+    if codes is not None:
+        levels["trim_auto"] = 0.0
+        levels.update({f"trim{bit}": vdd * ((codes >> bit) & 1) for bit in range(4 * AMPLIFIERS)})
     period = PERIOD_NS
     lines = [f"v_clk source_clk 0 pulse(0 {vdd} {edge_ns(1):g}n {EDGE_NS:g}n {EDGE_NS:g}n "
              f"{period / 2 - EDGE_NS:g}n {period:g}n)",
              f"v_rst_n source_rst_n 0 pwl(0 0 {RESET_RELEASE_NS:g}n 0 {RESET_RELEASE_NS + EDGE_NS:g}n {vdd})"]
-    lines += [f"v_{name} source_{name} 0 pwl(0 {vdd})" for name in sorted(PINS_HIGH)]
-    lines += [f"v_{name} source_{name} 0 pwl(0 0)" for name in PINS_LOW]
+    lines += [f"v_{name} source_{name} 0 pwl(0 {levels[name]:g})" for name in sorted(PINS_HIGH) + PINS_LOW]
     for name in ["clk", "rst_n"] + sorted(PINS_HIGH) + PINS_LOW:
         lines.append(f"xbuffer_{name} source_{name} vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2")
     return lines
@@ -100,7 +114,7 @@ def saved_nodes():
     return nodes
 
 
-def write_deck(path, header, netlist, vdd, ports):
+def write_deck(path, header, netlist, vdd, ports, codes=None):
     taps = " ".join(f"t{k}" for k in range(1, 8))
     halves = " ".join(f"m{k}" for k in range(1, 8))
     lines = ["* Power-up trim search on the sense path",
@@ -112,7 +126,7 @@ def write_deck(path, header, netlist, vdd, ports):
              f"vvdd vdd 0 {vdd}",
              "vvss vss 0 0",
              ""]
-    lines += pin_lines(vdd)
+    lines += pin_lines(vdd, codes)
     lines += ["",
               "* tester drive, 50 Ohm source and an estimated 1 pF of pin and pad",
               f"vtest_p source_p 0 {vdd - 0.05}",
@@ -159,10 +173,10 @@ def write_deck(path, header, netlist, vdd, ports):
 
 def level_at(times, values, when):
     """Linear interpolation of a waveform at one time."""
-    k = 0
-    while k + 1 < len(times) and times[k + 1] <= when:
-        k += 1
-    if k + 1 >= len(times) or times[k] > when:
+    if times and when == times[-1]:
+        return values[-1]
+    k = bisect.bisect_right(times, when) - 1
+    if k < 0 or k + 1 >= len(times):
         raise SimulationError(f"no waveform at {when * 1e9:.2f} ns")
     span = times[k + 1] - times[k]
     weight = (when - times[k]) / span if span > 0 else 0.0
@@ -217,11 +231,11 @@ def settle_errors(selections, samples, settled):
 class SearchRun(SliceRun):
     """The sense path with the routed sequencer, from reset through the search and a test-mode measurement."""
 
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist, vdd, codes=None):
         self.vdd = vdd
         self.common = vdd - 0.05
         self.deck = os.path.join(folder, "trimsearch_run.sp")
-        write_deck(self.deck, header, netlist, vdd, sequencer_ports())
+        write_deck(self.deck, header, netlist, vdd, sequencer_ports(), codes)
         self.session = Session(os.path.join(folder, "ngspice.log"))
         self.session.load(self.deck)
         self.settings = None
@@ -241,6 +255,14 @@ class SearchRun(SliceRun):
         if done[-1] < self.vdd / 2 or times[-1] > limit * 1e-9 - 1e-12:
             raise SimulationError(f"trim_done did not rise within {SEARCH_LIMIT_CYCLES} cycles")
         return times[-1] * 1e9
+
+    def run_static(self, cycles):
+        """Run static mode for a number of cycles, and return the last of them."""
+        self._stop_at(edge_ns(cycles))
+        self.session.command(f"tran 0.1n {edge_ns(SEARCH_LIMIT_CYCLES):g}n 0 1n")
+        self.transients += 1
+        self._clear_stops()
+        return cycles - 1
 
     def search_record(self, done_cycle):
         """Selection and well voltages of each cycle up to trim_done, and the string's settled voltages."""
@@ -321,12 +343,32 @@ def setting_index(setting_pair):
     return SETTINGS.index(setting_pair)
 
 
+def measure_codes(run, sample, codes, start):
+    """Offsets at given codes in static mode, on the search's deck and mismatch draw."""
+    progress(f"sample {sample}: static mode with trim[15:0] at {codes:04x}")
+    last = run.run_static(STATIC_CYCLES)
+    search = run.enter_test_mode(last)
+    after = find_offsets(run.test_evaluation(search), AMPLIFIERS)
+    progress(f"sample {sample}: offsets at {codes:04x} {' '.join(f'{v:.3f}' for v in after)} mV")
+    for value in after:
+        report("residual_mv", value)
+    progress(f"sample {sample}: {run.cycles_run} measured cycles, {time.process_time() - start:.1f} s CPU")
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--codes", type=lambda text: int(text, 16),
+                        help="measure at these trim codes (hex, laid out like trim_q) in static mode "
+                             "instead of running the search")
+    options = parser.parse_args()
     folder, header, netlist = bench_paths()
     vdd = float(setting("SIGNOFF_VDD"))
     sample = setting("SIGNOFF_SEED")
     start = time.process_time()
-    run = SearchRun(folder, header, netlist, vdd)
+    run = SearchRun(folder, header, netlist, vdd, options.codes)
+    if options.codes is not None:
+        measure_codes(run, sample, options.codes, start)
+        return
 
     # Run the search from the rise of rst_n
     progress(f"sample {sample}: search from reset")

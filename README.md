@@ -43,17 +43,18 @@ procedure for users, with every row below and the trim codes chosen for each
 sample.
 
 Every figure below is from one run: `make test` through `.ci/run` on a clean
-clone of this repository at commit f23c7e0, with an empty HOME, on two cores
-(`taskset -c 0,1`). Its `signoff run` of `signoff/sram64x4.toml` ended in
-SIGNOFF PASS, with 34 of 34 rows met and 3 of 3 planted faults caught, and
+clone of this repository at commit 1d7a3d7, with an empty HOME, on five cores
+(`taskset -c 0-4`). Its `signoff run` of `signoff/sram64x4.toml` ended in
+SIGNOFF PASS, with 34 of 34 rows met and 4 of 4 planted faults caught, and
 that of `signoff/sense_columns.toml` also ended in SIGNOFF PASS. The pending
-list printed at the end held one row of the project, ci_wall_time (below).
+list printed at the end held the project's row ci_wall_time (below) and the
+parts of the power-up search that are not in CI (Power-up trim search).
 
 The column Netlist says what each bench simulated.
 
 | Netlist | Meaning |
 |---|---|
-| extracted, routed | sense_columns as Magic extracts it from the drawn layout (capacitance only), the sequencer as routed by the flow with each net's routed capacitance, and every other block as its schematic |
+| extracted, routed | sense_columns as Magic extracts it from the drawn layout (capacitance only), the sequencer as routed by the flow without the power-up search, with each net's routed capacitance, and every other block as its schematic |
 | extracted | the sense slice, with sense_columns extracted and the trim string, well bias, test switch and output latch as schematics |
 | schematic | the bitcell bench, which holds no drawn block |
 | model | the real-number model with parameters from block runs at the same corner, against the transistor read on the extracted, routed netlist |
@@ -68,31 +69,31 @@ marked "project" are the project's own.
 | Row | Limit | Result | Bench, corners | Netlist |
 |---|---|---|---|---|
 | function_typical, function | 0 errors | 0 errors at every corner | march, all five | extracted, routed |
-| access_time | at most 6 ns | 2.080 tt, 3.069 ss, 1.607 ff, 1.825 sf, 2.539 fs (ns) | read, all five | extracted, routed |
-| bitline_differential | at least 50 mV | 573.8 mV | bitline, ss | extracted, routed |
-| offset_trimmed | within 6 mV | -2.57 to +2.55 mV over 30 samples of four amplifiers | trim, tt | extracted |
-| offset_untrimmed (stretch) | reported | -17.44 to +18.69 mV over the same samples | trim, tt | extracted |
-| trim_range_positive | at least 30 mV | 36.38 tt, 33.06 ss, 39.63 ff, 39.25 sf, 33.75 fs (mV) | trimrange, all five | extracted |
-| trim_range_negative | at most -30 mV | -36.38 tt, -33.00 ss, -39.63 ff, -39.38 sf, -33.88 fs (mV) | trimrange, all five | extracted |
-| trim_step | at most 8 mV | 5.38 tt, 5.00 ss, 6.00 ff, 5.88 sf, 5.06 fs (mV) | trimrange, all five | extracted |
-| well_current | at most 1 uA | 1.08 nA on the biased pwa wells, 0.29 nA on the biased pwb wells | wellcurrent, ff | extracted |
-| supply_current | at most 120 uA | 107.9 uA | power, tt | extracted, routed |
+| access_time | at most 6 ns | 2.134 tt, 3.181 ss, 1.656 ff, 1.901 sf, 2.624 fs (ns) | read, all five | extracted, routed |
+| bitline_differential | at least 50 mV | 565.1 mV | bitline, ss | extracted, routed |
+| offset_trimmed | within 6 mV | -2.57 to +2.66 mV over 30 samples of four amplifiers | trim, tt | extracted |
+| offset_untrimmed (stretch) | reported | -22.19 to +20.31 mV over the same samples | trim, tt | extracted |
+| trim_range_positive | at least 30 mV | 36.50 tt, 33.06 ss, 39.63 ff, 39.25 sf, 33.88 fs (mV) | trimrange, all five | extracted |
+| trim_range_negative | at most -30 mV | -36.38 tt, -33.19 ss, -39.63 ff, -39.38 sf, -33.88 fs (mV) | trimrange, all five | extracted |
+| trim_step | at most 8 mV | 5.50 tt, 5.00 ss, 6.00 ff, 5.88 sf, 5.13 fs (mV) | trimrange, all five | extracted |
+| well_current | at most 1 uA | 1.09 nA on the biased pwa wells, 0.29 nA on the biased pwb wells | wellcurrent, ff | extracted |
+| supply_current | at most 120 uA | 106.4 uA | power, tt | extracted, routed |
 | standby_current (stretch) | at most 10 uA | 8.45 uA | standby, ff | extracted, routed |
-| model_agreement | within 10 % | -1.18 tt, -1.54 ss, -0.77 ff, +0.81 sf, -1.98 fs (%) | model, all five | model |
-| sequencer_bench | 0 failures | 0 failures in 415 checked reads | seqbench | logic |
+| model_agreement | within 10 % | -1.00 tt, -1.43 ss, -1.32 ff, -0.58 sf, -2.31 fs (%) | model, all five | model |
+| sequencer_bench | 0 failures | 0 failures in 574 checked reads and 14 searches | seqbench | logic |
 | sequencer_reset | 0 unknown outputs | 0 | seqreset | logic |
-| flow_setup_slack_slow, flow_hold_slack_slow | at least 0 ns | 0.884 ns setup, 0.484 ns hold | flow, ss_n40C_1v60 Liberty | logic |
-| flow_setup_slack_fast, flow_hold_slack_fast | at least 0 ns | 1.617 ns setup, 0.177 ns hold | flow, ff_n40C_1v95 Liberty | logic |
+| flow_setup_slack_slow, flow_hold_slack_slow | at least 0 ns | 0.235 ns setup, 0.461 ns hold | flow, ss_n40C_1v60 Liberty | logic |
+| flow_setup_slack_fast, flow_hold_slack_fast | at least 0 ns | 1.452 ns setup, 0.144 ns hold | flow, ff_n40C_1v95 Liberty | logic |
 | flow_route_violations | 0 | 0 | flow | logic |
-| model_access_time (project) | at most 6 ns | 2.060 tt, 3.041 ss, 1.602 ff, 1.844 sf, 2.506 fs (ns) | model, all five | model |
+| model_access_time (project) | at most 6 ns | 2.120 tt, 3.148 ss, 1.648 ff, 1.896 sf, 2.577 fs (ns) | model, all five | model |
 | write_disturb (project) | 0 errors | 0 at every corner | disturb, all five | extracted, routed |
-| q_glitch (project) | at most 10 % of vdd | 0.017 to 0.050 % (ff the largest) | read, all five | extracted, routed |
-| well_skew (project) | at most 7 mV | 4.61 tt, 3.14 ss, 5.96 ff, 4.99 sf, 4.07 fs (mV) | read, all five | extracted, routed |
-| access_time_ss_hot (project) | at most 6 ns | 3.231 ns | read, ss at 85 C | extracted, routed |
+| q_glitch (project) | at most 10 % of vdd | 0.018 to 0.048 % (ff the largest) | read, all five | extracted, routed |
+| well_skew (project) | at most 7 mV | 4.54 tt, 3.15 ss, 5.87 ff, 5.03 sf, 4.01 fs (mV) | read, all five | extracted, routed |
+| access_time_ss_hot (project) | at most 6 ns | 3.330 ns | read, ss at 85 C | extracted, routed |
 | test_mode_decisions, test_mode_readback (project) | 0 errors | 0 at every corner | testmode, all five | extracted, routed |
-| test_mode_tester_current (project) | at most 2 uA | 0.46 to 0.49 uA (tt the largest) | testmode, all five | extracted, routed |
+| test_mode_tester_current (project) | at most 2 uA | 0.47 to 0.50 uA (sf the largest) | testmode, all five | extracted, routed |
 | trim_step_rising (project) | at least 1 mV | 5.00 mV | trimrange, tt | extracted |
-| offset_rate (project) | within 1 mV | -0.28 to +0.45 mV | trim, tt | extracted |
+| offset_rate (project) | within 1 mV | -0.46 to +0.57 mV | trim, tt | extracted |
 | cell_read_snm (project) | sigma/mean at most 0.25 | 0.046 to 0.059 | cell, all five, 30 samples | schematic |
 | cell_read_snm_floor (project) | at least 100 mV | 285.7 mV, worst sample at sf | cell, all five, 30 samples | schematic |
 | cell_write_margin (project) | sigma/mean at most 0.25 | 0.050 to 0.110 | cell, all five, 30 samples | schematic |
@@ -103,24 +104,25 @@ model_agreement is the specification's row, locked with its limits, while
 model_access_time, which holds the model's own access to 6 ns, is the
 project's.
 
-supply_current meets its limit by 12.1 uA. The routed sequencer first brought
+supply_current meets its limit by 13.6 uA. The routed sequencer first brought
 it to 118.0 uA, 2 uA under the limit, with a clock tree of clkbuf_8 stages. The
 flow now builds the tree from clkbuf_2 (Design notes, Routed sequencer raised
 the supply current).
 
-The three planted faults of the macro were each applied to a copy of the
+The four planted faults of the macro were each applied to a copy of the
 project in the same run, and each failed its row.
 
 | Fault | Row | Faulted figure |
 |---|---|---|
-| replica_load_long_model | model_access_time | 8.829 ns at ss from the model against 8.763 ns from the bench's transistor read (unfaulted 3.041 ns and 3.088 ns), and 7.227 ns at fs |
+| replica_load_long_model | model_access_time | 8.930 ns at ss from the model against 8.800 ns from the bench's transistor read (unfaulted 3.148 ns and 3.194 ns), and 7.299 ns at fs |
 | trim_sign_swapped | trim_step_rising | -5.5 mV at tt, against 5.0 mV unfaulted |
-| write_gate_we_inverted | sequencer_bench | 1794 failures, the first in the write right after reset |
+| write_gate_we_inverted | sequencer_bench | 8529 failures |
+| search_keeps_far_setting | sequencer_bench | 2088 failures, the first in the case of a boundary on each side of every half-way point, where trim_q kept the upper setting |
 
 `tests/faults/replica_load_long.patch` types all three read replica loads of
 the sense timer ten times long, and the model bench's own transistor read
-shows the faulted access beside the model's (5.754 tt, 8.763 ss, 4.498 ff,
-5.236 sf, 7.365 fs, in ns). `signoff run signoff/sense_columns.toml` caught
+shows the faulted access beside the model's (5.871 tt, 8.800 ss, 4.530 ff,
+5.284 sf, 7.349 fs, in ns). `signoff run signoff/sense_columns.toml` caught
 `tap_strap_open` in its lvs check. The figures at the seven crossings of
 corner, supply and temperature are in Crossings (under `doc/`), from the runs
 named there.
@@ -128,34 +130,36 @@ named there.
 ### CI time
 
 The whole `.ci/run`, which installs the Python packages, runs `make all` and
-then `make test`, took 131.3 minutes of wall time on two cores and 251.3 CPU
-minutes (14969 s user and 108 s system), with this command in a clean clone
-at commit f23c7e0 and nothing else simulating on the machine:
+then `make test`, took 77.3 minutes of wall time on five cores and 317.0 CPU
+minutes (18869 s user and 149 s system), with this command in a clean clone
+at commit 1d7a3d7:
 
 ```
-HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run
+HOME=$(mktemp -d) taskset -c 0-4 /usr/bin/time -v bash .ci/run
 ```
 
-The spec stage of `signoff/sram64x4.toml` took 117.5 minutes and its faults
-stage 12.9 minutes. The march and the trim took 161.6 of the 251.3 CPU
-minutes (Design notes, Third cut of the CI time). The run at commit f82c08d
-took 133.9 minutes on two cores and 255.4 CPU minutes. On 8 cores, the CI
-that landed commit 1388774 (the circuits and benches of f82c08d) reported
-2620 s, 43.7 minutes; the 8-core wall time has not been measured here at
-commit f23c7e0.
+Two transistor runs of the power-up search shared the machine's other three
+cores, so the run is not directly comparable with the earlier ones, which
+had the machine to themselves. The spec stage of `signoff/sram64x4.toml`
+took 58.9 minutes and its faults stage 15.9 minutes. The trim bench took
+102.2 CPU minutes against 76.2 at commit f23c7e0, because the well switches'
+fifth level and the test switch's calibration path add devices to every
+slice run (0.58 against 0.42 CPU seconds a cycle on sample 1), and the
+different mismatch draws of the larger deck took a few more cycles. The
+earlier two-core run at commit f23c7e0 took 131.3 minutes and 251.3 CPU
+minutes. No two-core or 8-core run was made at commit 1d7a3d7.
 
 The run is over the bounds that the CI budget sets (about 225 CPU minutes,
-105 minutes on two cores and 30 minutes on 8), and over CI's own limit of
-120 minutes on a two-core machine, so it stands in `signoff/pending` as the
-project's row ci_wall_time, with three recorded attempts and its best
-figures. The trim bench's procedure cannot change without moving offset_rate
-by more than a tenth of its margin, and the march cannot grow its step
-without moving q edges by up to 0.1 ns, so the 160 CPU minutes of those two
-benches stay; the rest of CI is about 90 CPU minutes. The cuts of each
-attempt, and those left out because they moved a figure by more than a tenth
-of its row's margin, are in the design notes (Benches too slow for the CI
-budget, Trim bench cost, Model bench cut for the CI budget, Third cut of the
-CI time).
+105 minutes on two cores and 30 minutes on 8), and at 317 CPU minutes it
+would take well over CI's own limit of 120 minutes on a two-core machine, so
+it stands in `signoff/pending` as the project's row ci_wall_time, with three
+recorded attempts and its best figures. The trim bench's procedure cannot
+change without moving offset_rate by more than a tenth of its margin, and
+the march cannot grow its step without moving q edges by up to 0.1 ns. The
+cuts of each attempt, and those left out because they moved a figure by
+more than a tenth of its row's margin, are in the design notes (Benches too
+slow for the CI budget, Trim bench cost, Model bench cut for the CI budget,
+Third cut of the CI time).
 
 ### Release run
 
@@ -274,6 +278,16 @@ test switch. These parts are built and checked:
 | residual over random offsets | `model/search_sweep.py` | `make model-search` |
 | the search on transistors | `trim/trimsearch.py` | `make trimsearch`, outside CI |
 
+The search's rows are the project's and run outside CI, from `make
+trimsearch` at commit 1d7a3d7 (two mismatch samples at tt, the sense path
+with sense_columns extracted and the sequencer as routed with the search):
+
+| Row | Limit | Result |
+|---|---|---|
+| trim_search_residual | within 4 mV | -3.19 to +2.56 mV over eight amplifiers, measured at the chosen codes with `trim/trimsearch.py --codes` on the same deck and draw |
+| trim_search_settle | at most 2 mV | no figure: both runs stopped at this check (Design notes, Search on transistors) |
+| trim_search_cycles | at most 1,069 cycles | 1,018.8 cycles on both samples |
+
 The whole-macro benches simulate the sequencer routed without the search,
 because its cells more than doubled their CPU time and memory, and the
 transistor search takes about two CPU hours a sample. Both stand in
@@ -381,15 +395,22 @@ The constraints are those that a user of the macro would expect.
 
 The flow keeps the RTL's clkbuf_4 on rclk and wclk and buffers only the
 inputs (Design notes, Flow replaced the gated clock buffers). The flow bench
-of the f23c7e0 run under Results gave these figures.
+times the sequencer with the power-up search. In the 1d7a3d7 run under
+Results it gave these figures.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| setup slack | 0.884 ns | 1.617 ns |
-| hold slack | 0.484 ns | 0.177 ns |
+| setup slack | 0.235 ns | 1.452 ns |
+| hold slack | 0.461 ns | 0.144 ns |
 | detailed router violations | 0 | |
 
-The worst setup slack at both corners is the 2 ns bound on rclk and wclk. The
+`make sequencer` routes the sequencer twice: with the search
+(`build/sequencer_search.spice`, for the search's own bench) and without it
+(`build/sequencer.spice`, POWER_UP_SEARCH=0, for the whole-macro benches).
+The build without the search gave 0.499 ns and 1.512 ns of setup slack and
+0.631 ns and 0.229 ns of hold slack, with no router violation, in the
+build of that commit. Before the search the worst setup slack at both
+corners was the 2 ns bound on rclk and wclk. The
 routed sequencer raises wclk 1.12 ns and rclk 1.10 ns after clk with the slow
 Liberty (OpenSTA on the 52458b2 run's routed netlist), because the
 clock tree puts two clkbuf_2 stages ahead of each clock gate, while the read
