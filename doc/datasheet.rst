@@ -376,8 +376,9 @@ moved.
 A change of trim_auto after that edge takes effect at the next reset. While
 a search runs the macro ignores ce and test_en, so no read or write reaches
 the array, and q carries the amplifiers' decisions. If trim_en falls during
-a search, the search ends at once with every code at 0 and raises
-trim_done, because the string is off.
+a search, no further calibration read starts, and at the next rising edge
+the search ends with every code at 0 and raises trim_done, because the
+string is off.
 
 Each calibration cycle is a read cycle with the wordlines off, in which the
 test switch holds both inputs of every amplifier at a level 50 mV below vdd

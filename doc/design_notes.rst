@@ -1440,14 +1440,16 @@ The longest settle is 95 cycles at ss, so the sequencer keeps the plan's
 150 cycles after each change and 256 cycles of warm-up. The extra level of
 ``well_bias`` adds about 2.4 kOhm to the 43 kOhm path of a tapped well, so a
 tapped well recovers about 6 % slower than before. With half at 0 the wells
-sit at exactly the old tap voltages, and trimrange at tt gave the same range
-and steps as before to within one search step on one of the 15 settings.
+sit at exactly the old tap voltages, and trimrange at tt, run before the
+test switch gained its calibration path, gave the same range and steps as
+before to within one search step on one of the 15 settings.
 
 Search cells in the whole-macro benches
 ---------------------------------------
 
-The search adds 3,288 transistors to the routed sequencer (55 kit cells and
-554 transistors before, 372 cells and 3,842 transistors with it). On a copy
+The search adds about 3,300 transistors to the routed sequencer (55 kit
+cells and 554 transistors before, 372 cells and 3,842 transistors in the
+build that was measured). On a copy
 of the read deck at tt, the whole macro with the search's sequencer took
 206 s of analysis against 80 s with the old sequencer and the new analog
 blocks, with 14 % more time points, twice the device load time per

@@ -199,8 +199,9 @@ make test
 ```
 
 The first command installs the Python test runner and plotting packages,
-places and routes the sequencer and writes its routed netlist with its wire
-loads into `build/sequencer.spice`, regenerates the array and stimulus files under `build/`, and draws the sense
+places and routes the sequencer twice and writes its routed netlists with their wire
+loads into `build/sequencer.spice` (without the power-up search, for the whole-macro
+benches) and `build/sequencer_search.spice` (with it), regenerates the array and stimulus files under `build/`, and draws the sense
 amplifiers into `build/gds/sense_columns.gds` (`make layout`). The second runs
 the pytest tests, then `signoff run` on each configuration in `signoff/`, then
 prints the open items. `make sim` runs the march at the typical corner alone.
@@ -488,9 +489,9 @@ the same bench, the first of them in the write right after reset.
 | benches/ | the macro's ngspice decks and cell bench, the stimulus generator beside its output, the sense slice |
 | rtl/ | the sequencer, its Yosys script and its netlist writer |
 | flow/ | the OpenROAD flow configuration, constraints and script |
-| tb/ | the sequencer's reset test, its testbench around the model, and their runner |
-| model/ | the real-number model, its stimulus bench, its command bench with the block runs that set its parameters, its typical parameters and the sweep configuration and script |
-| trim/ | the trim procedure and the sense-slice command benches |
+| tb/ | the sequencer's reset test, its testbench around the model, the search sweep's testbench, and their runner |
+| model/ | the real-number model, its stimulus bench, its command bench with the block runs that set its parameters, its typical parameters, the sweep configuration and script, and the search sweep (`make model-search`) |
+| trim/ | the trim procedure, the sense-slice command benches, and the benches and configurations of the power-up search run outside CI (`make trim-common-mode`, `make settle`, `make trimsearch`) |
 | signoff/ | the specification's limits, the configurations and the pending list |
 | layout/ | the sense_columns layout script and its plot script |
 | crossings/ | the configuration of the crossings, which `make crossings` runs outside CI |
