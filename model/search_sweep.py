@@ -19,7 +19,7 @@ sys.path.insert(0, HERE)
 import model_params as mp  # noqa: E402
 import run as tb_run  # noqa: E402
 from model_params import ModelError  # noqa: E402
-from search import SETTINGS, nearer_settings  # noqa: E402
+from search import SETTINGS, half_point, nearer_settings  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 DISTRIBUTIONS = ["uniform", "normal"]
@@ -58,11 +58,6 @@ def residual_mv(params, offset_mv, index, half=False):
     levels = taps_of(params, "half" if half else "tap")
     return 1e3 * mp.trim_offset(sign, code, offset_mv * 1e-3, params["body_slope_positive"],
                                 params["body_slope_negative"], params["body_curvature_per_v"], levels)
-
-
-def half_point(point):
-    """Setting index whose half-way node is half-way point 'point' (1 to 14)."""
-    return point - 1 if point <= 7 else point
 
 
 def search_setting(params, offset_mv):

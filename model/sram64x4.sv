@@ -264,8 +264,8 @@ module sram64x4_analog (
 
     // Decide each bit. Wordlines stay off in test mode, where the tester pins reach every
     // amplifier, and with neither the read mux nor the test switch on both inputs sit at vdd.
-    // A calibration cycle keeps the wordlines off and the precharge on, so every amplifier
-    // decides on zero differential.
+    // A calibration cycle keeps the wordlines off and holds both inputs at the calibration
+    // level, so every amplifier decides on zero differential.
     for (genvar amplifier = 0; amplifier < BITS; amplifier++) begin : sense_amplifier
         real  split;
         real  difference;

@@ -97,15 +97,15 @@ def test_sequencer_ports(tmp_path):
         trimsearch.sequencer_ports(str(tmp_path / "missing.spice"))
 
 
-def test_level_at_interpolates_and_ends():
-    print("checking waveform levels between and at the time points")
+def test_waveform_levels_between_and_at_the_ends():
+    print("checking waveform levels between and at the time points, as the search record reads them")
     times, values = [0.0, 1e-9, 2e-9], [0.0, 1.0, 3.0]
-    assert trimsearch.level_at(times, values, 1.5e-9) == pytest.approx(2.0)
-    assert trimsearch.level_at(times, values, 2e-9) == pytest.approx(3.0)
+    assert trimsearch.batch.value_at(times, values, 1.5e-9, simulator.SimulationError) == pytest.approx(2.0)
+    assert trimsearch.batch.value_at(times, values, 2e-9, simulator.SimulationError) == pytest.approx(3.0)
     with pytest.raises(simulator.SimulationError):
-        trimsearch.level_at(times, values, 2.5e-9)
+        trimsearch.batch.value_at(times, values, 2.5e-9, simulator.SimulationError)
     with pytest.raises(simulator.SimulationError):
-        trimsearch.level_at(times, values, -1e-9)
+        trimsearch.batch.value_at(times, values, -1e-9, simulator.SimulationError)
 
 
 def test_static_codes_on_the_pins():

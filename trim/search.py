@@ -11,6 +11,17 @@ class SearchError(RuntimeError):
     pass
 
 
+def half_point(point):
+    """Setting index whose tap's half-way node is half-way point 'point' (1 to 14).
+
+    Point j lies between settings j-1 and j. Its node sits half a segment below the tap
+    farther from zero: that of setting j-1 on the sign-1 side, of setting j on the other.
+    """
+    if not 1 <= point < len(SETTINGS):
+        raise SearchError(f"no half-way point {point}")
+    return point - 1 if point <= len(SETTINGS) // 2 else point
+
+
 def bracket(probes, decisions, low, high, resolution=0.25):
     """Narrow (low, high] with decisions at the probes.
 

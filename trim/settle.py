@@ -8,6 +8,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import batch  # noqa: E402
+from search import SETTINGS, half_point  # noqa: E402
+from slice_bench import kit_cells  # noqa: E402
 
 
 class SettleError(RuntimeError):
@@ -65,14 +67,12 @@ CHANGES = [
 def probe(kind, index):
     """(sign, code, half) of a half-way point (1..14) or a setting index (0..14)."""
     if kind == "point":
-        if not 1 <= index <= 14:
+        if not 1 <= index < len(SETTINGS):
             raise SettleError(f"no half-way point {index}")
-        return (1, 8 - index, 1) if index <= 7 else (0, index - 7, 1)
-    if not 0 <= index <= 14:
+        return SETTINGS[half_point(index)] + (1,)
+    if not 0 <= index < len(SETTINGS):
         raise SettleError(f"no setting {index}")
-    if index <= 6:
-        return (1, 7 - index, 0)
-    return (0, index - 7, 0)
+    return SETTINGS[index] + (0,)
 
 
 def probes(target):
@@ -118,11 +118,6 @@ def select_waves(plan, vdd):
 def pwl(points, stop):
     points = points + [(stop, points[-1][1])]
     return "pwl(" + " ".join(f"{when:.6g}n {level:.6g}" for when, level in points) + ")"
-
-
-def kit_cells():
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
 
 def wells():

@@ -1,7 +1,6 @@
 """Power-up trim search on the sense path at one corner and mismatch draw"""
 
 import argparse
-import bisect
 import os
 import re
 import sys
@@ -14,6 +13,8 @@ from slice_bench import (AMPLIFIERS, PERIOD_NS, ROOT, STOP_NS, SliceRun, kit_cel
                          search_wave, warmup_evaluations)
 
 sys.path.insert(0, os.path.join(ROOT, "spice"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import batch  # noqa: E402
 import bitcell_array  # noqa: E402
 
 SEQUENCER = os.path.join(ROOT, "build", "sequencer_search.spice")
@@ -171,18 +172,6 @@ def write_deck(path, header, netlist, vdd, ports, codes=None):
         deck.write("\n".join(lines) + "\n")
 
 
-def level_at(times, values, when):
-    """Linear interpolation of a waveform at one time."""
-    if times and when == times[-1]:
-        return values[-1]
-    k = bisect.bisect_right(times, when) - 1
-    if k < 0 or k + 1 >= len(times):
-        raise SimulationError(f"no waveform at {when * 1e9:.2f} ns")
-    span = times[k + 1] - times[k]
-    weight = (when - times[k]) / span if span > 0 else 0.0
-    return values[k] + weight * (values[k + 1] - values[k])
-
-
 def logic_word(levels, vdd):
     """Bits read at one time, as an integer, first bit lowest."""
     word = 0
@@ -292,9 +281,10 @@ class SearchRun(SliceRun):
                     break
                 j += 1
             when = min(when, times[-1])
-            selections.append((logic_word([level_at(times, b, when) for b in trim_bits], self.vdd),
-                               logic_word([level_at(times, b, when) for b in half_bits], self.vdd)))
-            samples.append({name: level_at(times, wave, when) for name, wave in wells.items()})
+            bits = [batch.value_at(times, wave, when, SimulationError) for wave in trim_bits + half_bits]
+            selections.append((logic_word(bits[:len(trim_bits)], self.vdd),
+                               logic_word(bits[len(trim_bits):], self.vdd)))
+            samples.append({name: batch.value_at(times, wave, when, SimulationError) for name, wave in wells.items()})
         return selections, samples, settled
 
     def chosen_settings(self):
@@ -343,12 +333,16 @@ def setting_index(setting_pair):
     return SETTINGS.index(setting_pair)
 
 
+def test_mode_offsets(run, last_cycle):
+    """Offsets of the four amplifiers through the tester pins, after the given cycle."""
+    search = run.enter_test_mode(last_cycle)
+    return find_offsets(run.test_evaluation(search), AMPLIFIERS)
+
+
 def measure_codes(run, sample, codes, start):
     """Offsets at given codes in static mode, on the search's deck and mismatch draw."""
     progress(f"sample {sample}: static mode with trim[15:0] at {codes:04x}")
-    last = run.run_static(STATIC_CYCLES)
-    search = run.enter_test_mode(last)
-    after = find_offsets(run.test_evaluation(search), AMPLIFIERS)
+    after = test_mode_offsets(run, run.run_static(STATIC_CYCLES))
     progress(f"sample {sample}: offsets at {codes:04x} {' '.join(f'{v:.3f}' for v in after)} mV")
     for value in after:
         report("residual_mv", value)
@@ -386,8 +380,7 @@ def main():
                  f"largest well error {worst * 1e3:.3f} mV")
 
     # Measure the offsets at the chosen codes through the tester pins
-    search = run.enter_test_mode(done_cycle)
-    after = find_offsets(run.test_evaluation(search), AMPLIFIERS)
+    after = test_mode_offsets(run, done_cycle)
     progress(f"sample {sample}: offsets at the chosen settings {' '.join(f'{v:.3f}' for v in after)} mV")
 
     report("cycles", reset_cycles)
