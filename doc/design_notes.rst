@@ -1579,3 +1579,17 @@ clk to rclk rose from 0.36 ns to 0.42 ns at tt, because the routed sequencer
 now buffers the trim inputs and gates the read clock with trim_done, and the
 calibration switches add a junction to every data line (the model bench's
 line capacitance rose from 27.7 fF to 28.3 fF at tt).
+
+Sequencer without the search failed the flow
+--------------------------------------------
+
+The first flow of the sequencer with POWER_UP_SEARCH=0 stopped at synthesis,
+because the constraints defined the search's generated clock on
+``search_gate/GCLK``, which synthesis had removed with the search. The
+generated clock and its false hold path are now set only where that pin
+exists. The next run stopped in the timing script: OpenSTA warned that two
+antenna diodes named in the wire loads were missing from the final netlist,
+which leaves them out, and the flow script treats every warning as a failure.
+The flow now places no antenna diodes (``SKIP_ANTENNA_REPAIR``), because the
+sequencer is routed only for its timing and wire loads and is not drawn into
+the macro. Both builds then routed with no violation and positive slack.
