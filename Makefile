@@ -33,14 +33,21 @@ $(ROUTED_SEARCH)/6_final.v: $(FLOW_SOURCES)
 	@echo "flow: placing and routing rtl/sequencer.sv with the search (log in $(BUILD)/routed_search.log)"
 	$(PYTHON) flow/flow.py --work $(BUILD)/routed_search > $(BUILD)/routed_search.log
 
-$(BUILD)/sequencer.spice: $(ROUTED)/6_final.v rtl/netlist.tcl rtl/sequencer_spice.py
-	BUILD_DIR=$(BUILD) ROUTED_NETLIST=$< $(YOSYS) -q -l $(BUILD)/sequencer_yosys.log -c rtl/netlist.tcl
-	$(PYTHON) rtl/sequencer_spice.py $(BUILD)/sequencer.json $@ --spef $(ROUTED)/6_final.spef
+# Every kit cell that a bench simulates must be extracted from the kit's layout
+KIT_CELL_USERS := benches/*.sp benches/*.spice benches/*.py model/*.sp model/*.py trim/*.py
 
-$(BUILD)/sequencer_search.spice: $(ROUTED_SEARCH)/6_final.v rtl/netlist.tcl rtl/sequencer_spice.py
+$(BUILD)/sequencer.spice: $(ROUTED)/6_final.v rtl/netlist.tcl rtl/sequencer_spice.py signoff/sram64x4.toml
+	BUILD_DIR=$(BUILD) ROUTED_NETLIST=$< $(YOSYS) -q -l $(BUILD)/sequencer_yosys.log -c rtl/netlist.tcl
+	$(PYTHON) rtl/sequencer_spice.py $(BUILD)/sequencer.json $@.new --spef $(ROUTED)/6_final.spef
+	$(PYTHON) benches/kit_cells.py signoff/sram64x4.toml $@.new $(KIT_CELL_USERS)
+	mv $@.new $@
+
+$(BUILD)/sequencer_search.spice: $(ROUTED_SEARCH)/6_final.v rtl/netlist.tcl rtl/sequencer_spice.py trim/trimsearch.toml signoff/sram64x4.toml
 	@mkdir -p $(BUILD)/search
 	BUILD_DIR=$(BUILD)/search ROUTED_NETLIST=$< $(YOSYS) -q -l $(BUILD)/search/sequencer_yosys.log -c rtl/netlist.tcl
-	$(PYTHON) rtl/sequencer_spice.py $(BUILD)/search/sequencer.json $@ --spef $(ROUTED_SEARCH)/6_final.spef
+	$(PYTHON) rtl/sequencer_spice.py $(BUILD)/search/sequencer.json $@.new --spef $(ROUTED_SEARCH)/6_final.spef
+	$(PYTHON) benches/kit_cells.py trim/trimsearch.toml $@.new
+	mv $@.new $@
 
 # Regenerate the array and the stimulus beside the committed copies, for the rebuilt check
 generated:

@@ -235,11 +235,6 @@ def cycle_results(times, q, qb, wordline, vdd):
             "read_ns": min(widths["read"]), "write_ns": min(widths["write"]), "bump": bump}
 
 
-def kit_cells():
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
-
-
 def run_deck(body, folder, includes, outputs, label):
     """Write a deck from a committed body and the given includes, run it, and check its log."""
     source = os.path.join(HERE, body)
@@ -292,7 +287,7 @@ def main():
     netlist = setting("SIGNOFF_NETLIST")
     vdd = float(setting("SIGNOFF_VDD"))
     label = f"{setting('SIGNOFF_CORNER')} sample {os.environ.get('SIGNOFF_SEED') or 'none'}"
-    for path in (header, netlist, kit_cells()):
+    for path in (header, netlist):
         if not os.path.isfile(path):
             raise BenchError(f"no file {path}")
     os.makedirs(folder, exist_ok=True)
@@ -301,7 +296,7 @@ def main():
     # Sweep the cell alone, then cycle it through the periphery
     run_deck("cell_dc.sp", folder, [header, netlist], DC_FILES + DRAW_FILES[:2], label)
     progress(f"{label}: margin sweeps done")
-    run_deck("cell_cycles.sp", folder, [header, netlist, kit_cells()], CYCLE_FILES + DRAW_FILES[2:], label)
+    run_deck("cell_cycles.sp", folder, [header, netlist], CYCLE_FILES + DRAW_FILES[2:], label)
     progress(f"{label}: cycle run done")
     check_draws(folder)
 

@@ -1593,3 +1593,63 @@ which leaves them out, and the flow script treats every warning as a failure.
 The flow now places no antenna diodes (``SKIP_ANTENNA_REPAIR``), because the
 sequencer is routed only for its timing and wire loads and is not drawn into
 the macro. Both builds then routed with no violation and positive slack.
+
+Kit cells extracted raised the supply current
+---------------------------------------------
+
+The kit's SPICE netlists of the sky130_fd_sc_hd cells carry no junction
+areas and none of a cell's own wiring, so the sequencer's clock buffers,
+latches, clock gates and hold buffers switched less capacitance in the
+benches than they will on silicon. Every bench now takes each kit cell as
+Magic extracts it from the kit's layout (capacitance only), the command
+benches through their cell lists, and ``benches/kit_cells.py`` stops the
+build when a cell that a netlist or bench uses has no such entry.
+
+With the cells extracted, the power bench at tt gave 121.63 uA on the
+sequencer of commit abc1da5, against 106.35 uA with the kit's SPICE
+(``signoff sim`` of the power bench at tt, each). A copy of the power deck
+with a 0 V source on the supply of every block and of every sequencer cell
+put 41.4 uA in the sequencer: 8.2 uA in its clock tree of three clkbuf_2
+and a dummy load that the tree synthesis added, 14.3 uA in the 11 input
+latches, 3.4 uA in the two clock gates, 1.2 uA in the mode register, which
+the build without the search keeps although trim_done follows rst_n there,
+7.2 uA in the hold buffers of the switching inputs and 4.1 uA in the input
+buffers behind them. The rest of the macro drew the same as before: the
+sense timer 20.9 uA, the bitline precharge 20.6 uA, the column mux 13.4 uA,
+the row decoder 12.2 uA and sense_columns 8.3 uA.
+
+Each change below was routed without the search and run through the power
+bench at tt (``signoff sim``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequencer
+     - Supply current at tt (uA)
+   * - as at commit abc1da5
+     - 121.63
+   * - no dummy load, no mode register without the search
+     - 118.73
+   * - the same, with a clock tree of clkbuf_4
+     - 120.58
+   * - the same, with one clkbuf_4 from the RTL driving every clock pin and no tree
+     - 118.00
+   * - one clkbuf_4 and no tree, ports left unbuffered
+     - 114.95
+   * - one clkbuf_4 and no tree, hold buffers from clkdlybuf4s50_1 (dlygate4sd2_1 and 4sd3_1 not used)
+     - 119.83
+   * - one clkbuf_4 and no tree, ports unbuffered, clkdlybuf4s50_1 hold buffers
+     - 116.47
+
+The sequencer now has one clkbuf_4 (``clock_buffer``) on clk in its RTL,
+which drives the 11 latches and the clock gates. The flow builds a clock
+tree only for the search's gated clock, with no dummy load, and leaves the
+ports unbuffered, because each input already passes a hold buffer that
+isolates the pin. The build without the search ties trim_done to rst_n, so
+its mode register drops out. A routing that took the hold buffers from
+buf_2 alone needed 81 of them and was not simulated. With the chosen
+sequencer the power bench gave 114.73 uA at tt. The second pattern of the
+power_write_read bench, a write and a read of the same word in turn with
+every clocked input launched by a kit dfrtp_1 host register, gave 114.10 uA
+on the sequencer of commit abc1da5 with the cells extracted and 108.50 uA
+with the chosen one (``signoff sim`` at tt, each).

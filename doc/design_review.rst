@@ -465,3 +465,22 @@ whole-macro benches therefore simulate the sequencer built without the
 search, the search's transistor bench runs outside CI, and both stay open
 in ``signoff/pending`` (Design notes, Search cells in the whole-macro
 benches, and Search on transistors).
+
+Faults found in the built macro
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - With the kit's cells extracted, the macro drew 121.6 uA at tt.
+     - serious
+     - Kit cells extracted in every bench. The sequencer has one clock
+       buffer, and no tree, dummy load, mode register or port buffers.
+     - power and power_write_read at tt

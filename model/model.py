@@ -84,10 +84,6 @@ def kit_file(*parts):
     return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", *parts)
 
 
-def kit_cells():
-    return kit_file("spice", "sky130_fd_sc_hd.spice")
-
-
 def run_ngspice(deck, outputs):
     """Run a deck in batch, fail on any error line or missing output."""
     batch.run_deck(deck, outputs, ModelError)
@@ -173,7 +169,7 @@ def path_run(folder, header, netlist, vdd):
     extra = (["", "* pins"] + pins + ["", "* input splits"] + split_sources(splits, vdd) + ["", "* output latches"] + latch_start(splits)
              + ["", ".control", f"tran {PATH_STEP} {stop:g}n",
                 "wrdata model_path.txt " + " ".join(f"v({name})" for name in names), ".endc"])
-    includes = [header, netlist, kit_cells(), os.path.join(ROOT, "build", "sequencer.spice")]
+    includes = [header, netlist, os.path.join(ROOT, "build", "sequencer.spice")]
     deck = write_deck(folder, "model_path.sp", "* Read path blocks of the model bench", includes, extra)
     run_ngspice(deck, ["model_path.txt"])
     waves = mp.read_wrdata(os.path.join(folder, "model_path.txt"), names)
@@ -412,7 +408,7 @@ def transistor_read(folder, header, netlist, vdd):
     sources = os.path.join(folder, "model_read_stimulus.spice")
     with open(sources, "w") as handle:
         handle.write(transistor_stimulus())
-    includes = [header, netlist, kit_cells(), os.path.join(ROOT, "spice", "bitcell_array.spice"),
+    includes = [header, netlist, os.path.join(ROOT, "spice", "bitcell_array.spice"),
                 os.path.join(ROOT, "build", "sequencer.spice"), top, sources]
     names = ["clk", "q0", "q1", "q2", "q3", "xdut.sae"] + [f"xdut.{line}{k}" for line in ("dl", "dlb")
                                                           for k in range(AMPLIFIERS)]
@@ -490,7 +486,7 @@ def main():
     netlist = setting("SIGNOFF_NETLIST")
     vdd = float(setting("SIGNOFF_VDD"))
     corner = setting("SIGNOFF_CORNER")
-    for path in (header, netlist, kit_cells(), os.path.join(ROOT, "build", "sequencer.spice")):
+    for path in (header, netlist, os.path.join(ROOT, "build", "sequencer.spice")):
         if not os.path.isfile(path):
             raise ModelError(f"no file {path}")
     os.makedirs(folder, exist_ok=True)

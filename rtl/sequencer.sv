@@ -38,6 +38,7 @@ module sequencer #(
     logic write_gated;
     logic [10:0] captured_in;
     logic [10:0] captured_out;
+    logic        clock;
 
     logic tester;
     logic search_asked;
@@ -53,12 +54,20 @@ module sequencer #(
     logic fire;
     logic finish;
 
+    // Drive every clock pin from one buffer. A tree of buffers would switch
+    // more capacitance and delay the latches, which then need longer hold
+    // buffers on every input.
+    sky130_fd_sc_hd__clkbuf_4 clock_buffer (
+        .A (clk),
+        .X (clock)
+    );
+
     // Capture inputs while clk is low. Kit reset latches are placed by hand
     // because Yosys does not recover the reset from an inferred latch.
     for (genvar i = 0; i < 11; i++) begin : input_latch
         sky130_fd_sc_hd__dlrtn_1 latch (
             .D       (captured_in[i]),
-            .GATE_N  (clk),
+            .GATE_N  (clock),
             .RESET_B (rst_n),
             .Q       (captured_out[i])
         );
@@ -81,13 +90,13 @@ module sequencer #(
 
     // Gate the clocks
     sky130_fd_sc_hd__dlclkp_1 read_gate (
-        .CLK  (clk),
+        .CLK  (clock),
         .GATE (read_enable & trim_done | fire),
         .GCLK (read_gated)
     );
 
     sky130_fd_sc_hd__dlclkp_1 write_gate (
-        .CLK  (clk),
+        .CLK  (clock),
         .GATE (write_enable & trim_done),
         .GCLK (write_gated)
     );
@@ -111,7 +120,7 @@ module sequencer #(
     // removes the search's registers
     assign search_asked = POWER_UP_SEARCH & trim_auto & trim_en;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clock or negedge rst_n) begin
         if (!rst_n) begin
             self_trim <= 1'b0;
             settled <= 1'b0;
@@ -123,14 +132,16 @@ module sequencer #(
         end
     end
 
+    // A macro built without the search is settled whenever rst_n is high, so
+    // its mode register drops out and stops loading the clock
     assign searching = self_trim & ~settled;
     assign use_search = self_trim & ~cut_short;
-    assign trim_done = settled | rst_n & ~self_trim & ~search_asked;
+    assign trim_done = POWER_UP_SEARCH ? settled | rst_n & ~self_trim & ~search_asked : rst_n;
     assign cal = searching;
 
     // Clock the search only while it runs
     sky130_fd_sc_hd__dlclkp_1 search_gate (
-        .CLK  (clk),
+        .CLK  (clock),
         .GATE (searching),
         .GCLK (search_clock)
     );

@@ -231,6 +231,33 @@ def test_cells_extracted_and_schematic(tmp_path):
     assert runlogs.netlist_phrase(*runlogs.netlist_of_bench(tmp_path / "cell")) == "schematic"
 
 
+def test_kit_cells_extracted_or_from_the_kit(tmp_path):
+    print("checking how a run took the kit's standard cells")
+    for name in ("tt", "ss"):
+        (tmp_path / "read" / name).mkdir(parents=True)
+        shutil.copyfile(CASES / "cells_extracted.spice", tmp_path / "read" / name / "cells.spice")
+    assert runlogs.kit_cells_of_bench(tmp_path / "read") == "extracted"
+    for name in ("tt", "ss"):
+        edited(tmp_path / "read" / name, "cells_extracted.spice", "* sky130_fd_sc_hd__inv_1, extracted by Magic",
+               "* sky130_fd_sc_hd__inv_1", "cells.spice")
+    assert runlogs.kit_cells_of_bench(tmp_path / "read") == "spice"
+    assert runlogs.netlist_phrase(["sense_columns"], ["bitcell"], "routed sequencer", "extracted") == \
+        "extracted sense_columns and kit cells, routed sequencer, the rest schematic"
+    assert runlogs.netlist_phrase(["sense_columns"], ["bitcell"], "routed sequencer", "spice") == \
+        "extracted sense_columns, routed sequencer, kit cells from the kit's SPICE, the rest schematic"
+
+    # One run extracted among runs with the kit's SPICE
+    shutil.copyfile(CASES / "cells_extracted.spice", tmp_path / "read" / "ss" / "cells.spice")
+    with pytest.raises(runlogs.LogError, match="some kit cells extracted"):
+        runlogs.kit_cells_of_bench(tmp_path / "read")
+
+    # No kit cell at all
+    (tmp_path / "cell" / "tt_sample_1").mkdir(parents=True)
+    edited(tmp_path / "cell" / "tt_sample_1", "cells_schematic.spice", "* sky130_fd_sc_hd__buf_2, extracted by Magic\n",
+           "", "cells.spice")
+    assert runlogs.kit_cells_of_bench(tmp_path / "cell") is None
+
+
 def test_cells_mixed_or_missing_fail(tmp_path):
     print("checking a bench whose runs disagree, and one without cells")
     (tmp_path / "read" / "tt").mkdir(parents=True)
@@ -403,12 +430,12 @@ def test_rows_of_a_run(tmp_path):
     report, rows = datasheet_tables.rows_of_run(fake_run(tmp_path))
     assert report["verdict"] == "OPEN"
     by_name = {row[0].strip("`"): row for row in rows}
-    routed = "extracted sense_columns, routed sequencer, the rest schematic"
+    routed = "extracted sense_columns and kit cells, routed sequencer, the rest schematic"
     assert by_name["access_time"][1:] == ["specification", "at most 6 ns", "1.857 tt, 2.751 ss (ns)", "read at tt, ss",
                                           routed, "met"]
     assert by_name["standby_current"][3] == "8.419 uA" and by_name["standby_current"][6] == "met (stretch)"
     assert by_name["offset_untrimmed"][3:5] == ["-17.6 to 4.4 mV", "trim at tt, 2 samples"]
-    assert by_name["offset_untrimmed"][5] == "extracted sense_columns, the rest schematic"
+    assert by_name["offset_untrimmed"][5] == "extracted sense_columns and kit cells, the rest schematic"
     assert by_name["function"][3:] == ["not built", "march", "", "not measured in this run"]
 
     # Model rows, the specification's and the project's
@@ -551,6 +578,15 @@ def test_flow_log_known():
     assert log["times"][("we", "hold", "fast")] == pytest.approx(-0.332)
     assert len(log["times"]) == 24
     assert runlogs.flow_phrase(log) == "routed sequencer, timed with the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty"
+
+
+def test_flow_log_without_the_search(tmp_path):
+    print("checking the flow log of the sequencer built without the search")
+    path = edited(tmp_path, "flow.log", "flow: routed\n", "flow: top parameters POWER_UP_SEARCH=0\nflow: routed\n")
+    assert runlogs.flow_phrase(runlogs.read_flow_log(path)) == \
+        "routed sequencer without the power-up search, timed with the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty"
+    path = edited(tmp_path, "flow.log", "flow: routed\n", "flow: top parameters POWER_UP_SEARCH=1\nflow: routed\n")
+    assert runlogs.read_flow_log(path)["search"]
 
 
 @pytest.mark.parametrize("old, new", [

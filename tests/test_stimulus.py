@@ -146,3 +146,43 @@ def test_committed_stimulus_is_current(tmp_path):
     for built in tmp_path.iterdir():
         committed = pathlib.Path(stimulus.HERE) / built.name
         assert committed.read_text() == built.read_text(), built.name
+
+
+def test_host_registers_take_each_value_before_its_edge():
+    print("checking the host registers' data")
+    operations = [("idle", 0, None), ("write", 5, [1, 1, 1, 1]), ("read", 5, None)]
+    text = stimulus.registered("title", operations, stimulus.checkerboard)
+    lines = text.splitlines()
+    setup = stimulus.INPUT_DELAY_NS + stimulus.PERIOD_NS / 4
+
+    # The write's data is taken at the first edge, the read's at the second
+    we = next(line for line in lines if line.startswith("v_we "))
+    assert we.endswith(f"pwl(0 0 {stimulus.edge(0) + 1 - setup:g}n 0 {stimulus.edge(0) + 1 - setup + 0.2:g}n {{vdd}} "
+                       f"{stimulus.edge(1) + 1 - setup:g}n {{vdd}} {stimulus.edge(1) + 1 - setup + 0.2:g}n 0)")
+    assert "v_rst_n source_rst_n 0 pwl(0 {vdd})" in lines
+
+    # Clocked pins pass a register and a buffer, static pins a buffer alone
+    assert "xhost_addr0 clk source_addr0 host_reset 0 0 vio vio host_addr0 sky130_fd_sc_hd__dfrtp_1" in lines
+    assert "xbuffer_addr0 host_addr0 0 0 vio vio addr0 sky130_fd_sc_hd__buf_2" in lines
+    assert "xbuffer_trim0 source_trim0 0 0 vio vio trim0 sky130_fd_sc_hd__buf_2" in lines
+    assert not any(line.startswith("xhost_trim") or line.startswith("xhost_clk") for line in lines)
+
+
+def test_registered_stimulus_needs_an_idle_first_cycle():
+    print("checking a registered stimulus that starts with a write")
+    with pytest.raises(ValueError):
+        stimulus.registered("title", [("write", 0, [0, 0, 0, 0]), ("idle", 0, None)], stimulus.checkerboard)
+    with pytest.raises(ValueError):
+        stimulus.registered("title", [], stimulus.checkerboard)
+
+
+def test_write_read_pairs_step_rows_by_three_and_groups_by_one():
+    print("checking the write and read pattern")
+    operations = stimulus.write_read_operations()
+    assert operations[0] == ("idle", 0, None)
+    pairs = list(zip(operations[1::2], operations[2::2]))
+    assert len(pairs) == stimulus.WRITE_READ_PAIRS
+    assert pairs[0] == (("write", 0, [0, 0, 0, 0]), ("read", 0, None))
+    assert pairs[1] == (("write", 3 + 16, [1, 1, 1, 1]), ("read", 3 + 16, None))
+    assert pairs[5] == (("write", 15 + 16, [1, 1, 1, 1]), ("read", 15 + 16, None))
+    assert pairs[6] == (("write", 2 + 32, [0, 0, 0, 0]), ("read", 2 + 32, None))

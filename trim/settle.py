@@ -9,7 +9,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import batch  # noqa: E402
 from search import SETTINGS, half_point  # noqa: E402
-from slice_bench import kit_cells  # noqa: E402
 
 
 class SettleError(RuntimeError):
@@ -135,7 +134,6 @@ def write_deck(path, header, netlist, vdd, plan):
     lines = ["* Well settling of the trim search",
              f".include {header}",
              f".include {netlist}",
-             f".include {kit_cells()}",
              "",
              f"vdd vdd 0 {vdd}",
              "vss vss 0 0"]

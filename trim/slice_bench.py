@@ -23,11 +23,6 @@ STOP_NS = 12.0
 SEARCH_END_NS = 4000.0
 
 
-def kit_cells():
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
-
-
 def setting_bits(sign, code):
     """Static trim bits of one amplifier: code0, code1, code2, sign."""
     if sign not in (0, 1) or not 0 <= code <= 7:
@@ -41,7 +36,6 @@ def write_deck(path, header, netlist, vdd, common):
     lines = ["* Sense slice trim run",
              f".include {header}",
              f".include {netlist}",
-             f".include {kit_cells()}",
              f".include {os.path.join(ROOT, 'benches', 'sense_slice.spice')}",
              "",
              f"vdd vdd 0 {vdd}",

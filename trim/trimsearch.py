@@ -9,7 +9,7 @@ import time
 from bench_env import bench_paths, progress, report, run_bench, setting
 from search import SETTINGS, find_offsets
 from simulator import Session, SimulationError
-from slice_bench import (AMPLIFIERS, PERIOD_NS, ROOT, STOP_NS, SliceRun, kit_cells, pwl_text, search_stop_ns,
+from slice_bench import (AMPLIFIERS, PERIOD_NS, ROOT, STOP_NS, SliceRun, pwl_text, search_stop_ns,
                          search_wave, warmup_evaluations)
 
 sys.path.insert(0, os.path.join(ROOT, "spice"))
@@ -121,7 +121,6 @@ def write_deck(path, header, netlist, vdd, ports, codes=None):
     lines = ["* Power-up trim search on the sense path",
              f".include {header}",
              f".include {netlist}",
-             f".include {kit_cells()}",
              f".include {SEQUENCER}",
              "",
              f"vvdd vdd 0 {vdd}",

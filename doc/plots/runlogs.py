@@ -344,8 +344,9 @@ def read_values(run):
     return rows
 
 
-def cells_of_run(folder):
-    """Project cells of one run's cells.spice, each True where its layout was extracted."""
+def cells_of_run(folder, kit=False):
+    """Cells of one run's cells.spice, each True where its layout was extracted: the
+    project's own cells, or with kit set the kit's standard cells."""
     path = pathlib.Path(folder) / "cells.spice"
     text = text_of(path)
     lines = text.splitlines()
@@ -354,9 +355,9 @@ def cells_of_run(folder):
     cells = {}
     for line in lines[1:]:
         match = re.fullmatch(r"\* (\w+)(, extracted by Magic)?", line)
-        if match and not match[1].startswith("sky130_"):
+        if match and match[1].startswith("sky130_") == kit:
             cells[match[1]] = bool(match[2])
-    if not cells:
+    if not cells and not kit:
         raise LogError(f"{path}: no cell")
     return cells
 
@@ -374,13 +375,29 @@ def netlist_of_bench(folder):
     return extracted, schematic
 
 
-def netlist_phrase(extracted, schematic, sequencer=None):
-    """Words for what a bench simulated, from netlist_of_bench and sequencer_of_bench."""
+def kit_cells_of_bench(folder):
+    """'extracted' where every run took each kit cell from its layout, 'spice' where every run
+    took them all from the kit's SPICE, None where no run held a kit cell."""
+    folder = pathlib.Path(folder)
+    kinds = set()
+    for run in corner_folders(folder):
+        kinds |= {"extracted" if drawn else "spice" for drawn in cells_of_run(run, kit=True).values()}
+    if len(kinds) > 1:
+        raise LogError(f"{folder}: some kit cells extracted and others from the kit's SPICE")
+    return kinds.pop() if kinds else None
+
+
+def netlist_phrase(extracted, schematic, sequencer=None, kit=None):
+    """Words for what a bench simulated, from netlist_of_bench, sequencer_of_bench and
+    kit_cells_of_bench."""
     parts = []
-    if extracted:
-        parts.append(f"extracted {', '.join(extracted)}")
+    names = list(extracted) + (["kit cells"] if kit == "extracted" else [])
+    if names:
+        parts.append("extracted " + (", ".join(names[:-1]) + " and " if len(names) > 1 else "") + names[-1])
     if sequencer:
         parts.append(sequencer)
+    if kit == "spice":
+        parts.append("kit cells from the kit's SPICE")
     if schematic or not parts:
         parts.append("the rest schematic" if parts else "schematic")
     return ", ".join(parts)
@@ -479,6 +496,7 @@ def logic_phrase(run):
 def read_flow_log(path):
     """Liberty of each timing corner and the inputs' setup and hold times (ns) of a flow log."""
     routed = False
+    search = True
     liberty = {}
     times = {}
     names = "|".join(map(re.escape, flow.INPUT_GROUPS))
@@ -486,6 +504,9 @@ def read_flow_log(path):
     for line in text_of(path).splitlines():
         if line == "flow: routed":
             routed = True
+            continue
+        if line.startswith("flow: top parameters "):
+            search = "POWER_UP_SEARCH=0" not in line.split()[3:]
             continue
         match = re.fullmatch(r"flow: timing with the (\w+) Liberty alone \((\S+)\)", line)
         if match:
@@ -515,12 +536,13 @@ def read_flow_log(path):
     if missing:
         raise LogError(f"{path}: no {', '.join(missing)}")
     return {"liberty": [(corner, liberty[corner]) for corner in flow.CORNERS], "inputs": list(flow.INPUT_GROUPS),
-            "times": times}
+            "times": times, "search": search}
 
 
 def flow_phrase(log):
     names = " and ".join(name for _, name in log["liberty"])
-    return f"routed sequencer, timed with the kit's {names} Liberty"
+    build = "" if log["search"] else " without the power-up search"
+    return f"routed sequencer{build}, timed with the kit's {names} Liberty"
 
 
 def read_flow_run(run, bench="flow"):
@@ -578,7 +600,7 @@ def bench_netlist(folder):
     phrase = phrases.pop()
     if phrase not in ("cells", "model"):
         return phrase
-    cells = netlist_phrase(*netlist_of_bench(folder), sequencer_of_bench(folder))
+    cells = netlist_phrase(*netlist_of_bench(folder), sequencer_of_bench(folder), kit_cells_of_bench(folder))
     if phrase == "model":
         return f"model from block runs at the same corner, and transistor read, both on {cells}"
     return cells
