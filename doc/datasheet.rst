@@ -8,18 +8,24 @@ made for the register file of an IoT sensor chip. It runs from one supply of
 sense amplifiers. The two input devices of each amplifier sit in separate
 p-wells over deep n-well, and a static code per amplifier forward-biases one
 of the two wells from a shared resistor string. You set those codes once, in
-production, to cancel each amplifier's offset.
+production, to cancel each amplifier's offset. The delivered macro carries
+the sequencer built without the power-up trim search, so the codes always
+come from the trim[15:0] pins.
 
 Each table, plot and figure below names the run that made it and the netlist
 that the run simulated. Unless it names another, the run is ``make test`` on
-a clean clone of the repository at commit 1d7a3d7, through ``.ci/run`` with
-an empty HOME on five cores (``taskset -c 0-4``). In that run every transistor bench of the macro but the
-bitcell bench simulated ``sense_columns`` as Magic extracts it from its
-drawn layout (capacitance only) and every other block as its schematic. The
-benches of the whole macro simulated the sequencer as routed, with its clock
-tree, hold buffers and each net's routed capacitance, built without the
-power-up search (Power-up trim search). The bitcell bench
-holds no drawn block and so is schematic only. Figures marked as the model's
+a clean clone of the repository at commit bf24bec, through ``.ci/run`` with
+an empty HOME on six cores (``taskset -c 0-5``). In that run every transistor
+bench of the macro but the bitcell bench simulated ``sense_columns`` as Magic
+extracts it from its drawn layout (capacitance only) and every other block of
+the project as its schematic. Every bench, the bitcell bench included, took
+each kit standard cell as Magic extracts it from the kit's own layout
+(capacitance only), because the kit's SPICE netlists of those cells carry no
+junction areas and none of their wiring. The benches of the whole macro
+simulated the sequencer as routed, with its clock buffer, hold buffers and
+each net's routed capacitance, built without the power-up search as the
+macro is delivered. The bitcell bench holds no drawn block of the project,
+so its cell and periphery are schematic. Figures marked as the model's
 come from the real-number model of the macro, whose parameters are taken
 from ngspice runs of the blocks (Real-number model).
 
@@ -66,16 +72,14 @@ Pins
        amplifier i, which serves bit i.
    * - trim_auto
      - input
-     - Power-up search. When it and trim_en are high at the first rising
-       edge after rst_n rises, the macro searches its own codes (Power-up
-       trim search). When low, trim[15:0] sets the codes.
+     - No effect. The delivered macro has no power-up search, and
+       trim[15:0] always sets the codes.
    * - trim_done
      - output
-     - High when the codes in use are final and settled. In static mode it
-       follows rst_n.
+     - Follows rst_n.
    * - trim_q[15:0]
      - output
-     - The codes in use, laid out like trim[15:0].
+     - Follows trim[15:0].
    * - test_en
      - input
      - Test mode. The tester pins replace the data lines at every amplifier.
@@ -100,8 +104,9 @@ decoded before the edge. Two clock gates take their enables straight from
 the pins, hold them in their own latches through the high phase, and give a
 read clock (ce high, we low) or a write clock (ce and we high) for the cycle
 whose address they open. A cycle with ce low does nothing, and q keeps its
-value. The sequencer is placed and routed with the OpenROAD flow, and its
-clock tree delays both gated clocks after clk, which counts in the access.
+value. The sequencer is placed and routed with the OpenROAD flow. One clock
+buffer drives its latches and clock gates, and it and the clock gates delay
+both gated clocks after clk, which counts in the access.
 
 Read cycle
 ~~~~~~~~~~
@@ -156,7 +161,7 @@ another word, and every bit toggles. The specification's limit on the access
 is 6 ns at every corner. At 1.62 V the read is slower at 85 C than at -40 C,
 so the slow corner's access is taken at both temperatures, and the slower of
 the two is the macro's worst case. The read bench gave these figures in the
-1d7a3d7 run.
+bf24bec run.
 
 .. list-table::
    :header-rows: 1
@@ -167,27 +172,27 @@ the two is the macro's worst case. The read bench gave these figures in the
      - Access (ns)
    * - tt
      - 1.8 V, 27 C
-     - 2.134
+     - 2.204
    * - ss
      - 1.62 V, -40 C
-     - 3.181
+     - 3.297
    * - ss
      - 1.62 V, 85 C
-     - 3.330
+     - 3.455
    * - ff
      - 1.98 V, 85 C
-     - 1.656
+     - 1.674
    * - sf
      - 1.98 V, 85 C
-     - 1.901
+     - 1.944
    * - fs
      - 1.62 V, -40 C
-     - 2.624
+     - 2.712
 
-Of each access, the routed sequencer's clock tree and read clock gate take
-0.42 ns at tt and 0.68 ns at ss, from clk to rclk in the model bench's path
-runs of the same run (Design notes, Clock tree missing from the transistor
-benches).
+Of each access, the routed sequencer's clock buffer, read clock gate and
+read buffer take 0.47 ns at tt and 0.80 ns at ss, from clk to rclk in the
+model bench's path runs of the same run (Design notes, Clock tree missing
+from the transistor benches).
 
 Access over supply and temperature
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -199,20 +204,20 @@ Access over supply and temperature
    27 C and 85 C, with the transistor read of the whole macro marked at three
    points. The lines come from ``doc/tables/model_access.csv`` and the
    crosses from ``doc/tables/model_transistor_access.csv``, both written by
-   ``make model-sweep`` at commit 52458b2. In that sweep the model's block runs and the
-   transistor reads simulated ``sense_columns`` extracted, the routed
-   sequencer with its wire loads, the buffered output latch, and the rest as
-   schematic. The model lies within 1.8 % of the transistors at the three
-   points, under them at each.
+   ``make model-sweep`` on the sources of commit bf24bec. In that sweep the
+   model's block runs and the transistor reads simulated ``sense_columns``
+   and the kit cells extracted, the routed sequencer without the search with
+   its wire loads, and the rest as schematic. The model lies within 1.5 % of
+   the transistors at the three points, under them at each.
 
 The model takes its delays, currents and offsets from ngspice runs of the
 blocks at each point and then runs the read bench's pattern in Icarus, so
 you can read the access at any supply and temperature without a transistor
 run of the whole macro. The model bench also runs the transistor read at
 each corner, and the row model_agreement holds the two within 10 %. In the
-1d7a3d7 run the model's access was 2.120 ns at tt and 3.148 ns at ss, and it
-lay between 2.31 % (fs) and 0.58 % (sf) under the transistor read at the
-five corners. The model bench's rows, model_agreement and
+bf24bec run the model's access was 2.181 ns at tt and 3.271 ns at ss, and it
+lay between 2.09 % under (fs) and 0.53 % over (ff) the transistor read at
+the five corners. The model bench's rows, model_agreement and
 model_access_time, are in the Results table, and the model's equations,
 limits and parameters are in Real-number model.
 
@@ -227,7 +232,7 @@ negative hold time means that the input may change before the edge. The
 setup time of addr, din and test_en also covers the path through the open
 latch, whose output must settle 1 ns before the edge. The times assume the
 constraints of ``flow/constraint.sdc``: each input driven by a kit buf_2,
-20 fF on each output of the sequencer, the clock tree as routed, and 5 %
+20 fF on each output of the sequencer, the clock buffer as routed, and 5 %
 early and late derates on every cell and net.
 
 .. include:: input_timing.rst
@@ -235,7 +240,7 @@ early and late derates on every cell and net.
 Supply current
 --------------
 
-These figures come from the 1d7a3d7 run. The well current comes from a
+These figures come from the bf24bec run. The well current comes from a
 bench of the sense slice, and the rest from benches of the whole macro.
 
 .. list-table::
@@ -246,22 +251,26 @@ bench of the sense slice, and the rest from benches of the whole macro.
      - Figure
      - Condition
    * - Supply, active
-     - 106.4 uA
+     - 114.95 uA
      - tt, alternating writes and reads at 50 MHz over the whole array
+   * - Supply, active
+     - 108.50 uA
+     - tt, a write and a read of the same word in turn at 50 MHz, every
+       clocked input from a kit host register
    * - Supply, standby
      - 8.45 uA
      - ff at 1.98 V and 85 C, clock stopped, trim_en high and every
        amplifier at code 7
    * - Well, each amplifier
-     - 1.09 nA
-     - ff at 1.98 V and 85 C, code 7, clocked, on a biased pwa (0.29 nA
+     - 0.89 nA
+     - ff at 1.98 V and 85 C, code 7, clocked, on a biased pwa (0.43 nA
        on a biased pwb)
    * - Tester pin ta_p
      - 0.50 uA
-     - largest mean at the five corners (sf), data lines on the tester
+     - largest mean at the five corners (tt), data lines on the tester
 
 Of the standby current, the trim string draws 2.48 uA, the array 0.96 uA and
-the periphery 5.02 uA (standby bench at ff).
+the periphery 5.01 uA (standby bench at ff).
 
 Offset trim
 -----------
@@ -272,10 +281,10 @@ its decision changes. Above the offset the amplifier reads 1 on q, below it
 sign. Code 1 to 7 connects tap 1 to 7 of the string to one well, and the sign
 picks which. Sign 0 raises the offset and sign 1 lowers it, so the fifteen
 distinct settings step the offset about zero in this order: (1, 7), (1, 6)
-and so on to (1, 1), then (0, 0), then (0, 1) to (0, 7). In the 1d7a3d7 run
+and so on to (1, 1), then (0, 0), then (0, 1) to (0, 7). In the bf24bec run
 the largest step was 5.50 mV at tt and 6.0 mV at ff, against the
-specification's 8 mV, and the range reached at least 33.0 mV each way at
-every corner (ss the narrowest, at +33.06 mV and -33.19 mV).
+specification's 8 mV, and the range reached at least 33.1 mV each way at
+every corner (ss the narrowest, at +33.13 mV and -33.13 mV).
 
 .. figure:: trim_range.png
    :alt: Offset against trim setting at five corners
@@ -328,8 +337,8 @@ at tt (1.8 V, 27 C), with the fixed seeds of CI. The table gives the
 settings that it kept, with the offsets before trim and after, measured
 again with all four amplifiers at their kept settings. Before trim the
 offsets spread from -22.19 mV to +20.31 mV, and after trim from -2.57 mV to
-+2.66 mV, within the specification's 6 mV on every sample. With sae on every
-cycle the trimmed offsets lay between 0.46 mV below and 0.57 mV above those
++2.64 mV, within the specification's 6 mV on every sample. With sae on every
+cycle the trimmed offsets lay between 0.50 mV below and 0.57 mV above those
 with sae on every fourth cycle.
 
 .. figure:: trim_offsets.png
@@ -344,8 +353,10 @@ with sae on every fourth cycle.
 Power-up trim search
 ~~~~~~~~~~~~~~~~~~~~
 
-The macro can also trim itself, without a tester, at the supply and
-temperature where it works. You hold trim_auto and trim_en high and release
+The delivered macro does not run this search, because its sequencer is
+built without it. This section describes the sequencer built with the
+search, which is checked in its RTL and on transistors. The search trims the
+macro without a tester, at the supply and temperature where it works. You hold trim_auto and trim_en high and release
 rst_n. At the first rising edge after rst_n rises the sequencer takes the
 mode, and if both pins were high it searches the four amplifiers' settings
 while you keep clocking. trim_done rises when the chosen settings are
@@ -423,15 +434,15 @@ project's 4 mV for the search, and the search kept another setting than the
 tester procedure for 29 of the 20,000 offsets, each time by less than
 0.013 mV (``make model-search``, tables in ``doc/tables/``).
 
-On transistors, two mismatch samples of the sense path at tt, with the
+On transistors, in ``make trimsearch`` at commit 1d7a3d7, before the kit
+cells were extracted, two mismatch samples of the sense path at tt, with the
 sequencer as routed with its search and ``sense_columns`` extracted, raised
 trim_done 1,018.8 cycles after rst_n. The offsets at the codes that the
 search chose, measured afterwards through the tester pins at vdd - 50 mV,
 lay between -3.19 mV and +2.56 mV on the eight amplifiers. One amplifier,
 whose offset crossed zero about 0.7 mV from a half-way voltage, kept the
 farther of the two settings (Design notes, Search on transistors). These
-runs are outside CI, and the whole-macro benches of the Results table
-simulate the sequencer without the search.
+runs are outside CI.
 
 .. figure:: search_residual.png
    :alt: Residual of the power-up search and of the tester procedure
@@ -455,9 +466,13 @@ as read from the bench's run folders.
      - Meaning
    * - extracted sense_columns
      - sense_columns as Magic extracts it from its layout (capacitance only)
+   * - extracted kit cells
+     - every kit standard cell as Magic extracts it from the kit's own layout
+       (capacitance only), with its junction areas and its own wiring
    * - routed sequencer
-     - the sequencer's routed netlist from the flow, with its clock tree,
-       hold buffers and each net's routed capacitance to ground
+     - the sequencer's routed netlist from the flow, built without the
+       power-up search, with its clock buffer, hold buffers and each net's
+       routed capacitance to ground
    * - the rest schematic, schematic
      - every other block of the bench as its schematic
    * - model from block runs at the same corner, and transistor read

@@ -1647,9 +1647,79 @@ tree only for the search's gated clock, with no dummy load, and leaves the
 ports unbuffered, because each input already passes a hold buffer that
 isolates the pin. The build without the search ties trim_done to rst_n, so
 its mode register drops out. A routing that took the hold buffers from
-buf_2 alone needed 81 of them and was not simulated. With the chosen
-sequencer the power bench gave 114.73 uA at tt. The second pattern of the
-power_write_read bench, a write and a read of the same word in turn with
+buf_2 alone needed 81 of them and was not simulated. The second pattern of
+the power_write_read bench, a write and a read of the same word in turn with
 every clocked input launched by a kit dfrtp_1 host register, gave 114.10 uA
-on the sequencer of commit abc1da5 with the cells extracted and 108.50 uA
-with the chosen one (``signoff sim`` at tt, each).
+on the sequencer of commit abc1da5 with the cells extracted (``signoff
+sim`` at tt). In the CI run at commit bf24bec, with the chosen sequencer,
+the power bench gave 114.95 uA and power_write_read 108.50 uA, the read
+2.204 ns at tt and 3.297 ns at ss, and the model lay within 2.1 % of the
+transistor read at every corner.
+
+CI run with the kit cells extracted
+-----------------------------------
+
+``.ci/run`` on a clean clone at commit bf24bec, under ``taskset -c 0-5`` and
+``/usr/bin/time -v`` with an empty HOME, ended in SIGNOFF PASS on both
+configurations (35 of 35 rows, 4 of 4 faults) in 94.6 minutes and 439.7 CPU
+minutes, while ``make model-sweep`` and ``make model-search`` ran on the
+other two cores for its first hour. The table gives each bench's time, as
+the sum over its runs of the time from the run's deck to its last log. Six
+runs shared six cores, so these times are close to CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time (min)
+   * - trim
+     - 30 samples
+     - 151.1
+   * - march
+     - 5 corners
+     - 127.5
+   * - trimrange
+     - 5 corners
+     - 27.8
+   * - cell
+     - 180
+     - 22.0
+   * - model
+     - 5 corners
+     - 21.2
+   * - read
+     - 6
+     - 20.4
+   * - disturb
+     - 5 corners
+     - 10.6
+   * - testmode
+     - 5 corners
+     - 10.5
+   * - power
+     - 1
+     - 4.3
+   * - bitline
+     - 1
+     - 3.5
+   * - power_write_read
+     - 1
+     - 3.1
+   * - standby
+     - 1
+     - 2.9
+   * - flow, wellcurrent, seqbench, seqreset
+     - 4
+     - 1.9
+
+The rise from the 317.0 CPU minutes of commit 1d7a3d7 comes mostly from
+the machine. With two samples of each side by side on an otherwise idle
+machine, the trim's sample 1 took 293.2 CPU seconds with the kit's SPICE in
+the slice and 312.4 s with the kit cells extracted, against 209 s for the
+same deck and cycles in the 1d7a3d7 run. The power bench on the sequencer
+of commit abc1da5, two runs side by side, took 280 s with the kit's SPICE
+and 335 s with the kit cells extracted, so the extracted cells cost about
+6 % on the slice and 19 % on a whole-macro deck. The power deck of the CI
+run, on the new sequencer with 18 fewer kit cells and five other runs on
+the machine, reported 259 s of elapsed time.

@@ -134,12 +134,10 @@ falls in the second timed read.
 Both access times are the worst bit over the two timed reads, from 50 % of
 clk to 50 % of q. The bench prints ``access_ns`` (the model's),
 ``transistor_access_ns`` and ``access_error_pct``, and reports the CPU time of
-each part as it goes. At one corner it takes 2.7 to 3 minutes of CPU in all,
-and the transistor read takes about 2.4 GB. These are the parts at tt in the
-run at commit 7d4e34a. Since then the offset run continues its rounds in one
-transient and the transistor read lets its step grow to 1 ns, which took the
-offset run to 31.6 to 33.6 s and the transistor read to 48.9 to 71.5 s over
-the five corners (design notes, Third cut of the CI time).
+each part as it goes. These are the parts at tt in the CI run at commit
+bf24bec, where the bench took 3.5 minutes of CPU at tt in all. Over the five
+corners the offset run took 45 to 59 s and the transistor read 56 to
+175 s.
 
 .. list-table::
    :header-rows: 1
@@ -147,23 +145,24 @@ the five corners (design notes, Third cut of the CI time).
    * - Part
      - CPU at tt (s)
    * - line run
-     - 6
+     - 12
    * - offset run
-     - 42
+     - 59
    * - path run
-     - 49
+     - 79
    * - model compile and run
-     - 0.2
+     - 0.1
    * - transistor read
-     - 61
+     - 60
 
 Agreement
 ---------
 
-These figures come from ``signoff sim signoff/sram64x4.toml model`` at each
-corner at commit 7d4e34a, with ``sense_columns`` extracted from its layout, the
-sequencer as routed and the rest as schematic. The model's split is its
-line equation at sae. The row model_agreement allows 10 %.
+These figures come from the model bench at each corner in the CI run at
+commit bf24bec, with ``sense_columns`` and the kit cells extracted from
+their layouts, the sequencer as routed without the power-up search and the
+rest as schematic. The model's split is its line equation at sae, from the
+run's parameters. The row model_agreement allows 10 %.
 
 .. list-table::
    :header-rows: 1
@@ -175,35 +174,35 @@ line equation at sae. The row model_agreement allows 10 %.
      - Split at sae, model (mV)
      - Split at sae, transistors (mV)
    * - tt
-     - 2.060
-     - 2.078
-     - -0.89
-     - 1138
-     - 843 to 849
+     - 2.181
+     - 2.210
+     - -1.33
+     - 1135
+     - 831 to 841
    * - ss
-     - 3.041
-     - 3.079
-     - -1.26
-     - 774
-     - 571 to 573
+     - 3.271
+     - 3.309
+     - -1.14
+     - 773
+     - 563 to 564
    * - ff
-     - 1.602
-     - 1.614
-     - -0.74
-     - 1483
-     - 1060 to 1068
+     - 1.689
+     - 1.680
+     - +0.53
+     - 1478
+     - 1014 to 1030
    * - sf
-     - 1.844
-     - 1.830
-     - +0.72
-     - 1312
-     - 955 to 969
+     - 1.945
+     - 1.952
+     - -0.32
+     - 1309
+     - 969 to 981
    * - fs
-     - 2.506
-     - 2.546
-     - -1.57
-     - 942
-     - 702 to 703
+     - 2.670
+     - 2.727
+     - -2.09
+     - 940
+     - 698 to 699
 
 Tables
 ------
@@ -221,7 +220,7 @@ tables under ``doc/tables/``, each headed by the command that made it:
 Limits of the model
 -------------------
 
-The model's data-line split at sae is 34 % to 40 % above the transistors',
+The model's data-line split at sae is 34 % to 45 % above the transistors',
 because the cell current is taken with its bitline at vdd and the wordline as
 fully open from its 50 % point. At these splits the amplifier is close to its
 fastest, so the access time moves by less than 1 %.

@@ -127,7 +127,7 @@ def main():
             raise ModelError(f"no transistor read at {vdd:g} V and {temp:g} C")
     write_table(os.path.join(options.tables, "model_transistor_access.csv"),
                 f"{options.command} (bench model of model/sweep.toml: model from block runs, transistor read of "
-                "the whole macro with sense_columns extracted)",
+                "the whole macro with sense_columns and the kit cells extracted)",
                 ["process", "vdd_v", "temp_c", "model_access_ns", "transistor_access_ns", "error_pct"],
                 [[process, f"{vdd:g}", f"{temp:g}", f"{figures['access_ns']:.4f}",
                   f"{figures['transistor_access_ns']:.4f}", f"{figures['access_error_pct']:.2f}"]

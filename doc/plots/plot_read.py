@@ -162,7 +162,8 @@ def main():
     sequencer = runlogs.sequencer_of_deck(recorded / "run.sp")
     netlist = runlogs.netlist_phrase(sorted(k for k, drawn in cells.items() if drawn),
                                      sorted(k for k, drawn in cells.items() if not drawn),
-                                     f"{sequencer} sequencer" if sequencer else None)
+                                     f"{sequencer} sequencer" if sequencer else None,
+                                     runlogs.kit_cells_of_bench(recorded, [recorded]))
     title = f"Read of word {word}, bit {bit}, at {corner_text}\nread bench, {netlist}"
     plot(vectors, nodes, edge, access, title, options.png, vdd, runlogs.run_name(options.run))
     print(f"plot_read: wrote {options.png} ({options.png.stat().st_size // 1024} kB)")

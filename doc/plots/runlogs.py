@@ -375,13 +375,18 @@ def netlist_of_bench(folder):
     return extracted, schematic
 
 
-def kit_cells_of_bench(folder):
+def kit_kinds(folder):
+    """How one run took its kit cells: a set of 'extracted' and 'spice'."""
+    return {"extracted" if drawn else "spice" for drawn in cells_of_run(folder, kit=True).values()}
+
+
+def kit_cells_of_bench(folder, runs=None):
     """'extracted' where every run took each kit cell from its layout, 'spice' where every run
     took them all from the kit's SPICE, None where no run held a kit cell."""
     folder = pathlib.Path(folder)
     kinds = set()
-    for run in corner_folders(folder):
-        kinds |= {"extracted" if drawn else "spice" for drawn in cells_of_run(run, kit=True).values()}
+    for run in runs or corner_folders(folder):
+        kinds |= kit_kinds(run)
     if len(kinds) > 1:
         raise LogError(f"{folder}: some kit cells extracted and others from the kit's SPICE")
     return kinds.pop() if kinds else None

@@ -6,7 +6,9 @@ register file of an IoT sensor chip. It runs from 1.62 V to 1.98 V over
 edge at the worst corner. Each of its four StrongARM sense amplifiers has its
 two input devices in separate p-wells over deep n-well. A static code per
 amplifier forward-biases one of the two wells from a shared res_high_po
-string, which trims the amplifier's offset in production.
+string, which trims the amplifier's offset in production. The delivered
+macro carries the sequencer built without the power-up trim search, so its
+codes always come from the trim[15:0] pins.
 
 Every block is a transistor-level SPICE subcircuit on the kit's devices, and
 the read and write sequencer is SystemVerilog, placed and routed in
@@ -43,9 +45,9 @@ procedure for users, with every row below and the trim codes chosen for each
 sample.
 
 Every figure below is from one run: `make test` through `.ci/run` on a clean
-clone of this repository at commit 1d7a3d7, with an empty HOME, on five cores
-(`taskset -c 0-4`). Its `signoff run` of `signoff/sram64x4.toml` ended in
-SIGNOFF PASS, with 34 of 34 rows met and 4 of 4 planted faults caught, and
+clone of this repository at commit bf24bec, with an empty HOME, on six cores
+(`taskset -c 0-5`). Its `signoff run` of `signoff/sram64x4.toml` ended in
+SIGNOFF PASS, with 35 of 35 rows met and 4 of 4 planted faults caught, and
 that of `signoff/sense_columns.toml` also ended in SIGNOFF PASS. The pending
 list printed at the end held the project's row ci_wall_time (below) and the
 parts of the power-up search that are not in CI (Power-up trim search).
@@ -54,9 +56,9 @@ The column Netlist says what each bench simulated.
 
 | Netlist | Meaning |
 |---|---|
-| extracted, routed | sense_columns as Magic extracts it from the drawn layout (capacitance only), the sequencer as routed by the flow without the power-up search, with each net's routed capacitance, and every other block as its schematic |
-| extracted | the sense slice, with sense_columns extracted and the trim string, well bias, test switch and output latch as schematics |
-| schematic | the bitcell bench, which holds no drawn block |
+| extracted, routed | sense_columns as Magic extracts it from the drawn layout (capacitance only), the sequencer as routed by the flow without the power-up search, with each net's routed capacitance, every kit standard cell as Magic extracts it from the kit's own layout (capacitance only), and every other block as its schematic |
+| extracted | the sense slice, with sense_columns and its kit buffer and loads extracted, and the trim string, well bias, test switch and output latch as schematics |
+| schematic | the bitcell bench, which holds no drawn block of its own (its kit drivers are extracted) |
 | model | the real-number model with parameters from block runs at the same corner, against the transistor read on the extracted, routed netlist |
 | logic | the sequencer's RTL with the kit's functional cell models in Icarus, or its routed netlist timed in OpenSTA |
 
@@ -69,31 +71,32 @@ marked "project" are the project's own.
 | Row | Limit | Result | Bench, corners | Netlist |
 |---|---|---|---|---|
 | function_typical, function | 0 errors | 0 errors at every corner | march, all five | extracted, routed |
-| access_time | at most 6 ns | 2.134 tt, 3.181 ss, 1.656 ff, 1.901 sf, 2.624 fs (ns) | read, all five | extracted, routed |
-| bitline_differential | at least 50 mV | 565.1 mV | bitline, ss | extracted, routed |
-| offset_trimmed | within 6 mV | -2.57 to +2.66 mV over 30 samples of four amplifiers | trim, tt | extracted |
+| access_time | at most 6 ns | 2.204 tt, 3.297 ss, 1.674 ff, 1.944 sf, 2.712 fs (ns) | read, all five | extracted, routed |
+| bitline_differential | at least 50 mV | 566.6 mV | bitline, ss | extracted, routed |
+| offset_trimmed | within 6 mV | -2.57 to +2.64 mV over 30 samples of four amplifiers | trim, tt | extracted |
 | offset_untrimmed (stretch) | reported | -22.19 to +20.31 mV over the same samples | trim, tt | extracted |
-| trim_range_positive | at least 30 mV | 36.50 tt, 33.06 ss, 39.63 ff, 39.25 sf, 33.88 fs (mV) | trimrange, all five | extracted |
-| trim_range_negative | at most -30 mV | -36.38 tt, -33.19 ss, -39.63 ff, -39.38 sf, -33.88 fs (mV) | trimrange, all five | extracted |
+| trim_range_positive | at least 30 mV | 36.50 tt, 33.13 ss, 39.63 ff, 39.25 sf, 33.88 fs (mV) | trimrange, all five | extracted |
+| trim_range_negative | at most -30 mV | -36.38 tt, -33.13 ss, -39.63 ff, -39.38 sf, -33.88 fs (mV) | trimrange, all five | extracted |
 | trim_step | at most 8 mV | 5.50 tt, 5.00 ss, 6.00 ff, 5.88 sf, 5.13 fs (mV) | trimrange, all five | extracted |
-| well_current | at most 1 uA | 1.09 nA on the biased pwa wells, 0.29 nA on the biased pwb wells | wellcurrent, ff | extracted |
-| supply_current | at most 120 uA | 106.4 uA | power, tt | extracted, routed |
+| well_current | at most 1 uA | 0.89 nA on the biased pwa wells, 0.43 nA on the biased pwb wells | wellcurrent, ff | extracted |
+| supply_current | at most 120 uA | 114.95 uA | power, tt | extracted, routed |
 | standby_current (stretch) | at most 10 uA | 8.45 uA | standby, ff | extracted, routed |
-| model_agreement | within 10 % | -1.00 tt, -1.43 ss, -1.32 ff, -0.58 sf, -2.31 fs (%) | model, all five | model |
+| model_agreement | within 10 % | -1.33 tt, -1.14 ss, +0.53 ff, -0.32 sf, -2.09 fs (%) | model, all five | model |
 | sequencer_bench | 0 failures | 0 failures in 574 checked reads and 14 searches | seqbench | logic |
 | sequencer_reset | 0 unknown outputs | 0 | seqreset | logic |
-| flow_setup_slack_slow, flow_hold_slack_slow | at least 0 ns | 0.235 ns setup, 0.461 ns hold | flow, ss_n40C_1v60 Liberty | logic |
-| flow_setup_slack_fast, flow_hold_slack_fast | at least 0 ns | 1.452 ns setup, 0.144 ns hold | flow, ff_n40C_1v95 Liberty | logic |
+| flow_setup_slack_slow, flow_hold_slack_slow | at least 0 ns | 0.843 ns setup, 0.819 ns hold | flow, ss_n40C_1v60 Liberty | logic |
+| flow_setup_slack_fast, flow_hold_slack_fast | at least 0 ns | 1.621 ns setup, 0.265 ns hold | flow, ff_n40C_1v95 Liberty | logic |
 | flow_route_violations | 0 | 0 | flow | logic |
-| model_access_time (project) | at most 6 ns | 2.120 tt, 3.148 ss, 1.648 ff, 1.896 sf, 2.577 fs (ns) | model, all five | model |
+| model_access_time (project) | at most 6 ns | 2.181 tt, 3.271 ss, 1.689 ff, 1.945 sf, 2.670 fs (ns) | model, all five | model |
 | write_disturb (project) | 0 errors | 0 at every corner | disturb, all five | extracted, routed |
-| q_glitch (project) | at most 10 % of vdd | 0.018 to 0.048 % (ff the largest) | read, all five | extracted, routed |
-| well_skew (project) | at most 7 mV | 4.54 tt, 3.15 ss, 5.87 ff, 5.03 sf, 4.01 fs (mV) | read, all five | extracted, routed |
-| access_time_ss_hot (project) | at most 6 ns | 3.330 ns | read, ss at 85 C | extracted, routed |
+| supply_current_write_read (project) | at most 120 uA | 108.50 uA | power_write_read, tt | extracted, routed |
+| q_glitch (project) | at most 10 % of vdd | 0.019 to 0.047 % (ff the largest) | read, all five | extracted, routed |
+| well_skew (project) | at most 7 mV | 4.56 tt, 3.11 ss, 5.75 ff, 5.03 sf, 4.03 fs (mV) | read, all five | extracted, routed |
+| access_time_ss_hot (project) | at most 6 ns | 3.455 ns | read, ss at 85 C | extracted, routed |
 | test_mode_decisions, test_mode_readback (project) | 0 errors | 0 at every corner | testmode, all five | extracted, routed |
-| test_mode_tester_current (project) | at most 2 uA | 0.47 to 0.50 uA (sf the largest) | testmode, all five | extracted, routed |
+| test_mode_tester_current (project) | at most 2 uA | 0.47 to 0.50 uA (tt the largest) | testmode, all five | extracted, routed |
 | trim_step_rising (project) | at least 1 mV | 5.00 mV | trimrange, tt | extracted |
-| offset_rate (project) | within 1 mV | -0.46 to +0.57 mV | trim, tt | extracted |
+| offset_rate (project) | within 1 mV | -0.50 to +0.57 mV | trim, tt | extracted |
 | cell_read_snm (project) | sigma/mean at most 0.25 | 0.046 to 0.059 | cell, all five, 30 samples | schematic |
 | cell_read_snm_floor (project) | at least 100 mV | 285.7 mV, worst sample at sf | cell, all five, 30 samples | schematic |
 | cell_write_margin (project) | sigma/mean at most 0.25 | 0.050 to 0.110 | cell, all five, 30 samples | schematic |
@@ -104,25 +107,28 @@ model_agreement is the specification's row, locked with its limits, while
 model_access_time, which holds the model's own access to 6 ns, is the
 project's.
 
-supply_current meets its limit by 13.6 uA. The routed sequencer first brought
-it to 118.0 uA, 2 uA under the limit, with a clock tree of clkbuf_8 stages. The
-flow now builds the tree from clkbuf_2 (Design notes, Routed sequencer raised
-the supply current).
+supply_current meets its limit by 5.05 uA, and supply_current_write_read, a
+write and a read of the same word in turn with every clocked input launched
+by a kit host register, by 11.50 uA. The power bench gave 121.63 uA once
+the kit's cells carried their junctions and wiring, so the sequencer now
+drives its clock pins from one buffer, with no clock tree, dummy load, mode
+register or port buffers (Design notes, Kit cells extracted raised the
+supply current).
 
 The four planted faults of the macro were each applied to a copy of the
 project in the same run, and each failed its row.
 
 | Fault | Row | Faulted figure |
 |---|---|---|
-| replica_load_long_model | model_access_time | 8.930 ns at ss from the model against 8.800 ns from the bench's transistor read (unfaulted 3.148 ns and 3.194 ns), and 7.299 ns at fs |
+| replica_load_long_model | model_access_time | 9.053 ns at ss from the model against 8.943 ns from the bench's transistor read (unfaulted 3.271 ns and 3.309 ns), and 7.392 ns at fs |
 | trim_sign_swapped | trim_step_rising | -5.5 mV at tt, against 5.0 mV unfaulted |
 | write_gate_we_inverted | sequencer_bench | 8529 failures |
 | search_keeps_far_setting | sequencer_bench | 2088 failures, the first in the case of a boundary on each side of every half-way point, where trim_q kept the upper setting |
 
 `tests/faults/replica_load_long.patch` types all three read replica loads of
 the sense timer ten times long, and the model bench's own transistor read
-shows the faulted access beside the model's (5.871 tt, 8.800 ss, 4.530 ff,
-5.284 sf, 7.349 fs, in ns). `signoff run signoff/sense_columns.toml` caught
+shows the faulted access beside the model's (5.941 tt, 8.943 ss, 4.588 ff,
+5.312 sf, 7.488 fs, in ns). `signoff run signoff/sense_columns.toml` caught
 `tap_strap_open` in its lvs check. The figures at the seven crossings of
 corner, supply and temperature are in Crossings (under `doc/`), from the runs
 named there.
@@ -130,27 +136,33 @@ named there.
 ### CI time
 
 The whole `.ci/run`, which installs the Python packages, runs `make all` and
-then `make test`, took 77.3 minutes of wall time on five cores and 317.0 CPU
-minutes (18869 s user and 149 s system), with this command in a clean clone
-at commit 1d7a3d7:
+then `make test`, took 94.6 minutes of wall time on six cores and 439.7 CPU
+minutes (26133 s user and 247 s system), with this command in a clean clone
+at commit bf24bec:
 
 ```
-HOME=$(mktemp -d) taskset -c 0-4 /usr/bin/time -v bash .ci/run
+HOME=$(mktemp -d) taskset -c 0-5 /usr/bin/time -v bash .ci/run
 ```
 
-Two transistor runs of the power-up search shared the machine's other three
-cores, so the run is not directly comparable with the earlier ones, which
-had the machine to themselves. The spec stage of `signoff/sram64x4.toml`
-took 58.9 minutes and its faults stage 15.9 minutes. The trim bench took
-102.2 CPU minutes against 76.2 at commit f23c7e0, because the well switches'
-fifth level and the test switch's calibration path add devices to every
-slice run (0.58 against 0.42 CPU seconds a cycle on sample 1), and the
-different mismatch draws of the larger deck took a few more cycles. The
-earlier two-core run at commit f23c7e0 took 131.3 minutes and 251.3 CPU
-minutes. No two-core or 8-core run was made at commit 1d7a3d7.
+The model's sweeps (`make model-sweep` and `make model-search`) ran on the
+machine's other two cores for the first hour. The spec stage of
+`signoff/sram64x4.toml` took 68.1 minutes and its faults stage 23.7 minutes.
+The run's benches took, as the sum of each run's time from its deck to its
+last log, 151.1 minutes for the trim, 127.5 for the march, 27.8 for the
+trimrange, 22.0 for the cell bench, 21.2 for the model, 20.4 for the read,
+10.6 for the disturb, 10.5 for testmode, 4.3 for the power bench, 3.1 for
+power_write_read, 3.5 for the bitline, 2.9 for standby and 0.8 for
+wellcurrent. This machine is slower than the one of the earlier runs: there
+the trim's sample 1 took 293.2 CPU seconds with the kit's SPICE and 312.4
+with the kit cells extracted, run side by side on an otherwise idle machine,
+against 209 s for the same cycles at commit 1d7a3d7, and the power bench
+280 s and 335 s on the sequencer of commit abc1da5 (Design notes, CI run with the kit cells
+extracted). The earlier runs took 317.0 CPU minutes at commit 1d7a3d7 on
+five cores, and 131.3 minutes and 251.3 CPU minutes on two cores at commit
+f23c7e0. No two-core or 8-core run was made at commit bf24bec.
 
 The run is over the bounds that the CI budget sets (about 225 CPU minutes,
-105 minutes on two cores and 30 minutes on 8), and at 317 CPU minutes it
+105 minutes on two cores and 30 minutes on 8), and at 439.7 CPU minutes it
 would take well over CI's own limit of 120 minutes on a two-core machine, so
 it stands in `signoff/pending` as the project's row ci_wall_time, with three
 recorded attempts and its best figures. The trim bench's procedure cannot
@@ -222,9 +234,9 @@ the model's tables under `doc/tables/` (Real-number model, under `doc/`).
 | q[3:0] | output | read data, held until the next read |
 | trim_en | input | connects the trim string to vdd |
 | trim[15:0] | input | static trim, trim[4i+3] sign and trim[4i+2:4i] code of amplifier i |
-| trim_auto | input | power-up search: with trim_en high at the first rising edge after rst_n rises, the macro searches its own codes |
-| trim_done | output | codes final and settled; follows rst_n in static mode |
-| trim_q[15:0] | output | the codes in use, laid out like trim[15:0] |
+| trim_auto | input | no effect in the delivered macro, which has no power-up search |
+| trim_done | output | follows rst_n |
+| trim_q[15:0] | output | follows trim[15:0] |
 | test_en | input | test mode |
 | ta_p, ta_n | analog | tester inputs onto every amplifier in test mode, held at vdd - 50 mV (the read common mode) while trimming |
 | vdd, vss | supply | 1.8 V and ground |
@@ -258,13 +270,16 @@ untrimmed offsets first and starts the scan at the setting where they predict
 that every amplifier still reads 1, or from the most negative setting if one
 reads 0 there. That saves half the steps and keeps the same settings. The bench takes one decision a point (`--votes 1`) because the
 transient is noiseless, and it measures the trimmed offset again with sae on
-every cycle and on every fourth cycle. A trim run took 129 to 180 CPU seconds
-a sample in the f23c7e0 run.
+every cycle and on every fourth cycle. A trim run took 244 to 349 CPU seconds
+a sample in the bf24bec run.
 
 ## Power-up trim search
 
-With trim_auto and trim_en high when rst_n rises, the macro trims itself in
-1,018 clock cycles and raises trim_done (Datasheet, Power-up trim search). Each
+The delivered macro does not run the power-up search, because its sequencer
+is built without it. In the sequencer built with the search
+(`build/sequencer_search.spice`), trim_auto and trim_en high when rst_n rises
+make the macro trim itself in 1,018 clock cycles and raise trim_done
+(Datasheet, Power-up trim search). Each
 amplifier runs its own successive approximation over the 14 half-way
 voltages between neighbouring taps, deciding with both inputs held at
 vdd - 50 mV by the calibration level (`spice/cal_level.spice`) through the
@@ -272,7 +287,7 @@ test switch. These parts are built and checked:
 
 | Part | Where | Check |
 |---|---|---|
-| search, mode register, trim_q and trim_done | `rtl/sequencer.sv` | seqbench and seqreset around the model, the flow at both corners, the planted fault `search_keeps_far_setting` |
+| search, mode register, trim_q and trim_done | `rtl/sequencer.sv` | seqbench and seqreset around the model, `make sequencer` (routed with the search), the planted fault `search_keeps_far_setting` |
 | half-way voltages m1 to m7 | `spice/trim_string.spice` | model bench (half1_mv to half7_mv in `model/tt.params`) |
 | fifth select level, half | `spice/well_bias.spice` | trimrange, wellcurrent and the read at tt with half low; `make settle` |
 | calibration level | `spice/cal_level.spice`, `spice/test_switch.spice` | testmode and the read at tt with cal low |
@@ -289,8 +304,8 @@ with sense_columns extracted and the sequencer as routed with the search):
 | trim_search_settle | at most 2 mV | no figure: both runs stopped at this check (Design notes, Search on transistors) |
 | trim_search_cycles | at most 1,069 cycles | 1,018.8 cycles on both samples |
 
-The whole-macro benches simulate the sequencer routed without the search,
-because its cells more than doubled their CPU time and memory, and the
+The macro is delivered without the search, because the search's cells more
+than doubled the CPU time and memory of every whole-macro bench, and the
 transistor search takes about two CPU hours a sample. Both stand in
 `signoff/pending` (Design notes, Search cells in the whole-macro benches and
 Search on transistors). `make trim-common-mode` measures the offset at both
@@ -316,7 +331,8 @@ on met2, sae on met3, vdd and vss on met1.
 
 The models configuration gives sense_columns its layout, so every bench of
 `signoff/sram64x4.toml` simulates it as Magic extracts it (capacitance only),
-with the other blocks as schematics. `signoff/sense_columns.toml` judges the
+with the project's other blocks as schematics and the kit's cells extracted
+from the kit's layouts. `signoff/sense_columns.toml` judges the
 block alone. Its decision bench (`benches/sense_decide.sp`) drives each
 amplifier with 10 mV of either sign through 5 kOhm and 70 fF on each input, at
 a common mode of vdd - 50 mV, with each well on 33 kOhm to ground, and
@@ -376,8 +392,8 @@ none. You can run one alone with its make target, or through signoff with
 `flow/flow.py` runs the stock OpenROAD flow scripts (`$FLOW_HOME`, platform
 sky130hd) on `rtl/sequencer.sv` with `flow/config.mk` and
 `flow/constraint.sdc`, in `build/flow`, which it empties first. The flow
-synthesizes, places, builds the clock tree, routes and writes the final
-layout with two cores, and repairs at the slow (ss_n40C_1v60) and fast
+synthesizes, places, runs clock-tree synthesis and hold repair, routes and
+writes the final layout with two cores, and repairs at the slow (ss_n40C_1v60) and fast
 (ff_n40C_1v95) Liberty together. The script then reads the detailed router's
 violation count and times the routed netlist with its extracted parasitics in
 OpenSTA, once with each Liberty alone. It exits non-zero when a step fails, a
@@ -394,31 +410,34 @@ The constraints are those that a user of the macro would expect.
 | rclk, wclk | rising within 2 ns of clk, into 20 fF |
 | every path | 5 % early and late derates on cells and nets |
 
-The flow keeps the RTL's clkbuf_4 on rclk and wclk and buffers only the
-inputs (Design notes, Flow replaced the gated clock buffers). The flow bench
-times the sequencer with the power-up search. In the 1d7a3d7 run under
-Results it gave these figures.
+The RTL places three kit clkbuf_4 cells by hand: clock_buffer on clk, which
+drives the input latches and the clock gates, and one on each of rclk and
+wclk. The flow keeps them, builds a clock tree only for the power-up
+search's gated clock, and leaves the ports unbuffered, because each input
+already passes a hold buffer (Design notes, Flow replaced the gated clock
+buffers, and Kit cells extracted raised the supply current). The flow bench
+times the sequencer as the macro carries it, without the power-up search.
+In the bf24bec run under Results it gave these figures.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| setup slack | 0.235 ns | 1.452 ns |
-| hold slack | 0.461 ns | 0.144 ns |
+| setup slack | 0.843 ns | 1.621 ns |
+| hold slack | 0.819 ns | 0.265 ns |
 | detailed router violations | 0 | |
 
-`make sequencer` routes the sequencer twice: with the search
-(`build/sequencer_search.spice`, for the search's own bench) and without it
-(`build/sequencer.spice`, POWER_UP_SEARCH=0, for the whole-macro benches).
-The build without the search gave 0.499 ns and 1.512 ns of setup slack and
-0.631 ns and 0.229 ns of hold slack, with no router violation, in the
-build of that commit. Before the search the worst setup slack at both
-corners was the 2 ns bound on rclk and wclk. The
-routed sequencer raises wclk 1.12 ns and rclk 1.10 ns after clk with the slow
-Liberty (OpenSTA on the 52458b2 run's routed netlist), because the
-clock tree puts two clkbuf_2 stages ahead of each clock gate, while the read
-access budget allows 0.5 ns for the gate and buffer. The transistor benches
-therefore simulate the routed netlist, clock tree and hold buffers included,
-with each net's routed capacitance from the flow's SPEF as one capacitor to
-ground. `make sequencer` runs the flow in `build/routed` for that netlist.
+`make sequencer` routes the sequencer twice: without the search
+(`build/sequencer.spice`, POWER_UP_SEARCH=0, for the macro and its benches)
+and with it (`build/sequencer_search.spice`, for the search's own bench).
+The build with the search gave 0.194 ns and 1.417 ns of setup slack and
+0.292 ns and 0.101 ns of hold slack, with no router violation, in the
+build of that run. The routed sequencer raises rclk and wclk 1.11 ns after
+clk with the slow Liberty, 0.40 ns of it in clock_buffer (OpenSTA on the
+routed netlist of commit bf24bec), while the read access budget allows
+0.5 ns for the gate and buffer. The transistor benches therefore simulate
+the routed netlist, clock buffer and hold buffers included, with each net's
+routed capacitance from the flow's SPEF as one capacitor to ground and each
+kit cell as Magic extracts it from the kit's layout. `make sequencer` runs
+the flow in `build/routed` for that netlist.
 
 The script also prints the setup and hold time of each input against clk,
 for the worst bit of each bus. Setup counts both the closing of the input
@@ -428,12 +447,12 @@ time means that the input may change before the edge.
 
 | Input | Setup, slow (ns) | Hold, slow (ns) | Setup, fast (ns) | Hold, fast (ns) |
 |---|---|---|---|---|
-| addr | 3.375 | -0.633 | 1.785 | -0.177 |
-| din | 3.382 | -0.637 | 1.787 | -0.178 |
-| we | 2.612 | -0.953 | 0.850 | -0.332 |
-| ce | 2.777 | -0.968 | 0.839 | -0.339 |
-| test_en | 3.810 | -0.676 | 1.906 | -0.193 |
-| rst_n | 2.925 | -0.477 | 0.953 | -0.164 |
+| addr | 3.416 | -0.819 | 1.786 | -0.265 |
+| din | 3.373 | -0.828 | 1.774 | -0.270 |
+| we | 2.716 | -0.966 | 0.823 | -0.345 |
+| ce | 2.713 | -1.876 | 0.828 | -0.682 |
+| test_en | 3.943 | -1.073 | 1.940 | -0.341 |
+| rst_n | 3.943 | -0.954 | 1.940 | -0.333 |
 
 ### Reset test
 
@@ -475,11 +494,11 @@ cases run in this order:
 11. a read of every word
 
 Each failure is printed with its time, at the end of its cycle, and its case,
-and the bench ends with `failures = N`. `signoff sim` of seqbench checked 415
+and the bench ends with `failures = N`. `signoff sim` of seqbench checked 574
 reads with `failures = 0`. The planted fault
 `tests/faults/write_gate_we_inverted.patch` enables the write clock gate with
-an inverted we. Applied to a copy of the project, it gave 1794 failures in
-the same bench, the first of them in the write right after reset.
+an inverted we. Applied to a copy of the project in the bf24bec run, it gave
+8529 failures in the same bench.
 
 ## Project layout
 
