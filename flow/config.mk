@@ -32,8 +32,8 @@ export CORE_AREA = 5 5 75 75
 export PLACE_DENSITY = 0.5
 
 # Build a clock tree only for the search's gated clock. The RTL's clock_buffer drives
-# the 11 latches and the clock gates alone, so clk itself has a single sink. Trees of
-# clkbuf_2, with a dummy load, drew about 4 uA more at tt (design notes, Kit cells
+# the 11 latches and the clock gates alone, so clk itself has a single sink. A tree of
+# clkbuf_2 with a dummy load drew about 1.5 uA more at tt (design notes, Kit cells
 # extracted raised the supply current).
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
 export CTS_CLUSTER_SIZE = 20

@@ -54,9 +54,8 @@ module sequencer #(
     logic fire;
     logic finish;
 
-    // Drive every clock pin from one buffer. A tree of buffers would switch
-    // more capacitance and delay the latches, which then need longer hold
-    // buffers on every input.
+    // Drive every clock pin from one buffer. A tree of buffers switched more
+    // capacitance for the same few clock pins.
     sky130_fd_sc_hd__clkbuf_4 clock_buffer (
         .A (clk),
         .X (clock)
