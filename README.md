@@ -109,11 +109,9 @@ project's.
 
 supply_current meets its limit by 5.05 uA, and supply_current_write_read, a
 write and a read of the same word in turn with every clocked input launched
-by a kit host register, by 11.50 uA. The power bench gave 121.63 uA once
-the kit's cells carried their junctions and wiring, so the sequencer now
-drives its clock pins from one buffer, with no clock tree, dummy load, mode
-register or port buffers (Design notes, Kit cells extracted raised the
-supply current).
+by a kit host register, by 11.50 uA, both with every kit cell extracted from
+the kit's layout (Design notes, Kit cells extracted raised the supply
+current).
 
 The four planted faults of the macro were each applied to a copy of the
 project in the same run, and each failed its row.
