@@ -503,7 +503,7 @@ an inverted we. Applied to a copy of the project in the bf24bec run, it gave
 | Folder | Holds |
 |---|---|
 | spice/ | one block a file, the array generator beside its output, the top level sram64x4.spice |
-| benches/ | the macro's ngspice decks and cell bench, the stimulus generator beside its output, the sense slice |
+| benches/ | the macro's ngspice decks and cell bench, the stimulus generator beside its output, the sense slice, and the check that every kit cell a bench uses is extracted from the kit's layout |
 | rtl/ | the sequencer, its Yosys script and its netlist writer |
 | flow/ | the OpenROAD flow configuration, constraints and script |
 | tb/ | the sequencer's reset test, its testbench around the model, the search sweep's testbench, and their runner |
