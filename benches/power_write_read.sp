@@ -25,7 +25,8 @@ cload3 q3 0 20f
 
 * Integrate with gear, because the trapezoidal rule rings on the clock nets
 .option method=gear
-* The bypass and truncation tolerance of the power bench
+* Bypass and twice the default truncation error, as in the power bench. Without them the
+* figure moved by 0.16 uA (design notes, Kit cells extracted raised the supply current)
 .option bypass=1
 .option trtol=14
 

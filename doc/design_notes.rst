@@ -1656,6 +1656,11 @@ the power bench gave 114.95 uA and power_write_read 108.50 uA, the read
 2.204 ns at tt and 3.297 ns at ss, and the model lay within 2.1 % of the
 transistor read at every corner.
 
+power_write_read takes the power bench's bypass and a truncation tolerance
+of 14. Its deck from that CI run, run again in ngspice with neither (bypass
+off, trtol 7), gave 108.35 uA against 108.50 uA, a move of 0.16 uA against
+the tenth of its 11.5 uA margin, and took 244 s of user time.
+
 CI run with the kit cells extracted
 -----------------------------------
 
